@@ -91,7 +91,7 @@ proc hc::load_kit {kit} {
 # finger widths
 
 proc hc::finger_width {device width} {
-    source [file join $hc::here finger_widths.tcl]
+    uplevel #0 [list source [file join $hc::here finger_widths.tcl]]
     if {![dict exists $hc::finger_widths $device]} {
         error "no finger widths are tabled for $device"
     }
@@ -110,13 +110,13 @@ proc hc::i {um} {
     return [expr {int(round($um / $hc::grid))}]
 }
 
-proc hc::box {x1 y1 x2 y2} {
-    box values [hc::i [expr {min($x1, $x2)}]] [hc::i [expr {min($y1, $y2)}]] \
+proc hc::setbox {x1 y1 x2 y2} {
+    magic::box values [hc::i [expr {min($x1, $x2)}]] [hc::i [expr {min($y1, $y2)}]] \
         [hc::i [expr {max($x1, $x2)}]] [hc::i [expr {max($y1, $y2)}]]
 }
 
 proc hc::rect {layer x1 y1 x2 y2} {
-    hc::box $x1 $y1 $x2 $y2
+    hc::setbox $x1 $y1 $x2 $y2
     paint $layer
 }
 
@@ -146,9 +146,17 @@ proc hc::mcon {x y {w 0.17} {h 0.17}} {
     hc::rect mcon [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
 }
 
-proc hc::label {name layer x1 y1 x2 y2} {
-    hc::box $x1 $y1 $x2 $y2
-    label $name c $layer
+proc hc::port_label {name layer x1 y1 x2 y2} {
+    hc::setbox $x1 $y1 $x2 $y2
+    magic::label $name c $layer
+}
+
+# A stale .mag in the run folder would be read back by load, so every
+# cell starts from an empty file.
+proc hc::new_cell {name} {
+    file delete -force $name.mag
+    load $name
+    magic::box values 0 0 0 0
 }
 
 # output
@@ -175,8 +183,9 @@ proc hc::write_text {path text} {
 # Magic batch mode exits 0 after an uncaught Tcl error, so every generator
 # runs its body here and leaves with an explicit status.
 proc hc::run {tool body} {
-    if {[catch {uplevel #0 $body} message]} {
+    if {[catch {uplevel #0 $body} message options]} {
         puts stderr "$tool: error: $message"
+        puts stderr [dict get $options -errorinfo]
         exit 1
     }
     exit 0

@@ -12,6 +12,21 @@ PARAMS_diff_pair_w2_f8_split := w 2 l 0.15 fingers 8 dummies 1 source split
 GEN_diff_pair_w2_f16 := diff_pair
 PARAMS_diff_pair_w2_f16 := w 2 l 0.15 fingers 16 dummies 2 source shared
 
-RES_ARRAYS :=
+RES_ARRAYS := res_array_w2p85_l2_s4_k2 res_array_w2p85_l2_s4_k4 res_array_w0p35_l8_s4_k2 res_array_w5p73_l2_s4_k2
+
+# about 1.5 kOhm a leg, limiting amplifier load
+GEN_res_array_w2p85_l2_s4_k2 := res_array
+PARAMS_res_array_w2p85_l2_s4_k2 := w 2.85 l 2 segments 4 legs 2
+
+GEN_res_array_w2p85_l2_s4_k4 := res_array
+PARAMS_res_array_w2p85_l2_s4_k4 := w 2.85 l 2 segments 4 legs 4
+
+# about 36 kOhm a leg, bias resistor
+GEN_res_array_w0p35_l8_s4_k2 := res_array
+PARAMS_res_array_w0p35_l8_s4_k2 := w 0.35 l 8 segments 4 legs 2
+
+# about 0.75 kOhm a leg, low-gain load
+GEN_res_array_w5p73_l2_s4_k2 := res_array
+PARAMS_res_array_w5p73_l2_s4_k2 := w 5.73 l 2 segments 4 legs 2
 
 PRIMITIVES := $(DIFF_PAIRS) $(RES_ARRAYS)

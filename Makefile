@@ -1,0 +1,31 @@
+KIT ?= sky130A
+MAGIC ?= magic
+BUILD := build
+
+include layout/sizes/primitives.mk
+
+GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
+
+.PHONY: all test clean gds
+
+all: gds
+
+gds: $(GDS)
+
+.SECONDEXPANSION:
+
+# Each cell gets its own run folder, so parallel make never shares one.
+$(BUILD)/gds/%.gds: layout/$$(GEN_$$*).tcl layout/common.tcl layout/finger_widths.tcl layout/sizes/primitives.mk
+	@rm -rf $(BUILD)/run/$*
+	@mkdir -p $(BUILD)/run/$* $(BUILD)/gds $(BUILD)/spice
+	cd $(BUILD)/run/$* && $(MAGIC) -dnull -noconsole -norcfile $(CURDIR)/layout/$(GEN_$*).tcl \
+	    -- kit $(KIT) cell $* out $(CURDIR)/$(BUILD) $(PARAMS_$*) </dev/null >magic.log 2>&1 \
+	    || { tail -n 20 magic.log; exit 1; }
+
+test: all
+	tclsh tests/all.tcl
+	signoff run signoff/primitives.toml
+	signoff run signoff/limiting_amp.toml
+
+clean:
+	rm -rf $(BUILD)
