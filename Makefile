@@ -22,10 +22,13 @@ $(BUILD)/gds/%.gds: layout/$$(GEN_$$*).tcl layout/common.tcl layout/finger_width
 	    -- kit $(KIT) cell $* out $(CURDIR)/$(BUILD) $(PARAMS_$*) </dev/null >magic.log 2>&1 \
 	    || { tail -n 20 magic.log; exit 1; }
 
+# Every step runs, so one failure does not hide the others' results.
 test: all
-	tclsh tests/all.tcl
-	signoff run signoff/primitives.toml
-	signoff run signoff/limiting_amp.toml
+	@status=0; \
+	tclsh tests/all.tcl || status=1; \
+	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/limiting_amp.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,185 @@
+Design review
+=============
+
+This table follows every finding of the plan's design review (R1 to R10) and
+the cases of the second review of the plan (S1 to S3). Each row gives the case
+that fails, how serious it is, the fix, and the test or run that covers it.
+Most findings concern the limiting amplifier, which is not built yet. Their
+rows say so, and the part that will carry the test stands open in
+``signoff/pending`` until it exists.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - R1
+     - A 0.8 V load drop in stages 1 to 4 leaves the half-tails 0.07 V at
+       ss_cold with high resistance, against the 0.4 V that a low-voltage
+       cascode needs, so stage 2 runs at 141 uA per side instead of 200 uA.
+     - serious
+     - Every stage input stays at or above 1.35 V at the slow corners with
+       high resistance, so the nominal drop is at most 0.4 V. Tails are
+       low-voltage cascodes.
+     - The hand-sizing headroom line at ss_cold and ff_hot, and
+       ``ac.tail_margin_mv`` at every corner. Not built yet: the hand-sizing
+       script (``unbuilt:hand_sizing``) and the ac bench
+       (``limiting_amp:spec:*``).
+   * - R2
+     - With a fixed reference current the per-stage gain spreads 1.68 times
+       between ss_cold and ff_hot, so a sweep gave 40.4 dB at ff_hot and
+       721 MHz at ss_cold. Gain and bandwidth fail at opposite corners.
+     - serious
+     - Tails come from a constant-g_m bias on a res_high_po resistor, stages
+       are sized at ff_hot first with D at most 1.5, and the nominal tail
+       total is about 3.5 mA.
+     - The hand-sizing five-stage cut at ss_cold and ff_hot, the settling
+       bench's start-up at every corner, and the gain, bandwidth and
+       supply-current rows at all seven corners. Not built yet
+       (``unbuilt:hand_sizing``, ``unbuilt:settling_bench``,
+       ``limiting_amp:spec:gain``, ``bandwidth``, ``supply_current``).
+   * - R3
+     - The tabled stage 1 alone gave 341 uV of noise at ff_hot for a 0.72 GHz
+       cascade. Split half-tails carried 46 % of the noise power and R_S 21 %.
+     - serious
+     - Stage 1 keeps D at 1.2 or below and uses long-channel, low-g_m
+       half-tails.
+     - A stage-1 noise line in hand sizing compared with ``.noise`` on one
+       stage, and the noise row at every corner. Not built yet
+       (``unbuilt:hand_sizing``, ``limiting_amp:spec:noise``).
+   * - R4
+     - A quarter tail width in stage 3, and one stage-1 load at 80 %, may
+       leave every row met, and a missed fault had no pending row, so CI
+       would turn red with no honest way to list the miss.
+     - serious
+     - The locked pending list holds a row for each of ``tail_width_gain``,
+       ``tail_width_swing`` and ``load_80_psrr``. The design is not weakened.
+       The ac bench prints the loop's filtered differential voltage.
+     - The three ``[[fault]]`` entries of ``signoff/limiting_amp.toml``. Not
+       built yet (``unbuilt:fault_tail_width``, ``unbuilt:fault_load_80``).
+       The three ``limiting_amp:faults:*`` rows are left out of the project's
+       pending list until the entries exist, because ``signoff`` fails a row
+       under which nothing fails.
+   * - R5
+     - Magic 8.3.629 in batch mode exits 0 after an uncaught Tcl error, and
+       with a missing rc file it loads the ``minimum`` technology, so a
+       generator that refuses ``nokit`` looked like a success.
+     - serious
+     - Every generator runs without an rc file, checks the kit before loading
+       any technology, checks the loaded technology's name afterwards, runs
+       its body inside ``catch`` (``hc::run`` in ``layout/common.tcl``) and
+       leaves with ``exit 1`` on any error.
+     - ``tests/kit.test``: ``nokit`` for both generators, a missing kit, a
+       finger width outside the table, a width that is not a number, an odd
+       finger count, an unknown source mode, an unknown parameter, a
+       res_high_po width the kit lacks and a garbled segment count all exit
+       non-zero with the reason in the message. The ``nokit`` fault of
+       ``signoff/primitives.toml`` plants a loader that ignores the kit and
+       must make this test fail. Built.
+   * - R6
+     - Eight benches at seven corners, mismatch rows and faults were planned
+       at about 137 minutes on two cores.
+     - serious
+     - Five benches, a DC-only offset bench for mismatch, settling once per
+       corner, a 10 ps step from the closed-loop operating point.
+     - A whole CI run timed on two cores at the first landing of the
+       primitives, recorded in ``doc/ci_time.md``. Done for the primitives.
+       The run at the first landing of the block is not made yet.
+   * - R7
+     - If any local tap reaches VSS by its own metal, deleting the inner
+       guard ring leaves the p-well on VSS and LVS stays clean.
+     - moderate
+     - Devices are drawn with ``guard 0``, local taps are wired only to the
+       ring's metal, and the VSS label sits on the ring.
+     - The ``guard_ring_deleted`` fault must fail LVS. Not built yet
+       (``unbuilt:guard_ring``, ``unbuilt:fault_guard_ring``). The diff pair
+       already draws its fingers with ``guard 0`` and ties its body through
+       its own substrate ring only.
+   * - R8
+     - A PRBS7 source that holds +5 mV at t = 0 is stored by the loop as
+       offset, which moves the crossings by about 140 ps in opposite
+       directions.
+     - moderate
+     - Every data source starts at zero differential input and begins its
+       pattern after the loop has settled.
+     - The eye and ampm benches print the loop filter voltage at the start of
+       the measured window. Not built yet (``unbuilt:eye_bench``,
+       ``unbuilt:ampm_bench``).
+   * - R9
+     - The TIA's photocurrent offset I_avg R_F can be half its swing, while a
+       feedback pair at r = 0.1 gives the LA loop only 13 to 20 mV of range.
+     - moderate
+     - The TIA removes the average photocurrent at its input with a
+       DC-restore current driven by a low-pass of its outputs.
+     - A receiver-bench case at the largest photocurrent that prints the LA's
+       residual output offset. Not built yet (``unbuilt:tia``,
+       ``unbuilt:receiver_bench``).
+   * - R10
+     - The feedback pair was compared with g_m1 instead of G_m1 = g_m1 / D, so
+       its own 3.35 mV sigma gave 3.6 mV at 3 sigma and the loop needed a
+       43 us filter.
+     - moderate
+     - r = g_mf / G_m1 stays between 0.05 and 0.15 at every corner, the loop
+       gain is at least 14 at ff_hot, RC is about 9 us at the low-R, low-C
+       corner, and the filters' 8,900 um2 is in the area budget.
+     - The offset and area rows, and a loop line in hand sizing that prints r
+       and the loop gain at every corner. Not built yet
+       (``unbuilt:hand_sizing``, ``unbuilt:offset_bench``).
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan, and nothing was simulated for
+them. Each held for the plan as written. The parts they concern are not built
+yet, so each rule is written into the description of the part's pending row,
+where it will be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - S1
+     - With data running, the output limits and its mean moves only through
+       pulse width, so the loop gain of 14 falls to about 1.2. A 3-sigma part
+       with 16.5 mV of forward offset then settles near 7.5 mV, about 11 %UI
+       of duty-cycle distortion. The eye and ampm benches run without
+       mismatch and from the no-signal loop state, so they pass.
+     - serious
+     - An eye case with 16.5 mV of planted input offset and the loop filter
+       preset to its steady state under running data. The loop gain, and the
+       filter RC with it, are sized from that case.
+     - Not built yet. The rule stands in the ``unbuilt:eye_bench`` row.
+   * - S2
+     - A start-up resistor that is too weak leaves the constant-g_m cell at
+       zero current. Both outputs sit at 1.8 V, the output offset is 0 V
+       throughout, and ``settling.settle_us`` reads as an immediate settle,
+       while every other bench starts from a DC operating point in the
+       running state.
+     - serious
+     - At the end of the ramp the supply current must match the
+       operating-point value within a few per cent, or the bench fails. A
+       10 mV input offset gives settling a non-zero final value.
+     - Not built yet. The rule stands in the ``unbuilt:settling_bench`` row.
+   * - S3
+     - With the feedback pair's drains swapped the loop is positive, and its
+       balanced state is still a DC solution. There +10 mV of input offset
+       leaves -0.77 mV against +0.67 mV for a correct loop, so the output
+       offset falls for both polarities and ``offset.loop_sign`` prints 1.
+       On silicon the loop rails in about 0.7 us.
+     - serious
+     - The residual output offset must also have the sign of the applied
+       input offset, and a transient of at least 10 us at +10 mV and -10 mV
+       must not rail.
+     - Not built yet. The rule stands in the ``unbuilt:offset_bench`` row.

@@ -1,0 +1,52 @@
+# hackle-cells
+
+hackle-cells is a set of SKY130 analog layout primitives for designers who need matched devices next to noisy digital logic, and a five-stage limiting amplifier (LA) built only from them, which follows the transimpedance amplifier of an optical receiver. Every primitive is drawn by a Magic Tcl generator that also writes the cell's SPICE netlist from the same parameters, so LVS compares two independent views. The cells are signed off on their extracted netlists at every corner of the specification.
+
+Today the library holds the common-centroid differential pair and the interdigitated res_high_po load array. The cascoded mirror, the MiM capacitor array, the guard rings and deep n-well enclosure, and the amplifier itself follow. Everything that is not built or not met yet is listed in `signoff/pending`.
+
+## Getting started
+
+On a fresh machine of the project's kind, two commands do all of the set-up:
+
+```
+make          # every layout and netlist into build/
+make test     # the tcltest suite, then signoff run on both configurations
+```
+
+`make -j2` builds cells in parallel, each in its own run folder under `build/run/`. CI runs `.ci/run`, which installs what a fresh machine may lack and then calls `make test`.
+
+## Tools
+
+| tool | version on this machine | used for |
+| --- | --- | --- |
+| Magic | 8.3.629 | layout generators, extraction, DRC |
+| Netgen | 1.5.321 | LVS |
+| xschem | 3.4.7 | schematics and testbenches |
+| ngspice | 45 | benches, with `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice` |
+| KLayout | 0.30.8 | the kit's DRC deck |
+| Tcl | 8.6.16 | generators, post scripts and the tcltest suite |
+| signoff | 1.6c | sign-off of DRC, LVS, extraction and the specification |
+
+The kit is sky130A under `$PDK_ROOT`. `signoff` is required. It judges DRC, LVS, extraction, the specification rows and the planted faults, and its last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`, and anything else is a failure.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| `layout/` | one Magic Tcl generator per primitive, `common.tcl`, the finger-width table and the size lists |
+| `benches/` | ngspice decks and their Tcl post scripts |
+| `sizing/` | sweeps and hand calculations |
+| `signoff/` | configurations, the limits copied from the locked specification, the pending list |
+| `doc/` | design notes, the design review table and short reports |
+| `tests/` | the tcltest suite, `cases/`, `fixtures/` and `faults/` |
+
+## Running a generator
+
+Each generator runs in Magic's batch mode and takes its parameters after `--`:
+
+```
+magic -dnull -noconsole -norcfile layout/diff_pair.tcl -- kit sky130A cell diff_pair_w2_f4 \
+    out build w 2 l 0.15 fingers 4 dummies 1 source shared
+```
+
+It writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. The kit name is checked before any technology is loaded, and a generator exits 1 on any error, including a kit other than sky130A or a parameter that is out of range or not in the finger-width table. Magic's batch mode would otherwise exit 0 after a Tcl error.
