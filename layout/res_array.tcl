@@ -33,8 +33,9 @@ proc res_array::parameters {params} {
         error "parameter w = $w um is not a res_high_po width (allowed: [join $widths {, }])"
     }
     set l [hc::number $params l 1 50]
-    if {abs($l / $hc::grid - round($l / $hc::grid)) > 1e-6} {
-        error "parameter l = $l um is off the $hc::grid um grid"
+    # the kit centres each bar, so half of l must also fall on the grid
+    if {abs($l / 0.01 - round($l / 0.01)) > 1e-6} {
+        error "parameter l = $l um is not a multiple of 0.01 um"
     }
     set segments [hc::count $params segments 1 16]
     set legs [hc::count $params legs 2 8]
@@ -75,6 +76,9 @@ proc res_array::ports {legs} {
 # use the same order every leg's joins add up to the same length. The middle
 # groups are mirrored so that the places of each leg sum to the same total,
 # which makes the centroids equal for an even segment count of four or more.
+# We keep the joins equal where both cannot hold: an odd count leaves the
+# centroids up to (legs - 1) / segments bars apart, and one or two segments
+# leave them legs - 1 bars apart.
 proc res_array::orders {segments legs} {
     set straight {}
     set mirrored {}
@@ -129,6 +133,8 @@ proc res_array::netlist {design} {
             append text "XR${leg}_$segment $from $to B $device l=$l\n"
         }
     }
+    append text "XDUMMY1 B B B $device l=$l\n"
+    append text "XDUMMY2 B B B $device l=$l\n"
     append text ".ends $cell\n"
     return $text
 }
@@ -145,6 +151,9 @@ proc res_array::draw {design} {
     variable ring_gap
     dict with design {}
 
+    # Create the cell empty first, because load would read a .mag left in
+    # the run folder by an earlier build and we would draw over it.
+    cellname create $cell
     load $cell
     magic::box values 0 0 0 0
 
@@ -298,9 +307,12 @@ proc res_array::ring {x0 y0 x3 y3} {
     }
 }
 
-# Magic's own full DRC on the finished cell, so a drawing slip fails here
-# rather than at signoff.
+# Magic's own full DRC on the saved cell, so a drawing slip fails here
+# rather than at signoff. The cell is read back from disk afterwards because
+# a full check leaves it writing GDS without RPM, and the resistors would
+# then read back as generic poly.
 proc res_array::check {cell} {
+    set style [drc list style]
     drc style drc(full)
     drc on
     select top cell
@@ -308,12 +320,14 @@ proc res_array::check {cell} {
     drc catchup
     set count [drc list count total]
     drc off
+    drc style $style
+    set why {}
+    foreach {message boxes} [drc listall why] {
+        lappend why "$message at [lrange $boxes 0 1]"
+    }
     select clear
+    flush $cell
     if {$count > 0} {
-        set why {}
-        foreach {message boxes} [drc listall why] {
-            lappend why "$message at [lrange $boxes 0 1]"
-        }
         error "$cell has $count Magic DRC errors: [join $why {; }]"
     }
 }

@@ -18,6 +18,7 @@ RES_ARRAYS := res_array_w2p85_l2_s4_k2 res_array_w2p85_l2_s4_k4 res_array_w0p35_
 GEN_res_array_w2p85_l2_s4_k2 := res_array
 PARAMS_res_array_w2p85_l2_s4_k2 := w 2.85 l 2 segments 4 legs 2
 
+# the same load with four legs
 GEN_res_array_w2p85_l2_s4_k4 := res_array
 PARAMS_res_array_w2p85_l2_s4_k4 := w 2.85 l 2 segments 4 legs 4
 
