@@ -15,12 +15,15 @@ gds: $(GDS)
 .SECONDEXPANSION:
 
 # Each cell gets its own run folder, so parallel make never shares one.
+# Magic exits 0 after a Tcl error outside a generator's catch, so the
+# outputs are removed first and must exist afterwards.
 $(BUILD)/gds/%.gds: layout/$$(GEN_$$*).tcl layout/common.tcl layout/finger_widths.tcl layout/sizes/primitives.mk
-	@rm -rf $(BUILD)/run/$*
+	@rm -rf $(BUILD)/run/$* $@ $(BUILD)/spice/$*.spice
 	@mkdir -p $(BUILD)/run/$* $(BUILD)/gds $(BUILD)/spice
 	cd $(BUILD)/run/$* && $(MAGIC) -dnull -noconsole -norcfile $(CURDIR)/layout/$(GEN_$*).tcl \
 	    -- kit $(KIT) cell $* out $(CURDIR)/$(BUILD) $(PARAMS_$*) </dev/null >magic.log 2>&1 \
-	    || { tail -n 20 magic.log; exit 1; }
+	    && test -s $(CURDIR)/$@ && test -s $(CURDIR)/$(BUILD)/spice/$*.spice \
+	    || { tail -n 20 magic.log; echo "$*: the generator failed or wrote no GDS and netlist" >&2; exit 1; }
 
 # Every step runs, so one failure does not hide the others' results.
 test: all

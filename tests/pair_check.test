@@ -41,7 +41,7 @@ proc printed {log name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $log -> value]} {
         error "ngspice printed no $name"
     }
-    return [pair_post::value $value $name]
+    return [bench_post::value $value $name]
 }
 
 # Make builds every pair that the bench instantiates, and does nothing when

@@ -16,7 +16,7 @@ proc log_text {f4 f8 f16} {
 }
 
 proc worst_of {text} {
-    return [pair_post::worst [pair_post::parse $text $::sizes]]
+    return [bench_post::worst [pair_post::parse $text $::sizes]]
 }
 
 # Run the script as signoff does, in the project root with SIGNOFF_DIR set.
