@@ -20,7 +20,8 @@ gds: $(GDS)
 $(BUILD)/gds/%.gds: layout/$$(GEN_$$*).tcl layout/common.tcl layout/finger_widths.tcl layout/sizes/primitives.mk
 	@rm -rf $(BUILD)/run/$* $@ $(BUILD)/spice/$*.spice
 	@mkdir -p $(BUILD)/run/$* $(BUILD)/gds $(BUILD)/spice
-	cd $(BUILD)/run/$* && $(MAGIC) -dnull -noconsole -norcfile $(CURDIR)/layout/$(GEN_$*).tcl \
+	@echo "magic $(GEN_$*) $*"
+	@cd $(BUILD)/run/$* && $(MAGIC) -dnull -noconsole -norcfile $(CURDIR)/layout/$(GEN_$*).tcl \
 	    -- kit $(KIT) cell $* out $(CURDIR)/$(BUILD) $(PARAMS_$*) </dev/null >magic.log 2>&1 \
 	    && test -s $(CURDIR)/$@ && test -s $(CURDIR)/$(BUILD)/spice/$*.spice \
 	    || { tail -n 20 magic.log; echo "$*: the generator failed or wrote no GDS and netlist" >&2; exit 1; }

@@ -151,6 +151,32 @@ proc hc::port_label {name layer x1 y1 x2 y2} {
     magic::label $name c $layer
 }
 
+# p+ substrate tap ring with contacts along its middle, outer box given
+proc hc::tap_ring {x0 y0 x3 y3 width} {
+    set x1 [expr {$x0 + $width}]
+    set y1 [expr {$y0 + $width}]
+    set x2 [expr {$x3 - $width}]
+    set y2 [expr {$y3 - $width}]
+    foreach {a b c d} [list $x0 $y0 $x3 $y1  $x0 $y2 $x3 $y3  $x0 $y0 $x1 $y3  $x2 $y0 $x3 $y3] {
+        hc::rect psd $a $b $c $d
+        hc::rect m1 $a $b $c $d
+    }
+    set middle [expr {$width / 2.0}]
+    foreach {layer half} {li 0.165 psc 0.085 mcon 0.085} {
+        set xa [expr {$x0 + $middle - $half}]
+        set xb [expr {$x0 + $middle + $half}]
+        set xc [expr {$x3 - $middle - $half}]
+        set xd [expr {$x3 - $middle + $half}]
+        set ya [expr {$y0 + $middle - $half}]
+        set yb [expr {$y0 + $middle + $half}]
+        set yc [expr {$y3 - $middle - $half}]
+        set yd [expr {$y3 - $middle + $half}]
+        foreach {a b c d} [list $xa $ya $xd $yb  $xa $yc $xd $yd  $xa $ya $xb $yd  $xc $ya $xd $yd] {
+            hc::rect $layer $a $b $c $d
+        }
+    }
+}
+
 # A stale .mag in the run folder would be read back by load, so every
 # cell starts from an empty file.
 proc hc::new_cell {name} {

@@ -256,30 +256,8 @@ proc diff_pair::draw {design} {
     # substrate ring
     set x0 [expr {-$ring_in_x - $ring_width}]
     set y0 [expr {-$ring_in_y - $ring_width}]
-    set x1 [expr {-$ring_in_x}]
-    set y1 [expr {-$ring_in_y}]
-    set x2 $ring_in_x
-    set y2 $ring_in_y
-    set x3 [expr {$ring_in_x + $ring_width}]
-    set y3 [expr {$ring_in_y + $ring_width}]
+    hc::tap_ring $x0 $y0 [expr {-$x0}] [expr {-$y0}] $ring_width
     set middle [expr {$ring_width / 2.0}]
-    foreach {a b c d} [list $x0 $y0 $x3 $y1  $x0 $y2 $x3 $y3  $x0 $y0 $x1 $y3  $x2 $y0 $x3 $y3] {
-        hc::rect psd $a $b $c $d
-        hc::rect m1 $a $b $c $d
-    }
-    foreach {layer half} {li 0.165 psc 0.085 mcon 0.085} {
-        set xa [expr {$x0 + $middle - $half}]
-        set xb [expr {$x0 + $middle + $half}]
-        set xc [expr {$x3 - $middle - $half}]
-        set xd [expr {$x3 - $middle + $half}]
-        set ya [expr {$y0 + $middle - $half}]
-        set yb [expr {$y0 + $middle + $half}]
-        set yc [expr {$y3 - $middle - $half}]
-        set yd [expr {$y3 - $middle + $half}]
-        foreach {a b c d} [list $xa $ya $xd $yb  $xa $yc $xd $yd  $xa $ya $xb $yd  $xc $ya $xd $yd] {
-            hc::rect $layer $a $b $c $d
-        }
-    }
 
     # port labels
     set labels [dict create G1 GA G2 GB D1 DA D2 DB]

@@ -178,16 +178,22 @@ proc res_array::draw {design} {
     set ring_in_bottom $ring_width
     set bottom_far [expr {$ring_in_bottom + $ring_gap + $half_track}]
     set bar_y [expr {$bottom_far + ($legs - 1) * $track_pitch + $half_track + $track_offset + $half_bar}]
+    set bottom_near [expr {$bar_y - $half_bar - $track_offset - $half_track}]
     set top_near [expr {$bar_y + $half_bar + $track_offset + $half_track}]
     set ring_in_top [expr {$top_near + ($legs - 1) * $track_pitch + $half_track + $ring_gap}]
     set top [expr {$ring_in_top + $ring_width}]
 
-    # Leg k takes track k above the row and track legs - 1 - k below it, so
-    # the stubs of every leg add up to the same length as well.
+    # Tracks are counted outward from the row on both sides. Leg k takes
+    # track k above the row and track legs - 1 - k below it, and every leg
+    # has as many stubs above as below, so the stubs of every leg add up to
+    # the same length.
+    # Note that Magic's extresist takes a stub shorter than its own width as
+    # carrying current sideways and reads it low, so on wide bars the legs
+    # can still read a few hundredths of a percent apart after extraction.
     set track_y [dict create]
     for {set leg 0} {$leg < $legs} {incr leg} {
         dict set track_y top $leg [expr {$top_near + $leg * $track_pitch}]
-        dict set track_y bottom $leg [expr {$bottom_far + $leg * $track_pitch}]
+        dict set track_y bottom $leg [expr {$bottom_near - $leg * $track_pitch}]
     }
 
     # The kit draws every bar centred on the origin, so each bar is moved
@@ -283,28 +289,7 @@ proc res_array::stub {x side track bar_y head_inner half_stub cut_width} {
 
 proc res_array::ring {x0 y0 x3 y3} {
     variable ring_width
-    set x1 [expr {$x0 + $ring_width}]
-    set y1 [expr {$y0 + $ring_width}]
-    set x2 [expr {$x3 - $ring_width}]
-    set y2 [expr {$y3 - $ring_width}]
-    foreach {a b c d} [list $x0 $y0 $x3 $y1  $x0 $y2 $x3 $y3  $x0 $y0 $x1 $y3  $x2 $y0 $x3 $y3] {
-        hc::rect psd $a $b $c $d
-        hc::rect m1 $a $b $c $d
-    }
-    set middle [expr {$ring_width / 2.0}]
-    foreach {layer half} {li 0.165 psc 0.085 mcon 0.085} {
-        set xa [expr {$x0 + $middle - $half}]
-        set xb [expr {$x0 + $middle + $half}]
-        set xc [expr {$x3 - $middle - $half}]
-        set xd [expr {$x3 - $middle + $half}]
-        set ya [expr {$y0 + $middle - $half}]
-        set yb [expr {$y0 + $middle + $half}]
-        set yc [expr {$y3 - $middle - $half}]
-        set yd [expr {$y3 - $middle + $half}]
-        foreach {a b c d} [list $xa $ya $xd $yb  $xa $yc $xd $yd  $xa $ya $xb $yd  $xc $ya $xd $yd] {
-            hc::rect $layer $a $b $c $d
-        }
-    }
+    hc::tap_ring $x0 $y0 $x3 $y3 $ring_width
 }
 
 # Magic's own full DRC on the saved cell, so a drawing slip fails here
