@@ -9,7 +9,8 @@ pair: systematic input offset of every diff pair size
 .options num_threads=1
 
 Vdd vdd 0 {vdd}
-Vcm cm 0 1.4
+.param vcm = 1.4
+Vcm cm 0 {vcm}
 
 * diff_pair_w2_f4: 8 um per side, 100 uA per side
 Rload1_f4 vdd d1_f4 4k
