@@ -1,0 +1,9 @@
+# CI time
+
+A whole `.ci/run` is timed on two cores at each landing that changes what CI runs (design review R6). The run is made in a fresh clone of main with a copy of the shared folder beside it, as `CI=true HOME=<empty folder> taskset -c 0,1 bash .ci/run`, on a machine with 8 cores of which the run may use two.
+
+| landing | commit | wall time | CPU time (user + sys) | result |
+| --- | --- | --- | --- | --- |
+| diff pair and res array signed off | b1a16eb | 56 s | 87 s | exit 0, primitives and limiting_amp both SIGNOFF OPEN |
+
+The tcltest suite took 19 s of that run and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults are the largest parts. The budget is 60 minutes on two cores.
