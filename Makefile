@@ -6,7 +6,7 @@ include layout/sizes/primitives.mk
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
 
-.PHONY: all test clean gds
+.PHONY: all test clean gds mc300
 
 all: gds
 
@@ -32,6 +32,14 @@ test: all
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
 	signoff run signoff/limiting_amp.toml || status=1; \
+	exit $$status
+
+# 300 mismatch samples of the primitive benches, outside CI
+mc300: all
+	@status=0; \
+	for bench in pair res; do \
+	    signoff sim signoff/primitives.toml $$bench --samples 300 || status=1; \
+	done; \
 	exit $$status
 
 clean:

@@ -55,19 +55,19 @@ The figures below come from `signoff run signoff/primitives.toml` in the CI run 
 
 The pair reads at the solver's resolution because its wiring is symmetric. The source wiring drops 0.3 to 3 mV, but equally on both sides. The worst res array is the four-leg one. The pair bench was checked once against a planted 1 % load imbalance on diff_pair_w2_f4 (`tests/pair_check.test`): the servo gave -774.36 uV, a DC sweep -774.38 uV and the estimate (dR/R) I_D / g_m -767.8 uV. The res bench was checked against the kit's sheet and head resistance with longer segments planted in one leg (`tests/res_check.test`), and agreed to the printed digits.
 
-The same run reports each size's mismatch over the kit's models, as the sigma of 30 samples at tt (stretch rows, no limit):
+Each size's mismatch over the kit's models is reported as the sigma at tt (stretch rows, no limit). CI takes 30 samples, which leave a sigma uncertain by about 13 %, so the table also gives 300 samples from `make mc300` on commit aff8d00.
 
-| cell | sigma |
-| --- | --- |
-| diff_pair_w2_f4 | 10.84 mV |
-| diff_pair_w2_f8_split | 5.60 mV |
-| diff_pair_w2_f16 | 3.77 mV |
-| res_array_w2p85_l2_s4_k2 | 1.01 % |
-| res_array_w2p85_l2_s4_k4 | 0.73 % |
-| res_array_w0p35_l8_s4_k2 | 0.66 % |
-| res_array_w5p73_l2_s4_k2 | 0.52 % |
+| cell | sigma, 30 samples (CI) | sigma, 300 samples |
+| --- | --- | --- |
+| diff_pair_w2_f4 | 10.84 mV | 8.58 mV |
+| diff_pair_w2_f8_split | 5.60 mV | 5.70 mV |
+| diff_pair_w2_f16 | 3.77 mV | 4.07 mV |
+| res_array_w2p85_l2_s4_k2 | 1.01 % | 0.91 % |
+| res_array_w2p85_l2_s4_k4 | 0.73 % | 0.92 % |
+| res_array_w0p35_l8_s4_k2 | 0.66 % | 0.95 % |
+| res_array_w5p73_l2_s4_k2 | 0.52 % | 0.63 % |
 
-Thirty samples leave each sigma uncertain by about 13 %, and a ratio of two of them by about 19 %. The f4 to f16 ratio is 2.9, where the gate area alone predicts 2. That is more than the sample count explains, and the cause has not been found yet.
+With 300 samples the pair sigma falls with the square root of the gate area (8.58 mV to 4.07 mV for four times the area), as it should. The 30-sample ratio of 2.9 was sampling noise.
 
 ## Crossing corners
 
