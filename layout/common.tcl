@@ -216,3 +216,17 @@ proc hc::run {tool body} {
     }
     exit 0
 }
+
+# Every generator namespace provides parameters, draw and netlist.
+proc hc::generate {generator} {
+    hc::run $generator [list hc::build $generator]
+}
+
+proc hc::build {generator} {
+    set design [${generator}::parameters [hc::arguments]]
+    ${generator}::draw $design
+    set cell [dict get $design cell]
+    set out [dict get $design out]
+    hc::write_gds $cell [file join $out gds]
+    hc::write_text [file join $out spice $cell.spice] [${generator}::netlist $design]
+}

@@ -277,10 +277,4 @@ proc diff_pair::draw {design} {
     save $cell
 }
 
-hc::run diff_pair {
-    set design [diff_pair::parameters [hc::arguments]]
-    diff_pair::draw $design
-    hc::write_gds [dict get $design cell] [file join [dict get $design out] gds]
-    hc::write_text [file join [dict get $design out] spice [dict get $design cell].spice] \
-        [diff_pair::netlist $design]
-}
+hc::generate diff_pair

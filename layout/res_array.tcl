@@ -317,10 +317,4 @@ proc res_array::check {cell} {
     }
 }
 
-hc::run res_array {
-    set design [res_array::parameters [hc::arguments]]
-    res_array::draw $design
-    hc::write_gds [dict get $design cell] [file join [dict get $design out] gds]
-    hc::write_text [file join [dict get $design out] spice [dict get $design cell].spice] \
-        [res_array::netlist $design]
-}
+hc::generate res_array
