@@ -151,11 +151,7 @@ proc res_array::draw {design} {
     variable ring_gap
     dict with design {}
 
-    # Create the cell empty first, because load would read a .mag left in
-    # the run folder by an earlier build and we would draw over it.
-    cellname create $cell
-    load $cell
-    magic::box values 0 0 0 0
+    hc::new_cell $cell
 
     # bar geometry as the kit draws it: xpc heads 2.16 long at both ends of
     # an xhrpoly body 0.16 shorter than l
