@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build pair_check]
-set kit /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+source [file join $root tests spice.tcl]
 source [file join $root benches pair_post.tcl]
 
 # The planted fault: 1 % more load on side 1 of diff_pair_w2_f4 (4 kOhm
@@ -12,30 +12,6 @@ source [file join $root benches pair_post.tcl]
 set planted 0.01
 set load 4000.0
 set tail 200e-6
-
-proc ngspice_run {name deck} {
-    global work
-    set path [file join $work $name.sp]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
-    }
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $work $name.sp 2>@1} log]
-    set channel [open [file join $work $name.log] w]
-    puts -nonewline $channel $log
-    close $channel
-    if {$status} {
-        error "ngspice failed on $name.sp, see [file join $work $name.log]"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|could not|failed} $line]} {
-            error "$name.sp: $line"
-        }
-    }
-    return $log
-}
 
 proc printed {log name} {
     if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $log -> value]} {
@@ -48,14 +24,8 @@ proc printed {log name} {
 # the netlists are current.
 proc netlists {} {
     global root kit work
-    if {![file readable $kit]} {
-        error "no kit library at $kit"
-    }
     set sizes [pair_post::sizes [file join $root layout sizes primitives.mk]]
-    set targets [lmap size $sizes {file join build gds $size.gds}]
-    if {[catch {exec sh -c {cd "$1" && shift && exec make "$@"} sh $root {*}$targets 2>@1} output]} {
-        error "make failed: $output"
-    }
+    make_cells $sizes
     set includes {}
     foreach size $sizes {
         set path [file join $root build spice $size.spice]
@@ -197,10 +167,6 @@ proc estimate {} {
     set gm [expr {([dict get $op gm_a] + [dict get $op gm_b]) / 2}]
     set id [expr {([dict get $op id_a] + [dict get $op id_b]) / 2}]
     return [expr {-1e6 * $planted * $id / $gm}]
-}
-
-proc agree {value reference tolerance} {
-    expr {$value * $reference > 0 && abs($value - $reference) <= $tolerance * abs($reference)}
 }
 
 test pair_check-1.1 {the servo and the sweep agree within 1 %} -body {

@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build res_check]
-set kit /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+source [file join $root tests spice.tcl]
 set models [file join [file dirname $kit] continuous]
 source [file join $root benches res_post.tcl]
 
@@ -32,25 +32,6 @@ proc write_text {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-}
-
-proc ngspice_run {name deck} {
-    global work
-    write_text [file join $work $name.sp] $deck
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
-    }
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $work $name.sp 2>@1} log]
-    write_text [file join $work $name.log] $log
-    if {$status} {
-        error "ngspice failed on $name.sp, see [file join $work $name.log]"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|could not|failed} $line]} {
-            error "$name.sp: $line"
-        }
-    }
-    return $log
 }
 
 proc spice_number {text} {
@@ -157,17 +138,11 @@ proc hand_figures {legs} {
 # when the netlists are current.
 proc netlists {} {
     global root kit work plants
-    if {![file readable $kit]} {
-        error "no kit library at $kit"
-    }
     set sizes [res_post::sizes [file join $root layout sizes primitives.mk]]
     if {[lsort $sizes] ne [lsort [dict keys $plants]]} {
         error "the sizes to plant ([dict keys $plants]) are not RES_ARRAYS ($sizes)"
     }
-    set targets [lmap size $sizes {file join build gds $size.gds}]
-    if {[catch {exec sh -c {cd "$1" && shift && exec make "$@"} sh $root {*}$targets 2>@1} output]} {
-        error "make failed: $output"
-    }
+    make_cells $sizes
     file mkdir $work
     return $sizes
 }
@@ -287,10 +262,6 @@ proc bench {} {
     }
     set ::bench_result $result
     return $result
-}
-
-proc agree {value reference tolerance} {
-    expr {$value * $reference > 0 && abs($value - $reference) <= $tolerance * abs($reference)}
 }
 
 proc figure {kind size} {
