@@ -6,5 +6,6 @@ A whole `.ci/run` is timed on two cores at each landing that changes what CI run
 | --- | --- | --- | --- | --- |
 | diff pair and res array signed off | b1a16eb | 56 s | 87 s | exit 0, primitives and limiting_amp both SIGNOFF OPEN |
 | the same, last commit of the landing, run with HOME empty and no standard input | 4bf8fdf | 53 s | 81 s | exit 0, primitives and limiting_amp both SIGNOFF OPEN |
+| the same after the test helpers were shared | 16b032c | 50 s | 77 s | exit 0, primitives and limiting_amp both SIGNOFF OPEN |
 
 The tcltest suite took 19 s of that run and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults are the largest parts. The budget is 60 minutes on two cores.
