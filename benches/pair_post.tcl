@@ -10,34 +10,7 @@ proc pair_post::sizes {makefile} {
 
 # signed offsets in uV, a dict keyed by size
 proc pair_post::parse {text sizes} {
-    set offsets [dict create]
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set line [string trim $line]
-        if {![string match vos_uv_* $line]} {
-            continue
-        }
-        if {![regexp {^vos_uv_([A-Za-z0-9_]+)\s*=\s*(\S+)$} $line -> size text]} {
-            error "line $row: cannot read '$line'"
-        }
-        if {$size ni $sizes} {
-            error "line $row: '$size' is not a diff pair size"
-        }
-        if {[dict exists $offsets $size]} {
-            error "line $row: $size is printed twice"
-        }
-        dict set offsets $size [bench_post::value $text "line $row, $size"]
-    }
-    if {[dict size $offsets] == 0} {
-        error "no vos_uv_ value found"
-    }
-    foreach size $sizes {
-        if {![dict exists $offsets $size]} {
-            error "no vos_uv_ value for $size"
-        }
-    }
-    return $offsets
+    return [dict get [bench_post::per_size $text vos_uv_ $sizes "diff pair"] vos_uv_]
 }
 
 proc pair_post::read_log {path sizes} {
@@ -45,11 +18,7 @@ proc pair_post::read_log {path sizes} {
 }
 
 proc pair_post::figures {offsets} {
-    set lines [list "offset_uv = [bench_post::worst $offsets]"]
-    dict for {size value} $offsets {
-        lappend lines "offset_uv_$size = [expr {abs($value)}]"
-    }
-    return [join $lines \n]
+    return [bench_post::worst_lines offset_uv $offsets]
 }
 
 bench_post::main [info script] pair_post {

@@ -37,6 +37,62 @@ proc bench_post::read_file {path} {
     return $text
 }
 
+# Reads every "PREFIXSIZE = value" line of a log into a dict of prefix, then
+# size, to value. Each prefix must be printed once for every size, and a line
+# that starts with a prefix but cannot be read fails.
+proc bench_post::per_size {text prefixes sizes what} {
+    set figures [dict create]
+    foreach prefix $prefixes {
+        dict set figures $prefix [dict create]
+    }
+    set found 0
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        set line [string trim $line]
+        set prefix ""
+        foreach candidate $prefixes {
+            if {[string match $candidate* $line]} {
+                set prefix $candidate
+            }
+        }
+        if {$prefix eq ""} {
+            continue
+        }
+        if {![regexp "^${prefix}(\[A-Za-z0-9_\]+)\\s*=\\s*(\\S+)\$" $line -> size number]} {
+            error "line $row: cannot read '$line'"
+        }
+        if {$size ni $sizes} {
+            error "line $row: '$size' is not a $what size"
+        }
+        if {[dict exists $figures $prefix $size]} {
+            error "line $row: $prefix$size is printed twice"
+        }
+        dict set figures $prefix $size [bench_post::value $number "line $row, $prefix$size"]
+        incr found
+    }
+    if {$found == 0} {
+        error "no [join $prefixes { or }] value found"
+    }
+    foreach size $sizes {
+        foreach prefix $prefixes {
+            if {![dict exists $figures $prefix $size]} {
+                error "no $prefix value for $size"
+            }
+        }
+    }
+    return $figures
+}
+
+# the worst magnitude as NAME, then each size's magnitude as NAME_SIZE
+proc bench_post::worst_lines {name values} {
+    set lines [list "$name = [bench_post::worst $values]"]
+    dict for {size value} $values {
+        lappend lines "${name}_$size = [expr {abs($value)}]"
+    }
+    return [join $lines \n]
+}
+
 # largest magnitude in a dict of values
 proc bench_post::worst {values} {
     if {[dict size $values] == 0} {

@@ -13,39 +13,9 @@ proc res_post::sizes {makefile} {
 # a dict of kind, then size, to the printed value in %
 proc res_post::parse {text sizes} {
     variable kinds
-    set figures [dict create]
-    foreach kind $kinds {
-        dict set figures $kind [dict create]
-    }
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set line [string trim $line]
-        if {![regexp {^(leg_error_pct|spread_pct)_} $line -> kind]} {
-            continue
-        }
-        if {![regexp "^${kind}_(\[A-Za-z0-9_\]+)\\s*=\\s*(\\S+)$" $line -> size text]} {
-            error "line $row: cannot read '$line'"
-        }
-        if {$size ni $sizes} {
-            error "line $row: '$size' is not a res array size"
-        }
-        if {[dict exists $figures $kind $size]} {
-            error "line $row: ${kind}_$size is printed twice"
-        }
-        dict set figures $kind $size [bench_post::value $text "line $row, ${kind}_$size"]
-    }
-
-    if {[dict size [dict get $figures leg_error_pct]] + [dict size [dict get $figures spread_pct]] == 0} {
-        error "no leg_error_pct_ or spread_pct_ value found"
-    }
-    foreach size $sizes {
-        foreach kind $kinds {
-            if {![dict exists $figures $kind $size]} {
-                error "no ${kind}_ value for $size"
-            }
-        }
-    }
+    set figures [bench_post::per_size $text [lmap kind $kinds {string cat $kind _}] $sizes "res array"]
+    set figures [dict create leg_error_pct [dict get $figures leg_error_pct_] \
+        spread_pct [dict get $figures spread_pct_]]
 
     # A largest-over-smallest ratio is never below 1, so a negative spread
     # means the deck's formula was broken.
@@ -62,12 +32,7 @@ proc res_post::read_log {path sizes} {
 }
 
 proc res_post::figures {figures} {
-    set spreads [dict get $figures spread_pct]
-    set lines [list "ratio_error_pct = [bench_post::worst $spreads]"]
-    dict for {size value} $spreads {
-        lappend lines "ratio_error_pct_$size = $value"
-    }
-    return [join $lines \n]
+    return [bench_post::worst_lines ratio_error_pct [dict get $figures spread_pct]]
 }
 
 bench_post::main [info script] res_post {

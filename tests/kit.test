@@ -1,34 +1,7 @@
 package require tcltest 2
 namespace import tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join $root build kit_runs]
-
-# Runs a generator in its own folder and returns {status output}.
-proc generate {generator words} {
-    global root scratch
-    set folder [file join $scratch [incr ::run]]
-    file delete -force $folder
-    file mkdir $folder
-    set status [catch {
-        exec sh -c {cd "$1" && shift && exec "$@"} sh $folder \
-            magic -dnull -noconsole -norcfile [file join $root layout $generator.tcl] \
-            -- {*}$words out $folder </dev/null 2>@1
-    } output options]
-    if {$status} {
-        set code [lindex [dict get $options -errorcode] 0]
-        if {$code eq "CHILDSTATUS"} {
-            return [list [lindex [dict get $options -errorcode] 2] $output]
-        }
-        return [list error $output]
-    }
-    return [list 0 $output]
-}
-
-proc refused {result pattern} {
-    lassign $result status output
-    expr {$status ne "0" && [regexp -- $pattern $output]}
-}
+source [file join [file dirname [file normalize [info script]]] generators.tcl]
 
 set pair {cell dp w 2 l 0.15 fingers 4 dummies 1 source shared}
 set resistor {cell ra w 0.35 l 4 segments 2 legs 2}
@@ -74,10 +47,8 @@ test kit-2.7 {a garbled segment count is refused} -body {
 } -result 1
 
 test kit-3.1 {a good diff pair run exits 0 and writes GDS and netlist} -body {
-    global scratch
     lassign [generate diff_pair [list kit sky130A {*}$pair]] status output
-    set folder [file join $scratch $::run]
-    list $status [file exists [file join $folder gds dp.gds]] [file exists [file join $folder spice dp.spice]]
+    list $status [file exists [file join $::folder gds dp.gds]] [file exists [file join $::folder spice dp.spice]]
 } -result {0 1 1}
 
 cleanupTests

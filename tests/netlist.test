@@ -1,18 +1,14 @@
 package require tcltest 2
 namespace import tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set scratch [file join $root build netlist_runs]
+source [file join [file dirname [file normalize [info script]]] generators.tcl]
 
 proc netlist_of {generator params} {
-    global root scratch
-    set folder [file join $scratch [incr ::run]]
-    file delete -force $folder
-    file mkdir $folder
-    exec sh -c {cd "$1" && shift && exec "$@"} sh $folder \
-        magic -dnull -noconsole -norcfile [file join $root layout $generator.tcl] \
-        -- kit sky130A cell case out $folder {*}$params </dev/null >/dev/null 2>@1
-    set channel [open [file join $folder spice case.spice]]
+    lassign [generate $generator [list kit sky130A cell case {*}$params] netlist_runs] status output
+    if {$status ne "0"} {
+        error "$generator exited $status: $output"
+    }
+    set channel [open [file join $::folder spice case.spice]]
     set text [read $channel]
     close $channel
     return $text

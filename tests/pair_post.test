@@ -91,7 +91,7 @@ test pair_post-2.1 "a size that was not printed" -body {
 
 test pair_post-2.2 "a garbled number" -body {
     pair_post::parse [log_text 1.2.3 2 3] $sizes
-} -returnCodes error -result "line 2, diff_pair_w2_f4: '1.2.3' is not a number"
+} -returnCodes error -result "line 2, vos_uv_diff_pair_w2_f4: '1.2.3' is not a number"
 
 test pair_post-2.3 "a line with no value" -body {
     pair_post::parse [log_text 1 2 3]\nvos_uv_diff_pair_w2_f4 $sizes
@@ -99,15 +99,15 @@ test pair_post-2.3 "a line with no value" -body {
 
 test pair_post-2.4 "nan" -body {
     pair_post::parse [log_text 1 nan 3] $sizes
-} -returnCodes error -result "line 3, diff_pair_w2_f8_split: 'nan' is not a number"
+} -returnCodes error -result "line 3, vos_uv_diff_pair_w2_f8_split: 'nan' is not a number"
 
 test pair_post-2.5 "a value that overflows" -body {
     pair_post::parse [log_text 1 2 1e999] $sizes
-} -returnCodes error -result "line 4, diff_pair_w2_f16: '1e999' is not finite"
+} -returnCodes error -result "line 4, vos_uv_diff_pair_w2_f16: '1e999' is not finite"
 
 test pair_post-2.6 "a size printed twice" -body {
     pair_post::parse [log_text 1 2 3]\n[log_text 1 2 3] $sizes
-} -returnCodes error -result "line 7: diff_pair_w2_f4 is printed twice"
+} -returnCodes error -result "line 7: vos_uv_diff_pair_w2_f4 is printed twice"
 
 test pair_post-2.7 "a size that is not in the list" -body {
     pair_post::parse "[log_text 1 2 3]\nvos_uv_diff_pair_w9_f2 = 4" $sizes
@@ -137,7 +137,7 @@ test pair_post-3.2 "exits non-zero with a message" -body {
 
 test pair_post-3.3 "exits non-zero with a message" -body {
     run_post [log_text 1 2 x3]
-} -result {1 {pair_post: line 4, diff_pair_w2_f16: 'x3' is not a number}}
+} -result {1 {pair_post: line 4, vos_uv_diff_pair_w2_f16: 'x3' is not a number}}
 
 test pair_post-3.4 "exits non-zero with a message" -body {
     run_post ""
