@@ -271,7 +271,7 @@ proc res_array::draw {design} {
     hc::port_label B m1 0 [expr {$top / 2.0 - 0.2}] $ring_width [expr {$top / 2.0 + 0.2}]
 
     save $cell
-    res_array::check $cell
+    hc::drc_check $cell
 }
 
 # One m1 stub from a bar's head to its track, with the via onto the track.
@@ -286,31 +286,6 @@ proc res_array::stub {x side track bar_y head_inner half_stub cut_width} {
 proc res_array::ring {x0 y0 x3 y3} {
     variable ring_width
     hc::tap_ring $x0 $y0 $x3 $y3 $ring_width
-}
-
-# Magic's own full DRC on the saved cell, so a drawing slip fails here
-# rather than at signoff. The cell is read back from disk afterwards because
-# a full check leaves it writing GDS without RPM, and the resistors would
-# then read back as generic poly.
-proc res_array::check {cell} {
-    set style [drc list style]
-    drc style drc(full)
-    drc on
-    select top cell
-    drc check
-    drc catchup
-    set count [drc list count total]
-    drc off
-    drc style $style
-    set why {}
-    foreach {message boxes} [drc listall why] {
-        lappend why "$message at [lrange $boxes 0 1]"
-    }
-    select clear
-    flush $cell
-    if {$count > 0} {
-        error "$cell has $count Magic DRC errors: [join $why {; }]"
-    }
 }
 
 hc::generate res_array

@@ -30,4 +30,10 @@ PARAMS_res_array_w0p35_l8_s4_k2 := w 0.35 l 8 segments 4 legs 2
 GEN_res_array_w5p73_l2_s4_k2 := res_array
 PARAMS_res_array_w5p73_l2_s4_k2 := w 5.73 l 2 segments 4 legs 2
 
-PRIMITIVES := $(DIFF_PAIRS) $(RES_ARRAYS)
+MIRRORS :=
+
+MIM_ARRAYS :=
+
+GUARD_RINGS :=
+
+PRIMITIVES := $(DIFF_PAIRS) $(RES_ARRAYS) $(MIRRORS) $(MIM_ARRAYS) $(GUARD_RINGS)
