@@ -1,8 +1,9 @@
 Design review
 =============
 
-This table follows every finding of the plan's design review (R1 to R10) and
-the cases of the second review of the plan (S1 to S3). Each row gives the case
+This table follows every finding of the plan's design review (R1 to R10), the
+cases of the second review of the plan (S1 to S3) and the findings of the
+review of the loop change (L1 to L7). Each row gives the case
 that fails, how serious it is, the fix, and the test or run that covers it.
 Most findings concern the limiting amplifier, which is not built yet. Their
 rows say so, and the part that will carry the test stands open in
@@ -183,3 +184,85 @@ where it will be built.
        input offset, and a transient of at least 10 us at +10 mV and -10 mV
        must not rail.
      - Not built yet. The rule stands in the ``unbuilt:offset_bench`` row.
+
+Review of the loop change
+-------------------------
+
+The Miller-integrator loop that answers S1 was reviewed once more, by one
+reviewer with only the requirements and the plan, who worked a behavioural
+model and SKY130 device runs. The block is not built yet, so every row below
+stands open with the part that will carry its test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - L1
+     - The kit's ``.lib`` sections ss and ff keep nominal resistance and
+       capacitance, so an own deck that loads ``.lib ss`` sizes headroom and
+       bandwidth against nominal resistors (a 0.35 x 35 um res_high_po reads
+       34.63 kOhm under ss against 35.79 kOhm at tt).
+     - serious for own decks
+     - Every own deck that runs a corner loads the files of the header of a
+       ``run.sp`` that ``signoff`` writes. ``signoff`` itself loads the
+       res and cap files in its corner runs.
+     - The hand-sizing decks must print one load's resistance at each corner
+       beside the value that ``signoff sim`` reports. Not built yet
+       (``unbuilt:hand_sizing``). The primitive check tests run at tt only,
+       where the two agree.
+   * - L2
+     - The sense drains must sit near 1.2 to 1.28 V for the feedback pair
+       and its tail, so with resistor loads A_s is at most 11.8 at ff_hot,
+       not 20.
+     - moderate
+     - A_s is budgeted at about 10.
+     - The hand-sizing loop line prints A_s at every corner. Not built yet
+       (``unbuilt:hand_sizing``).
+   * - L3
+     - The limited PRBS7 output has a mean of V_L / 127, which the loop
+       removes by shifting each edge by about T_bit / 128, and the
+       sense-pair offset adds to it. With -16.5 mV of forward offset and
+       10 mV of sense offset the model gave 5.9 %UI.
+     - moderate
+     - The full crossing-shift formula, and a sense pair sized for 3 to 4 mV
+       at 3 sigma.
+     - The eye bench's 16.5 mV case with a sense offset of the sign that
+       adds to the pattern term. Not built yet (``unbuilt:eye_bench``).
+   * - L4
+     - Above g_ms / (2 pi C_F) each sense device is diode-connected through
+       C_F, and the leak through R_F reaches the feedback pair with positive
+       sign. At A = 250 and r = 0.15 the bandwidth fell to 761 MHz.
+     - moderate
+     - About 2 pF of MiM from each sense drain to VSS.
+     - The ac bench's bandwidth and peaking with the loop closed, at every
+       corner. Not built yet (``limiting_amp:spec:bandwidth``).
+   * - L5
+     - The low corner was sized from the tt loop gain. At low R and C, cold,
+       with r up to 0.15 and A up to 250, it reaches 2 to 3.6 MHz, which
+       raised the jitter from 11.7 to 19.9 ps peak to peak at 10 mVpp.
+     - moderate
+     - R_F C_F (1 + A_s) of about 80 us at nominal, sized where the low
+       corner is highest.
+     - A hand-sizing line for the low corner at every corner, and the ac
+       bench's ``low_corner_mhz``. Not built yet (``unbuilt:hand_sizing``,
+       ``limiting_amp:spec:gain``).
+   * - L6
+     - The feedback pair's 70 uA drops 45 to 58 mV more across the stage-1
+       loads, 11 % of the 0.4 V budget, and was missing from the headroom.
+     - moderate
+     - The feedback current is counted in the stage-1 drop and gain lines.
+     - The hand-sizing headroom line. Not built yet
+       (``unbuilt:hand_sizing``).
+   * - L7
+     - The 80 % load fault's offset was doubled. It is 80 mV at the stage-1
+       output and about 27 mV at the input, against a loop range of about
+       19 mV.
+     - moderate
+     - The numbers are corrected, and the range is recorded against 27 mV.
+     - The ``load_80_psrr`` fault with ``ac.loop_vdiff_mv`` printed. Not
+       built yet (``unbuilt:fault_load_80``).
