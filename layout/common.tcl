@@ -197,12 +197,15 @@ proc hc::drc_check {cell} {
     drc check
     drc catchup
     set count [drc list count total]
-    drc off
-    drc style $style
+
+    # The reasons are read under the full style, because rules that only it
+    # holds (the latch-up rules) have no text under the default one.
     set why {}
     foreach {message boxes} [drc listall why] {
         lappend why "$message at [lrange $boxes 0 1]"
     }
+    drc off
+    drc style $style
     select clear
     flush $cell
     if {$count > 0} {
