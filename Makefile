@@ -37,7 +37,7 @@ test: all
 # 300 mismatch samples of the primitive benches, outside CI
 mc300: all
 	@status=0; \
-	for bench in pair res; do \
+	for bench in pair res mirror mim; do \
 	    signoff sim signoff/primitives.toml $$bench --samples 300 || status=1; \
 	done; \
 	exit $$status

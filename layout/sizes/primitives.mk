@@ -48,7 +48,24 @@ PARAMS_cascode_mirror_n_w5_l1_x4 := type nfet w 5 l 1 ref 4 ratio 4 cw 5 cl 1 du
 GEN_cascode_mirror_p_w4_l1_x2 := cascode_mirror
 PARAMS_cascode_mirror_p_w4_l1_x2 := type pfet w 4 l 1 ref 2 ratio 2 cw 4 cl 0.5 dummies 1
 
-MIM_ARRAYS :=
+MIM_ARRAYS := mim_array_u14_r4_c4_split mim_array_u11_r4_c4_split mim_array_u6_r2_c2 mim_array_u20_r2_c2
+MIM_SPLITS := mim_array_u14_r4_c4_split mim_array_u11_r4_c4_split
+
+# about 3.2 pF a side, offset loop C_F
+GEN_mim_array_u14_r4_c4_split := mim_array
+PARAMS_mim_array_u14_r4_c4_split := unit 14 rows 4 columns 4 split halves
+
+# about 2 pF a side, sense-pair drain capacitors
+GEN_mim_array_u11_r4_c4_split := mim_array
+PARAMS_mim_array_u11_r4_c4_split := unit 11 rows 4 columns 4 split halves
+
+# about 0.3 pF, degeneration C_S
+GEN_mim_array_u6_r2_c2 := mim_array
+PARAMS_mim_array_u6_r2_c2 := unit 6 rows 2 columns 2 split none
+
+# about 3.2 pF, bias decoupling
+GEN_mim_array_u20_r2_c2 := mim_array
+PARAMS_mim_array_u20_r2_c2 := unit 20 rows 2 columns 2 split none
 
 GUARD_RINGS :=
 
