@@ -151,9 +151,19 @@ proc netlists {} {
     if {[lsort $sizes] ne [lsort [dict keys $plants]]} {
         error "the sizes to plant ([dict keys $plants]) are not MIM_SPLITS ($sizes)"
     }
-    make_cells $sizes
+    make_cells [bench_post::size_list [file join $root layout sizes primitives.mk] MIM_ARRAYS]
     file mkdir $work
     return $sizes
+}
+
+# The bench also measures the unsplit arrays, which go in as written.
+proc unsplit_paths {} {
+    global root
+    set makefile [file join $root layout sizes primitives.mk]
+    set splits [mim_post::sizes $makefile]
+    lmap size [bench_post::size_list $makefile MIM_ARRAYS] {
+        expr {$size in $splits ? [continue] : [file join $root build spice $size.spice]}
+    }
 }
 
 # planted netlists
@@ -198,7 +208,7 @@ proc deck {header paths} {
     global root
     set lines [split [read_text [file join $root benches mim.sp]] \n]
     set deck [lindex $lines 0]\n$header
-    foreach path $paths {
+    foreach path [concat $paths [unsplit_paths]] {
         append deck ".include $path\n"
     }
     append deck [join [lrange $lines 1 end] \n]

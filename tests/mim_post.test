@@ -93,20 +93,26 @@ test mim_post-1.7 "one figure per size, as a magnitude" -body {
     "ratio_error_pct_mim_array_u14_r4_c4_split = 0.015"
     "ratio_error_pct_mim_array_u11_r4_c4_split = 0.025"} \n]
 
-test mim_post-1.8 "the deck prints every split size that the Makefile builds" -body {
+set makefile [file join $root layout sizes primitives.mk]
+set whole [lmap size [bench_post::size_list $makefile MIM_ARRAYS] {
+    expr {$size in [mim_post::sizes $makefile] ? [continue] : $size}
+}]
+
+test mim_post-1.8 "the deck prints every size that the Makefile builds" -body {
     set channel [open [file join $root benches mim.sp] r]
     set deck [read $channel]
     close $channel
     lsort [lmap {line name} [regexp -all -inline -line {^print (\S+)$} $deck] {set name}]
-} -result [lsort [concat {*}[lmap size [mim_post::sizes [file join $root layout sizes primitives.mk]] {
-    list cap_ff_${size}_a cap_ff_${size}_b half_error_pct_$size}]]]
+} -result [lsort [concat {*}[lmap size [mim_post::sizes $makefile] {
+    list cap_ff_${size}_a cap_ff_${size}_b half_error_pct_$size}] {*}[lmap size $whole {
+    string cat cap_ff_$size}]]]
 
-test mim_post-1.9 "the deck instantiates every split size by cell name" -body {
+test mim_post-1.9 "the deck instantiates every size by cell name" -body {
     set channel [open [file join $root benches mim.sp] r]
     set deck [read $channel]
     close $channel
     lsort [lmap {line cell} [regexp -all -inline -line {^X\S*\s.*\s(mim_array_\S+)$} $deck] {set cell}]
-} -result [lsort [mim_post::sizes [file join $root layout sizes primitives.mk]]]
+} -result [lsort [bench_post::size_list $makefile MIM_ARRAYS]]
 
 # the split sizes from the make include
 

@@ -67,6 +67,37 @@ PARAMS_mim_array_u6_r2_c2 := unit 6 rows 2 columns 2 split none
 GEN_mim_array_u20_r2_c2 := mim_array
 PARAMS_mim_array_u20_r2_c2 := unit 20 rows 2 columns 2 split none
 
-GUARD_RINGS :=
+GUARD_RINGS := guard_ring_psub_w5_h5_nfet guard_ring_psub_w20_h10_nfet guard_ring_psub_w40_h40_r1_nfet guard_ring_nwell_w5_h5_pfet guard_ring_nwell_w20_h10_pfet guard_ring_nwell_w40_h40_r1_pfet guard_ring_dnw_w10_h10_nfet guard_ring_dnw_w20_h20_nfet guard_ring_dnw_w40_h40_nfet
+
+GEN_guard_ring_psub_w5_h5_nfet := guard_ring
+PARAMS_guard_ring_psub_w5_h5_nfet := kind psub width 5 height 5 ring 0.5 device nfet
+
+GEN_guard_ring_psub_w20_h10_nfet := guard_ring
+PARAMS_guard_ring_psub_w20_h10_nfet := kind psub width 20 height 10 ring 0.5 device nfet
+
+# the nfet is 20 um from the ring, so it gets a local tap
+GEN_guard_ring_psub_w40_h40_r1_nfet := guard_ring
+PARAMS_guard_ring_psub_w40_h40_r1_nfet := kind psub width 40 height 40 ring 1 device nfet
+
+GEN_guard_ring_nwell_w5_h5_pfet := guard_ring
+PARAMS_guard_ring_nwell_w5_h5_pfet := kind nwell width 5 height 5 ring 0.5 device pfet
+
+GEN_guard_ring_nwell_w20_h10_pfet := guard_ring
+PARAMS_guard_ring_nwell_w20_h10_pfet := kind nwell width 20 height 10 ring 0.5 device pfet
+
+# the pfet is 20 um from the ring's contacts, so it gets a local n-tap
+GEN_guard_ring_nwell_w40_h40_r1_pfet := guard_ring
+PARAMS_guard_ring_nwell_w40_h40_r1_pfet := kind nwell width 40 height 40 ring 1 device pfet
+
+GEN_guard_ring_dnw_w10_h10_nfet := guard_ring
+PARAMS_guard_ring_dnw_w10_h10_nfet := kind dnw width 10 height 10 ring 0.5 device nfet
+
+# the nfet is within reach of the inner ring's contacts
+GEN_guard_ring_dnw_w20_h20_nfet := guard_ring
+PARAMS_guard_ring_dnw_w20_h20_nfet := kind dnw width 20 height 20 ring 0.5 device nfet
+
+# the nfet is 20 um from the ring, so it gets a local tap
+GEN_guard_ring_dnw_w40_h40_nfet := guard_ring
+PARAMS_guard_ring_dnw_w40_h40_nfet := kind dnw width 40 height 40 ring 0.5 device nfet
 
 PRIMITIVES := $(DIFF_PAIRS) $(RES_ARRAYS) $(MIRRORS) $(MIM_ARRAYS) $(GUARD_RINGS)
