@@ -111,28 +111,7 @@ proc cascode_mirror::ring {type x0 y0 x3 y3} {
     # n+ taps in one n-well that holds the whole cell
     hc::rect nwell [expr {$x0 - $well_margin}] [expr {$y0 - $well_margin}] \
         [expr {$x3 + $well_margin}] [expr {$y3 + $well_margin}]
-    set x1 [expr {$x0 + $ring_width}]
-    set y1 [expr {$y0 + $ring_width}]
-    set x2 [expr {$x3 - $ring_width}]
-    set y2 [expr {$y3 - $ring_width}]
-    foreach {a b c d} [list $x0 $y0 $x3 $y1  $x0 $y2 $x3 $y3  $x0 $y0 $x1 $y3  $x2 $y0 $x3 $y3] {
-        hc::rect nsd $a $b $c $d
-        hc::rect m1 $a $b $c $d
-    }
-    set middle [expr {$ring_width / 2.0}]
-    foreach {layer half} {li 0.165 nsc 0.085 mcon 0.085} {
-        set xa [expr {$x0 + $middle - $half}]
-        set xb [expr {$x0 + $middle + $half}]
-        set xc [expr {$x3 - $middle - $half}]
-        set xd [expr {$x3 - $middle + $half}]
-        set ya [expr {$y0 + $middle - $half}]
-        set yb [expr {$y0 + $middle + $half}]
-        set yc [expr {$y3 - $middle - $half}]
-        set yd [expr {$y3 - $middle + $half}]
-        foreach {a b c d} [list $xa $ya $xd $yb  $xa $yc $xd $yd  $xa $ya $xb $yd  $xc $ya $xd $yd] {
-            hc::rect $layer $a $b $c $d
-        }
-    }
+    hc::tap_ring $x0 $y0 $x3 $y3 $ring_width n
 }
 
 # m1 pad and via1 onto a bus, h tall

@@ -151,29 +151,29 @@ proc hc::port_label {name layer x1 y1 x2 y2} {
     magic::label $name c $layer
 }
 
-# p+ substrate tap ring with contacts along its middle, outer box given
-proc hc::tap_ring {x0 y0 x3 y3 width} {
+# a frame of one layer, outer box given
+proc hc::frame {layer x0 y0 x3 y3 width} {
     set x1 [expr {$x0 + $width}]
     set y1 [expr {$y0 + $width}]
     set x2 [expr {$x3 - $width}]
     set y2 [expr {$y3 - $width}]
     foreach {a b c d} [list $x0 $y0 $x3 $y1  $x0 $y2 $x3 $y3  $x0 $y0 $x1 $y3  $x2 $y0 $x3 $y3] {
-        hc::rect psd $a $b $c $d
-        hc::rect m1 $a $b $c $d
+        hc::rect $layer $a $b $c $d
     }
+}
+
+# p+ (type p) or n+ (type n) tap ring with contacts along its middle,
+# outer box given
+proc hc::tap_ring {x0 y0 x3 y3 width {type p}} {
+    set diffusion [dict get {p psd n nsd} $type]
+    set contact [dict get {p psc n nsc} $type]
+    hc::frame $diffusion $x0 $y0 $x3 $y3 $width
+    hc::frame m1 $x0 $y0 $x3 $y3 $width
     set middle [expr {$width / 2.0}]
-    foreach {layer half} {li 0.165 psc 0.085 mcon 0.085} {
-        set xa [expr {$x0 + $middle - $half}]
-        set xb [expr {$x0 + $middle + $half}]
-        set xc [expr {$x3 - $middle - $half}]
-        set xd [expr {$x3 - $middle + $half}]
-        set ya [expr {$y0 + $middle - $half}]
-        set yb [expr {$y0 + $middle + $half}]
-        set yc [expr {$y3 - $middle - $half}]
-        set yd [expr {$y3 - $middle + $half}]
-        foreach {a b c d} [list $xa $ya $xd $yb  $xa $yc $xd $yd  $xa $ya $xb $yd  $xc $ya $xd $yd] {
-            hc::rect $layer $a $b $c $d
-        }
+    foreach {layer half} [list li 0.165 $contact 0.085 mcon 0.085] {
+        set inset [expr {$middle - $half}]
+        hc::frame $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+            [expr {$x3 - $inset}] [expr {$y3 - $inset}] [expr {2 * $half}]
     }
 }
 

@@ -96,29 +96,6 @@ proc guard_ring::netlist {design} {
 
 # rings, drawn around a box in the current cell
 
-proc guard_ring::frame {layer x0 y0 x3 y3 width} {
-    set x1 [expr {$x0 + $width}]
-    set y1 [expr {$y0 + $width}]
-    set x2 [expr {$x3 - $width}]
-    set y2 [expr {$y3 - $width}]
-    foreach {a b c d} [list $x0 $y0 $x3 $y1  $x0 $y2 $x3 $y3  $x0 $y0 $x1 $y3  $x2 $y0 $x3 $y3] {
-        hc::rect $layer $a $b $c $d
-    }
-}
-
-# n+ tap ring with contacts along its middle, outer box given, as
-# hc::tap_ring draws the p+ one
-proc guard_ring::n_tap_ring {x0 y0 x3 y3 width} {
-    guard_ring::frame nsd $x0 $y0 $x3 $y3 $width
-    guard_ring::frame m1 $x0 $y0 $x3 $y3 $width
-    set middle [expr {$width / 2.0}]
-    foreach {layer half} {li 0.165 nsc 0.085 mcon 0.085} {
-        set inset [expr {$middle - $half}]
-        guard_ring::frame $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
-            [expr {$x3 - $inset}] [expr {$y3 - $inset}] [expr {2 * $half}]
-    }
-}
-
 # Each ring proc takes the clear box inside it and returns the ring's outer
 # box, a box on its metal for a label, the box through the middle of its
 # contact row (contact_box) and the inner edge of its metal on the left
@@ -142,11 +119,11 @@ proc guard_ring::n_ring {x0 y0 x1 y1 ring} {
     variable tap_in_well
     set well [expr {$ring + 2 * $tap_in_well}]
     set outer [list [expr {$x0 - $well}] [expr {$y0 - $well}] [expr {$x1 + $well}] [expr {$y1 + $well}]]
-    guard_ring::frame nwell {*}$outer $well
+    hc::frame nwell {*}$outer $well
     lassign $outer a b c d
     set tap [list [expr {$a + $tap_in_well}] [expr {$b + $tap_in_well}] \
         [expr {$c - $tap_in_well}] [expr {$d - $tap_in_well}]]
-    guard_ring::n_tap_ring {*}$tap $ring
+    hc::tap_ring {*}$tap $ring n
     lassign $tap a b c d
     set half [expr {$ring / 2.0}]
     return [dict create outer $outer spot [guard_ring::label_spot $a $b $ring] metal_x [expr {$a + $ring}] \
@@ -170,9 +147,9 @@ proc guard_ring::enclosure {x0 y0 x1 y1 ring} {
     set wb [expr {$b - $well_gap - $well}]
     set wc [expr {$c + $well_gap + $well}]
     set wd [expr {$d + $well_gap + $well}]
-    guard_ring::frame nwell $wa $wb $wc $wd $well
+    hc::frame nwell $wa $wb $wc $wd $well
     set in [expr {($well - $ring) / 2.0}]
-    guard_ring::n_tap_ring [expr {$wa + $in}] [expr {$wb + $in}] [expr {$wc - $in}] [expr {$wd - $in}] $ring
+    hc::tap_ring [expr {$wa + $in}] [expr {$wb + $in}] [expr {$wc - $in}] [expr {$wd - $in}] $ring n
 
     # deep n-well, ending inside the n-well ring
     hc::rect dnwell [expr {$wa + $well_outside}] [expr {$wb + $well_outside}] \
