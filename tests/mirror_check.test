@@ -49,20 +49,24 @@ proc printed {log name} {
     return [bench_post::value $value $name]
 }
 
-# The tt header that signoff writes into its run.sp, with mismatch on or off.
-proc header {mismatch seed} {
+# The header that signoff writes into its run.sp for a corner, with
+# mismatch on or off. Slow corners take high resistance and capacitance and
+# fast ones low, as in the corner table.
+proc header {mismatch seed {process tt} {temp 27}} {
     global models corners rescap
+    set rc [dict get {tt {nom nom typical typical} ss {high high high high} ff {low low low low}} $process]
+    lassign $rc res cap res_file cap_file
     set text ".param MC_MM_SWITCH=$mismatch\n.param MC_PR_SWITCH=0\n"
     append text ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
-    foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global models_fet
-            models_bjt models_diodes models_resistors models_capacitors} {
+    foreach name [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global models_fet \
+            models_bjt models_diodes models_resistors models_capacitors] {
         append text ".include [file join $models $name.spice]\n"
     }
-    append text ".include [file join $corners tt.spice]\n"
-    append text ".include [file join $corners tt specialized_cells.spice]\n"
-    append text ".include [file join $rescap res_typical__cap_typical.spice]\n"
-    append text ".include [file join $rescap res_typical__cap_typical__lin.spice]\n"
-    append text ".option seed=$seed\n.temp 27\n.param vdd=1.8\n"
+    append text ".include [file join $corners $process.spice]\n"
+    append text ".include [file join $corners $process specialized_cells.spice]\n"
+    append text ".include [file join $rescap res_${res_file}__cap_$cap_file.spice]\n"
+    append text ".include [file join $rescap res_${res_file}__cap_${cap_file}__lin.spice]\n"
+    append text ".option seed=$seed\n.temp $temp\n.param vdd=1.8\n"
     return $text
 }
 
@@ -217,6 +221,44 @@ proc pelgrom {} {
         sigma_pct [expr {100 * $gm_over_id * $finger * sqrt(1.0 / 4 + 1.0 / 4)}]]
 }
 
+# saturation margins
+
+# V_DS - V_DSAT of every mirror and cascode finger, as magnitudes, in a dict
+# of size, then finger, at one corner of the clean netlists.
+proc margins {process temp} {
+    global root work
+    set instances [dict create]
+    foreach {line name size} [regexp -all -inline -line {^X(\S+)\s.*\s(cascode_mirror_\S+)$} \
+            [read_text [file join $root benches mirror.sp]]] {
+        dict set instances $size [string tolower $name]
+    }
+    set includes [netlists 0]
+    set probes ""
+    set names [dict create]
+    foreach size [sizes] {
+        if {![dict exists $instances $size]} {
+            error "benches/mirror.sp has no instance of $size"
+        }
+        set text [read_text [file join $work clean_$size.spice]]
+        set type [expr {[string match *pfet_01v8* $text] ? "pfet" : "nfet"}]
+        foreach line [split $text \n] {
+            if {![regexp {^(X[MC][RO]\d+)\s} $line -> finger]} {
+                continue
+            }
+            set device "@m.x[dict get $instances $size].[string tolower $finger].msky130_fd_pr__${type}_01v8"
+            set name margin_[incr count]
+            append probes "let $name = abs($device\[vds\]) - abs($device\[vdsat\])\nprint $name\n"
+            dict set names $name [list $size $finger]
+        }
+    }
+    set log [ngspice_run margins_${process}_$temp [bench [header 0 1 $process $temp] $includes $probes]]
+    set result [dict create]
+    dict for {name where} $names {
+        dict set result {*}$where [printed $log $name]
+    }
+    return $result
+}
+
 test mirror_check-1.1 {the clean mirrors read inside the 1 % row} -body {
     set errors [dict get [nominal] errors]
     set worst [tcl::mathfunc::max 0 {*}[lmap value [dict values $errors] {expr {abs($value)}}]]
@@ -255,6 +297,23 @@ test mirror_check-2.1 "the $samples-sample sigma of the x1 mirror is the Pelgrom
     list [agree $sample $estimate 0.35] $sample $estimate
 } -match glob -result {1 *}
 
+test mirror_check-4.1 {every mirror and cascode finger keeps 50 mV of V_DS - V_DSAT at the outer corners} -body {
+    set short {}
+    foreach {process temp} {ss -40 ss 125 ff -40 ff 125 tt 125} {
+        dict for {size fingers} [margins $process $temp] {
+            dict for {finger margin} $fingers {
+                if {$margin < 0.05} {
+                    lappend short "$size $finger at $process $temp: [format %.3f $margin] V"
+                }
+                if {![info exists ::least] || $margin < [lindex $::least 0]} {
+                    set ::least [list $margin $size $finger $process $temp]
+                }
+            }
+        }
+    }
+    set short
+} -result {}
+
 # record of the numbers
 
 test mirror_check-3.1 {the numbers are written down} -body {
@@ -274,6 +333,9 @@ test mirror_check-3.1 {the numbers are written down} -body {
     puts $channel "finger_sigma_v = [dict get [pelgrom] finger_v]"
     puts $channel "pelgrom_sigma_pct = [dict get [pelgrom] sigma_pct]"
     puts $channel "sample_sigma_pct = [spread]"
+    if {[info exists ::least]} {
+        puts $channel "least_margin_v = [lindex $::least 0] ([lrange $::least 1 end])"
+    }
     close $channel
     file readable [file join $work numbers.txt]
 } -result 1
