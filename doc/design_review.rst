@@ -77,13 +77,16 @@ Findings of the design review
        any technology, checks the loaded technology's name afterwards, runs
        its body inside ``catch`` (``hc::run`` in ``layout/common.tcl``) and
        leaves with ``exit 1`` on any error.
-     - ``tests/kit.test``: ``nokit`` for both generators, a missing kit, a
-       finger width outside the table, a width that is not a number, an odd
-       finger count, an unknown source mode, an unknown parameter, a
-       res_high_po width the kit lacks and a garbled segment count all exit
-       non-zero with the reason in the message. The ``nokit`` fault of
-       ``signoff/primitives.toml`` plants a loader that ignores the kit and
-       must make this test fail. Built.
+     - ``tests/kit.test``: ``nokit`` for the diff pair and res array
+       generators, a missing kit, a finger width outside the table, a width
+       that is not a number, an odd finger count, an unknown source mode, an
+       unknown parameter, a res_high_po width the kit lacks and a garbled
+       segment count all exit non-zero with the reason in the message.
+       ``tests/cascode_mirror.test``, ``tests/mim_array.test`` and
+       ``tests/guard_ring.test`` do the same for the other three generators,
+       with their own garbled and out-of-range parameters. The ``nokit``
+       fault of ``signoff/primitives.toml`` plants a loader that ignores the
+       kit and must make ``tests/kit.test`` fail. Built.
    * - R6
      - Eight benches at seven corners, mismatch rows and faults were planned
        at about 137 minutes on two cores.
@@ -99,10 +102,16 @@ Findings of the design review
      - moderate
      - Devices are drawn with ``guard 0``, local taps are wired only to the
        ring's metal, and the VSS label sits on the ring.
-     - The ``guard_ring_deleted`` fault must fail LVS. Not built yet
-       (``unbuilt:guard_ring``, ``unbuilt:fault_guard_ring``). The diff pair
-       already draws its fingers with ``guard 0`` and ties its body through
-       its own substrate ring only.
+     - At the primitive level this is built. ``layout/guard_ring.tcl`` draws
+       its devices with ``guard 0`` and straps every local tap to the ring
+       metal only. The ``inner_ring_deleted`` fault of
+       ``signoff/primitives.toml`` removes the inner ring and must fail LVS of
+       the enclosure whose nfet needs a local tap, and
+       ``inner_ring_deleted_drc`` must make the generator refuse the
+       enclosure without one under LU.2.1. Both are caught in CI, and the
+       clean enclosures pass Magic's full DRC. The block's
+       ``guard_ring_deleted`` fault is not built yet
+       (``unbuilt:fault_guard_ring``).
    * - R8
      - A PRBS7 source that holds +5 mV at t = 0 is stored by the loop as
        offset, which moves the crossings by about 140 ps in opposite

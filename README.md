@@ -2,7 +2,7 @@
 
 hackle-cells is a set of SKY130 analog layout primitives for designers who need matched devices next to noisy digital logic, and a five-stage limiting amplifier (LA) built only from them, which follows the transimpedance amplifier of an optical receiver. Every primitive is drawn by a Magic Tcl generator that also writes the cell's SPICE netlist from the same parameters, so LVS compares two independent views. The cells are signed off on their extracted netlists at every corner of the specification.
 
-Today the library holds the common-centroid differential pair and the interdigitated res_high_po load array. The cascoded mirror, the MiM capacitor array, the guard rings and deep n-well enclosure, and the amplifier itself follow. Everything that is not built or not met yet is listed in `signoff/pending`.
+Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier itself follows. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Getting started
 
