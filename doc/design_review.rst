@@ -197,10 +197,11 @@ where it will be built.
 Review of the loop change
 -------------------------
 
-The Miller-integrator loop that answers S1 was reviewed once more, by one
-reviewer with only the requirements and the plan, who worked a behavioural
-model and SKY130 device runs. The block is not built yet, so every row below
-stands open with the part that will carry its test.
+The Miller-integrator loop that answers S1 changed the architecture, and the
+plan's design review ("Review of the loop change") lists seven more findings
+for it, worked there with a behavioural model and SKY130 device runs. The
+block is not built yet, so every row below stands open with the part that
+will carry its test.
 
 .. list-table::
    :header-rows: 1
