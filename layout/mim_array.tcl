@@ -361,7 +361,7 @@ proc mim_array::stack {x y from dx dy} {
         [expr {$x + 0.2 + max($dx, 0) * $reach}] [expr {$y + 0.2 + max($dy, 0) * $reach}]
 }
 
-# upper right corner of the outline, the ring's outer edge
+# right and top edges of the outline, which are the ring's outer edges
 proc mim_array::right {design} {
     variable column_gap
     variable trunk_width
