@@ -166,8 +166,7 @@ proc mim_array::draw {design} {
     set trunk_low [expr {$ring_width + $ring_gap}]
     set first_x [expr {$trunk_low + $trunk_width + $edge_space + $half_x}]
     set first_y [expr {$trunk_low + $trunk_width + $edge_space + $half_y}]
-    set right [mim_array::right $design]
-    set top [mim_array::top $design]
+    lassign [mim_array::outline $design] right top
     set trunk_high_x [expr {$right - $trunk_low}]
     set trunk_high_y [expr {$top - $trunk_low}]
 
@@ -332,12 +331,12 @@ proc mim_array::tie_dummy {placed design} {
     set stack [expr {$ring_width + 0.35}]
     if {$column == 0 || $column == $grid_columns - 1} {
         set outward [expr {$column == 0 ? -1 : 1}]
-        set ring_x [expr {$outward < 0 ? $stack : [mim_array::right $design] - $stack}]
+        set ring_x [expr {$outward < 0 ? $stack : [lindex [mim_array::outline $design] 0] - $stack}]
         hc::rect m3 $ring_x [expr {$y - $half_stub}] [expr {$x + $outward * ($half_x - 0.05)}] [expr {$y + $half_stub}]
         mim_array::stack $ring_x $y m3 $outward 0
     } else {
         set outward [expr {$row == 0 ? -1 : 1}]
-        set ring_y [expr {$outward < 0 ? $stack : [mim_array::top $design] - $stack}]
+        set ring_y [expr {$outward < 0 ? $stack : [lindex [mim_array::outline $design] 1] - $stack}]
         set plate_x [expr {$x - $sign * 0.73}]
         hc::rect m4 [expr {$plate_x - $half_stub}] $ring_y [expr {$plate_x + $half_stub}] \
             [expr {$y + $outward * ($unit / 2.0 - 0.2)}]
@@ -362,26 +361,21 @@ proc mim_array::stack {x y from dx dy} {
 }
 
 # right and top edges of the outline, which are the ring's outer edges
-proc mim_array::right {design} {
+proc mim_array::outline {design} {
     variable column_gap
-    variable trunk_width
-    variable edge_space
-    variable ring_gap
-    variable ring_width
-    set half_x [expr {[dict get $design unit] / 2.0 + 0.93}]
-    set span [expr {([dict get $design columns] + 2) * (2 * $half_x + $column_gap) - $column_gap}]
-    return [expr {2 * ($ring_width + $ring_gap + $trunk_width + $edge_space) + $span}]
-}
-
-proc mim_array::top {design} {
     variable row_gap
     variable trunk_width
     variable edge_space
     variable ring_gap
     variable ring_width
-    set half_y [expr {[dict get $design unit] / 2.0 + 0.2}]
-    set span [expr {([dict get $design rows] + 2) * (2 * $half_y + $row_gap) - $row_gap}]
-    return [expr {2 * ($ring_width + $ring_gap + $trunk_width + $edge_space) + $span}]
+    set margin [expr {2 * ($ring_width + $ring_gap + $trunk_width + $edge_space)}]
+    set unit [dict get $design unit]
+    set edges {}
+    foreach {count half gap} [list [dict get $design columns] [expr {$unit / 2.0 + 0.93}] $column_gap \
+            [dict get $design rows] [expr {$unit / 2.0 + 0.2}] $row_gap] {
+        lappend edges [expr {$margin + ($count + 2) * (2 * $half + $gap) - $gap}]
+    }
+    return $edges
 }
 
 hc::generate mim_array
