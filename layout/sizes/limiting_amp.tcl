@@ -1,0 +1,90 @@
+# Sizes of the limiting amplifier, settled by sizing/hand_sizing.tcl. The
+# hand-sizing decks, the schematic and the layout all read this table.
+#
+# Each entry is a primitive at a size that its generator draws:
+#   pair    diff_pair, split sources      w l fingers (per side)
+#   load    res_array, one leg per side   w l segments (in series)
+#   rs      res_array legs in parallel    w l segments legs
+#   cs      mim_array, unsplit            unit rows columns
+#   tail    cascode_mirror nfet, one a side, reference stacks on the bias line
+#           w l ref ratio cw cl
+
+namespace eval limiting_amp {
+    variable stages {
+        1 {
+            pair {w 2 l 0.15 fingers 16}
+            load {w 2.85 l 2.05 segments 3}
+            rs   {w 5.73 l 2.05 segments 1 legs 2}
+            cs   {unit 20 rows 1 columns 1}
+            tail {w 5 l 1 ref 2 ratio 14 cw 5 cl 0.5}
+        }
+        2 {
+            pair {w 2 l 0.15 fingers 8}
+            load {w 2.85 l 3.57 segments 4}
+            rs   {w 2.85 l 4.2 segments 1 legs 2}
+            cs   {unit 14 rows 1 columns 1}
+            tail {w 5 l 0.5 ref 1 ratio 12 cw 5 cl 0.5}
+        }
+        3 {
+            pair {w 2 l 0.15 fingers 8}
+            load {w 2.85 l 3.57 segments 4}
+            rs   {w 2.85 l 4.2 segments 1 legs 2}
+            cs   {unit 14 rows 1 columns 1}
+            tail {w 5 l 0.5 ref 1 ratio 12 cw 5 cl 0.5}
+        }
+        4 {
+            pair {w 2 l 0.15 fingers 12}
+            load {w 2.85 l 2.5 segments 3}
+            rs   {w 2.85 l 2.4 segments 1 legs 2}
+            cs   {unit 20 rows 1 columns 1}
+            tail {w 4 l 0.5 ref 2 ratio 13 cw 4 cl 0.5}
+        }
+        5 {
+            pair {w 2 l 0.15 fingers 24}
+            load {w 5.73 l 4.1 segments 2}
+            rs   {w 5.73 l 3.1 segments 1 legs 2}
+            cs   {unit 14 rows 2 columns 2}
+            tail {w 5 l 0.5 ref 3 ratio 14 cw 5 cl 0.5}
+        }
+    }
+
+    # Constant-gm cell. The tails' reference stacks on the VBN line are its
+    # diode side, fed by the pfet mirror's output. The other branch is a wide
+    # nfet with its sources on the resistor, so it runs at a lower density.
+    #   core       nfet on the resistor, at the tails' w l   w l fingers cw cl
+    #   resistor   res_array leg                              w l segments
+    #   mirror     pfet, reference in the core branch          w l ref ratio cw cl
+    #   cascode    VCASN from an nfet diode over a triode nfet, fed by one
+    #              pfet finger, and VCASP likewise, fed by an nfet finger nw wide
+    #              w l tw tl nw (nfet)  pw pl ptw ptl (pfet)
+    #   startup    res_array leg from VDD to the VBN line      w l segments
+    #   decoupling mim_array, VBN line to VSS                  unit rows columns
+    variable bias {
+        core       {w 5 l 0.5 fingers 8 cw 5 cl 0.5}
+        resistor   {w 2.85 l 3.5 segments 4}
+        mirror     {w 6 l 0.5 ref 2 ratio 8 cw 6 cl 0.5}
+        cascode    {w 2 l 0.5 tw 5 tl 0.5 nw 1 pw 1.5 pl 1 ptw 1.5 ptl 1}
+        startup    {w 0.35 l 50 segments 16}
+        decoupling {unit 20 rows 2 columns 2}
+    }
+
+    # Offset loop
+    #   rf        res_array leg, stage-5 output to the sense gate   w l segments
+    #   cf        mim_array split, sense drain to sense gate        unit rows columns
+    #   sense     diff_pair, shared source                          w l fingers
+    #   sense_load res_array leg a side                             w l segments
+    #   sense_tail cascode_mirror nfet                              w l ref ratio cw cl
+    #   drain_cap mim_array split, sense drain to VSS               unit rows columns
+    #   feedback  diff_pair, shared source, drains on stage-1 loads w l fingers
+    #   feedback_tail cascode_mirror nfet                           w l ref ratio cw cl
+    variable loop {
+        rf            {w 0.35 l 50 segments 16 legs 6}
+        cf            {unit 20 rows 2 columns 4}
+        sense         {w 2 l 1 fingers 16}
+        sense_load    {w 1.41 l 42 segments 3}
+        sense_tail    {w 1 l 1 ref 1 ratio 16 cw 2 cl 0.5}
+        drain_cap     {unit 16 rows 2 columns 4}
+        feedback      {w 1 l 0.3 fingers 2}
+        feedback_tail {w 2.5 l 1 ref 1 ratio 14 cw 2.5 cl 0.5}
+    }
+}
