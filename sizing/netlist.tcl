@@ -1,11 +1,14 @@
 # Transistor-level netlists of the limiting amplifier's parts, written from
 # layout/sizes/limiting_amp.tcl for the hand-sizing decks. Every finger is
-# its own instance, as in the primitives' netlists, and carries the drain
-# and source junctions of an unshared diffusion, 0.29 um long, so the decks
-# see the junction capacitance that a schematic without areas leaves out.
+# its own instance, as in the primitives' netlists.
+#
+# Like the primitives' netlists, the fingers carry no junction areas by
+# default, so the decks see what the schematic will see. Setting diffusion
+# to a length (0.29 um is an unshared contacted diffusion) adds the drain
+# and source junctions as a rough layout estimate.
 
 namespace eval sizing {
-    variable diffusion 0.29
+    variable diffusion 0
     variable table_keys {
         stages {pair load rs cs tail}
         pair {w l fingers}

@@ -14,8 +14,8 @@ namespace eval limiting_amp {
         1 {
             pair {w 2 l 0.15 fingers 16}
             load {w 2.85 l 2.05 segments 3}
-            rs   {w 5.73 l 2.05 segments 1 legs 2}
-            cs   {unit 20 rows 1 columns 1}
+            rs   {w 5.73 l 1.6 segments 1 legs 2}
+            cs   {unit 21 rows 1 columns 1}
             tail {w 5 l 1 ref 2 ratio 14 cw 5 cl 0.5}
         }
         2 {
@@ -68,23 +68,27 @@ namespace eval limiting_amp {
         decoupling {unit 20 rows 2 columns 2}
     }
 
-    # Offset loop
-    #   rf        res_array leg, stage-5 output to the sense gate   w l segments
-    #   cf        mim_array split, sense drain to sense gate        unit rows columns
-    #   sense     diff_pair, shared source                          w l fingers
-    #   sense_load res_array leg a side                             w l segments
-    #   sense_tail cascode_mirror nfet                              w l ref ratio cw cl
-    #   drain_cap mim_array split, sense drain to VSS               unit rows columns
-    #   feedback  diff_pair, shared source, drains on stage-1 loads w l fingers
-    #   feedback_tail cascode_mirror nfet                           w l ref ratio cw cl
+    # Offset loop, sized by sizing/loop.tcl. Every part is a primitive, each
+    # split array gives one half a side, and both tails hang their reference
+    # stacks on the VBN line like the stage tails.
+    #   rf            res_array, legs in series, half of them a side      w l segments legs
+    #   cf            mim_array split, sense drain to sense gate          unit rows columns
+    #   sense         diff_pair, shared source                            w l fingers
+    #   sense_load    res_array leg a side                                w l segments
+    #   sense_tail    cascode_mirror nfet                                 w l ref ratio cw cl
+    #   drain_cap     mim_array split, sense drain to VSS                 unit rows columns
+    #   feedback      diff_pair, shared source, drains on stage-1 outputs w l fingers
+    #   feedback_tail cascode_mirror nfet                                 w l ref ratio cw cl
+    # The sense pair runs near weak inversion so that A_s needs little drop,
+    # which keeps the feedback tail out of triode at the hot corners.
     variable loop {
-        rf            {w 0.35 l 50 segments 16 legs 6}
-        cf            {unit 20 rows 2 columns 4}
-        sense         {w 2 l 1 fingers 16}
-        sense_load    {w 1.41 l 42 segments 3}
-        sense_tail    {w 1 l 1 ref 1 ratio 16 cw 2 cl 0.5}
+        rf            {w 0.35 l 50 segments 16 legs 4}
+        cf            {unit 24 rows 2 columns 4}
+        sense         {w 4 l 1 fingers 32}
+        sense_load    {w 1.41 l 40 segments 3}
+        sense_tail    {w 1 l 1 ref 1 ratio 12 cw 2 cl 0.5}
         drain_cap     {unit 16 rows 2 columns 4}
-        feedback      {w 1 l 0.3 fingers 2}
+        feedback      {w 1 l 0.15 fingers 2}
         feedback_tail {w 2.5 l 1 ref 1 ratio 14 cw 2.5 cl 0.5}
     }
 }
