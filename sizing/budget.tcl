@@ -50,6 +50,12 @@ proc budget::parts {table} {
         dict set legs load$index [dict get $stage load]
         dict set legs rs$index [dict get $stage rs]
     }
+    foreach name {sense_tail feedback_tail} {
+        set tail [dict get $table loop $name]
+        foreach {w l} [list [dict get $tail w] [dict get $tail l] [dict get $tail cw] [dict get $tail cl]] {
+            dict set fingers [budget::key n $w $l] [list nfet $w $l 0 $tail_drain]
+        }
+    }
     set bias [dict get $table bias]
     set core [dict get $bias core]
     set w [dict get $core w]
@@ -183,6 +189,23 @@ proc budget::measure {table corner folder} {
     return $data
 }
 
+# Every cascoded tail on the VBN line, with how many cells of it there are:
+# two half-tails a stage, and the loop's sense and feedback tails.
+proc budget::tails {table} {
+    set tails {}
+    dict for {index stage} [dict get $table stages] {
+        lappend tails [dict get $stage tail] 2
+    }
+    lappend tails [dict get $table loop sense_tail] 1 [dict get $table loop feedback_tail] 1
+    return $tails
+}
+
+proc budget::tail_current {table data bias name} {
+    set tail [dict get $table loop $name]
+    set curve [dict get $data curve [budget::key n [dict get $tail w] [dict get $tail l]]]
+    return [expr {[dict get $tail ref] * [dict get $tail ratio] * [budget::current $curve [dict get $bias vbn]]}]
+}
+
 # The constant-gm cell by hand. The pfet mirror copies the core branch's
 # current ratio times into the VBN line, where the tails' reference stacks
 # and the start-up resistor meet. The core finger sits at VBN less the
@@ -201,10 +224,9 @@ proc budget::bias {table data} {
         upvar table table data data core core core_curve core_curve raised_curve raised_curve
         upvar r_bias r_bias r_start r_start ratio ratio
         set line 0.0
-        dict for {index stage} [dict get $table stages] {
-            set tail [dict get $stage tail]
+        foreach {tail count} [budget::tails $table] {
             set curve [dict get $data curve [budget::key n [dict get $tail w] [dict get $tail l]]]
-            set line [expr {$line + 2 * [dict get $tail ref] * [budget::current $curve $vbn]}]
+            set line [expr {$line + $count * [dict get $tail ref] * [budget::current $curve $vbn]}]
         }
         set start [expr {(1.8 - $vbn) / $r_start}]
         set core_current [expr {($line - $start) / $ratio}]
@@ -267,7 +289,10 @@ proc budget::stages {table data bias} {
         set finger [budget::current $mirror_curve $vbn]
         set half [expr {[dict get $tail ref] * [dict get $tail ratio] * $finger}]
         set load [dict get $data r load$index]
-        set drop [expr {$half * $load}]
+
+        # At balance half the feedback pair's tail flows in each stage-1 load.
+        set extra [expr {$index == 1 ? [budget::tail_current $table $data $bias feedback_tail] / 2 : 0.0}]
+        set drop [expr {($half + $extra) * $load}]
         set output [expr {$vdd - $drop}]
         set vgs [budget::vgs $pair_curve [expr {$half / [dict get $pair fingers]}]]
         set source [expr {$input - $vgs}]
@@ -301,10 +326,13 @@ proc budget::stages {table data bias} {
     return $lines
 }
 
-proc budget::supply {table bias stages} {
+proc budget::supply {table data bias stages} {
     set total 0.0
     dict for {index line} $stages {
         set total [expr {$total + 2 * [dict get $line half_tail_ua] * 1e-6}]
+    }
+    foreach name {sense_tail feedback_tail} {
+        set total [expr {$total + [budget::tail_current $table $data $bias $name]}]
     }
     dict with bias {}
     set total [expr {$total + $line + $core + $vcasn_branch + $vcasp_branch + $start}]
@@ -323,8 +351,8 @@ proc budget::rows {table corner folder {cut ""}} {
 
     lappend rows [dict merge [sizing::compare "bias core current (uA), $corner" \
         [expr {[dict get $bias core] * 1e6}] [dict get $cut bias_core_ua] 0.1] [dict create corner $corner]]
-    lappend rows [dict merge [sizing::compare "supply current without the loop (mA), $corner" \
-        [budget::supply $table $bias $stages] [dict get $cut idd_ma] 0.05] [dict create corner $corner]]
+    lappend rows [dict merge [sizing::compare "supply current (mA), $corner" \
+        [budget::supply $table $data $bias $stages] [dict get $cut idd_ma] 0.05] [dict create corner $corner]]
 
     set hand_db 0.0
     dict for {index line} $stages {

@@ -1,4 +1,4 @@
-* five-stage cut of the limiting amplifier with its bias, no offset loop
+* five-stage cut of the limiting amplifier with its bias and offset loop
 {{header}}
 {{netlist}}
 
@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Vcm cm 0 {{cm}}
 Vinp inp cm dc 0 ac 0.5
 Vinn inn cm dc 0 ac 0.5 180
-Xcut inp inn outp outn vdd 0 la_cut
+Xcut inp inn outp outn vdd 0 la_amp
 Cloadp outp 0 200f
 Cloadn outn 0 200f
 * The constant-gm cell also has a low state, with its cascode lines starved.
@@ -18,7 +18,7 @@ op
 let idd_ma = -i(vdd) * 1e3
 echo "idd_ma = $&idd_ma"
 {{op_probes}}
-ac dec 200 1e6 2e10
+ac dec 200 1e6 1e11
 let gain = db(v(outp) - v(outn))
 meas ac gain_db find gain at=100e6
 let down = gain_db - 3

@@ -1,9 +1,11 @@
-# The five-stage cut: operating point, headroom, tail margins, gain and
-# bandwidth of the stages and the bias, one ngspice run a corner
+# The five-stage cut: the stages, the bias and the offset loop at
+# transistor level. Operating point, headroom, tail margins, and gain and
+# bandwidth with the loop closed, one ngspice run a corner.
 
 namespace eval cut {
     variable here [file dirname [file normalize [info script]]]
 }
+source [file join $cut::here loop.tcl]
 
 proc cut::device {path finger {type nfet}} {
     return "@m.xcut.$path$finger.msky130_fd_pr__${type}_01v8"
@@ -47,6 +49,7 @@ proc cut::op_probes {table} {
             append text "let next = $margin\nif next < margin\n  let margin = next\nend\n"
         }
         append text [cut::echo tail_margin_mv_$index "margin * 1e3"]
+        append text [cut::echo tail_sum_mv_$index "([join [lrange $margins 0 1] { + }]) * 1e3"]
     }
 
     set bias [dict get $table bias]
@@ -69,6 +72,9 @@ proc cut::ac_probes {table} {
         lassign $previous inp inn
         append text "let stage = db(v($outp) - v($outn)) - db(v($inp) - v($inn))\n"
         append text "meas ac stage_db_$index find stage at=100e6\n"
+        append text "let down = stage_db_$index - 3\n"
+        append text "meas ac stage_bw_hz_$index when stage=down fall=1 from=100e6\n"
+        append text [cut::echo stage_bw_mhz_$index "stage_bw_hz_$index / 1e6"]
         set previous [list $outp $outn]
     }
     return $text
@@ -80,12 +86,12 @@ proc cut::deck {table corner {rc ""} {cm 1.4}} {
     set template [read $channel]
     close $channel
     return [sizing::fill $template [dict create \
-        header [sizing::header $corner $rc] netlist [sizing::cut $table] cm $cm \
+        header [sizing::header $corner $rc] netlist [loop::amplifier $table] cm $cm \
         op_probes [cut::op_probes $table] ac_probes [cut::ac_probes $table]]]
 }
 
 variable cut::names {idd_ma gain_db bw_mhz peaking_db bias_core_ua bias_line_ua vbn vcasn vcasp}
-variable cut::stage_names {out_cm drop_mv source gm_ms half_tail_ua tail_margin_mv stage_db}
+variable cut::stage_names {out_cm drop_mv source gm_ms half_tail_ua tail_margin_mv tail_sum_mv stage_db stage_bw_mhz}
 
 # Runs the cut at one corner and returns its figures as a dict.
 proc cut::run {table corner folder {rc ""} {cm 1.4}} {

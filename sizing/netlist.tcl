@@ -190,21 +190,3 @@ proc sizing::bias {bias} {
     append text ".ends la_bias\n"
     return $text
 }
-
-# The five stages and the bias, without the offset loop
-proc sizing::cut {table} {
-    set text [sizing::bias [dict get $table bias]]
-    dict for {index stage} [dict get $table stages] {
-        append text [sizing::stage $index $stage]
-    }
-    append text ".subckt la_cut INP INN OUTP OUTN VDD VSS\n"
-    append text "Xbias VDD VSS VBN VCASN VCASP la_bias\n"
-    set inputs {INP INN}
-    dict for {index stage} [dict get $table stages] {
-        set outputs [expr {$index == 5 ? {OUTP OUTN} : [list o${index}p o${index}n]}]
-        append text "Xs$index [join $inputs] [join $outputs] VDD VSS VBN VCASN la_stage$index\n"
-        set inputs $outputs
-    }
-    append text ".ends la_cut\n"
-    return $text
-}
