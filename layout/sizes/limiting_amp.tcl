@@ -22,27 +22,27 @@ namespace eval limiting_amp {
             pair {w 2 l 0.15 fingers 8}
             load {w 2.85 l 3.57 segments 4}
             rs   {w 2.85 l 4.2 segments 1 legs 2}
-            cs   {unit 14 rows 1 columns 1}
+            cs   {unit 15 rows 1 columns 1}
             tail {w 5 l 0.5 ref 1 ratio 12 cw 5 cl 0.5}
         }
         3 {
             pair {w 2 l 0.15 fingers 8}
             load {w 2.85 l 3.57 segments 4}
             rs   {w 2.85 l 4.2 segments 1 legs 2}
-            cs   {unit 14 rows 1 columns 1}
+            cs   {unit 15 rows 1 columns 1}
             tail {w 5 l 0.5 ref 1 ratio 12 cw 5 cl 0.5}
         }
         4 {
             pair {w 2 l 0.15 fingers 12}
             load {w 2.85 l 2.5 segments 3}
-            rs   {w 2.85 l 2.4 segments 1 legs 2}
-            cs   {unit 20 rows 1 columns 1}
+            rs   {w 2.85 l 2.3 segments 1 legs 2}
+            cs   {unit 21 rows 1 columns 1}
             tail {w 4 l 0.5 ref 2 ratio 13 cw 4 cl 0.5}
         }
         5 {
             pair {w 2 l 0.15 fingers 24}
             load {w 5.73 l 4.1 segments 2}
-            rs   {w 5.73 l 3.1 segments 1 legs 2}
+            rs   {w 5.73 l 3 segments 1 legs 2}
             cs   {unit 14 rows 2 columns 2}
             tail {w 5 l 0.5 ref 3 ratio 14 cw 5 cl 0.5}
         }
