@@ -29,10 +29,13 @@ Findings of the design review
      - Every stage input stays at or above 1.35 V at the slow corners with
        high resistance, so the nominal drop is at most 0.4 V. Tails are
        low-voltage cascodes.
-     - The hand-sizing headroom line at ss_cold and ff_hot, and
-       ``ac.tail_margin_mv`` at every corner. Not built yet: the hand-sizing
-       script (``unbuilt:hand_sizing``) and the ac bench
-       (``limiting_amp:spec:*``).
+     - The hand-sizing headroom line (``tests/hand_sizing.test``, the cut at
+       all seven corners): every tail keeps at least 41 mV of V_DS - V_DSAT,
+       and every stage output stays at or above 1.35 V at ss_cold. At ss_hot
+       the outputs sit at 1.32 to 1.35 V, a listed miss
+       (``cut-headroom-ss_hot``), because res_high_po reads about 18 % high
+       there while the constant-g_m current stays near its tt value.
+       ``ac.tail_margin_mv`` is not built yet (``limiting_amp:spec:*``).
    * - R2
      - With a fixed reference current the per-stage gain spreads 1.68 times
        between ss_cold and ff_hot, so a sweep gave 40.4 dB at ff_hot and
@@ -41,20 +44,24 @@ Findings of the design review
      - Tails come from a constant-g_m bias on a res_high_po resistor, stages
        are sized at ff_hot first with D at most 1.5, and the nominal tail
        total is about 3.5 mA.
-     - The hand-sizing five-stage cut at ss_cold and ff_hot, the settling
-       bench's start-up at every corner, and the gain, bandwidth and
-       supply-current rows at all seven corners. Not built yet
-       (``unbuilt:hand_sizing``, ``unbuilt:settling_bench``,
-       ``limiting_amp:spec:gain``, ``bandwidth``, ``supply_current``).
+     - The hand-sizing five-stage cut with real tails, bias and loop at all
+       seven corners (``tests/hand_sizing.test``): at least 45.6 dB and
+       1156 MHz at schematic level, 5.12 mA at ff_hot. The gain spreads
+       1.9 dB over the corners. Not built yet: the settling bench's start-up
+       (``unbuilt:settling_bench``) and the rows on the block
+       (``limiting_amp:spec:gain``, ``bandwidth``, ``supply_current``).
    * - R3
      - The tabled stage 1 alone gave 341 uV of noise at ff_hot for a 0.72 GHz
        cascade. Split half-tails carried 46 % of the noise power and R_S 21 %.
      - serious
      - Stage 1 keeps D at 1.2 or below and uses long-channel, low-g_m
        half-tails.
-     - A stage-1 noise line in hand sizing compared with ``.noise`` on one
-       stage, and the noise row at every corner. Not built yet
-       (``unbuilt:hand_sizing``, ``limiting_amp:spec:noise``).
+     - The stage-1 noise line against ``.noise`` on stage 1 at tt, ss_cold
+       and ff_hot (``tests/hand_noise.test``): the total agrees within 2 %
+       and every part's share within 15 %. Stage 1 gives at most 218 uVrms,
+       flicker included, with D = 1.18 to 1.19 and the half-tails at 4 to
+       5 % of the noise power. The noise row on the block is not built yet
+       (``limiting_amp:spec:noise``).
    * - R4
      - A quarter tail width in stage 3, and one stage-1 load at 80 %, may
        leave every row met, and a missed fault had no pending row, so CI
@@ -139,9 +146,11 @@ Findings of the design review
      - r = g_mf / G_m1 stays between 0.05 and 0.15 at every corner, the loop
        gain is at least 14 at ff_hot, RC is about 9 us at the low-R, low-C
        corner, and the filters' 8,900 um2 is in the area budget.
-     - The offset and area rows, and a loop line in hand sizing that prints r
-       and the loop gain at every corner. Not built yet
-       (``unbuilt:hand_sizing``, ``unbuilt:offset_bench``).
+     - The loop line in hand sizing (``tests/hand_loop.test``) prints r and
+       the loop gain at every corner against the closed-loop operating point:
+       r = 0.105 to 0.115, loop gain at least 136. The offset and area rows
+       are not built yet (``unbuilt:offset_bench``,
+       ``limiting_amp:spec:*``).
 
 Cases of the second review
 --------------------------
@@ -221,18 +230,22 @@ will carry its test.
      - Every own deck that runs a corner loads the files of the header of a
        ``run.sp`` that ``signoff`` writes. ``signoff`` itself loads the
        res and cap files in its corner runs.
-     - The hand-sizing decks must print one load's resistance at each corner
-       beside the value that ``signoff sim`` reports. Not built yet
-       (``unbuilt:hand_sizing``). The primitive check tests run at tt only,
-       where the two agree.
+     - ``sizing/spice.tcl`` writes the header of signoff's ``run.sp``.
+       ``tests/hand_sizing.test`` compares its include lines with a fresh
+       ``signoff sim`` run at ss_cold and ff_hot, and prints one stage-1 load
+       from our own deck beside the value from ``signoff sim`` (1251.8 Ohm at
+       ss_cold, 1016.1 Ohm at ff_hot, equal to the printed digit), and fails
+       above 1 %.
    * - L2
      - The sense drains must sit near 1.2 to 1.28 V for the feedback pair
        and its tail, so with resistor loads A_s is at most 11.8 at ff_hot,
        not 20.
      - moderate
      - A_s is budgeted at about 10.
-     - The hand-sizing loop line prints A_s at every corner. Not built yet
-       (``unbuilt:hand_sizing``).
+     - The hand-sizing loop line prints A_s at every corner
+       (``tests/hand_loop.test``). With the feedback tail's headroom kept
+       positive A_s is 6.2 (ss_cold) to 8.6 (ff_hot), below the plan's 10, so
+       r A_s is 0.71 to 0.97.
    * - L3
      - The limited PRBS7 output has a mean of V_L / 127, which the loop
        removes by shifting each edge by about T_bit / 128, and the
@@ -258,16 +271,18 @@ will carry its test.
      - moderate
      - R_F C_F (1 + A_s) of about 80 us at nominal, sized where the low
        corner is highest.
-     - A hand-sizing line for the low corner at every corner, and the ac
-       bench's ``low_corner_mhz``. Not built yet (``unbuilt:hand_sizing``,
-       ``limiting_amp:spec:gain``).
+     - The hand-sizing low-corner line at every corner, against the closed
+       loop's own low corner (``tests/hand_loop.test``): at most 0.49 MHz
+       (ff_cold). The ac bench's ``low_corner_mhz`` is not built yet
+       (``limiting_amp:spec:gain``).
    * - L6
      - The feedback pair's 70 uA drops 45 to 58 mV more across the stage-1
        loads, 11 % of the 0.4 V budget, and was missing from the headroom.
      - moderate
      - The feedback current is counted in the stage-1 drop and gain lines.
-     - The hand-sizing headroom line. Not built yet
-       (``unbuilt:hand_sizing``).
+     - The hand-sizing headroom and gain lines include the feedback pair
+       (``sizing/budget.tcl``, and the cut with the loop closed). It adds 37
+       to 52 mV to the stage-1 drop.
    * - L7
      - The 80 % load fault's offset was doubled. It is 80 mV at the stage-1
        output and about 27 mV at the input, against a loop range of about

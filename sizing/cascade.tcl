@@ -39,16 +39,8 @@ namespace eval cascade {
 
 # input checks
 
-proc cascade::number {what value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] \
-            || [string match -nocase *inf* $value]} {
-        error "$what '$value' is not a number"
-    }
-    return [expr {double($value)}]
-}
-
 proc cascade::check_count {count} {
-    set count [cascade::number "stage count" $count]
+    set count [sizing::number "stage count" $count]
     if {$count < 1} {
         error "stage count $count is below 1"
     }
@@ -56,7 +48,7 @@ proc cascade::check_count {count} {
 }
 
 proc cascade::check_gain {gain} {
-    set gain [cascade::number "total gain" $gain]
+    set gain [sizing::number "total gain" $gain]
     if {$gain <= 1} {
         error "total gain $gain is not above 1"
     }
@@ -64,7 +56,7 @@ proc cascade::check_gain {gain} {
 }
 
 proc cascade::from_db {db} {
-    return [expr {pow(10.0, [cascade::number "gain in dB" $db] / 20.0)}]
+    return [expr {pow(10.0, [sizing::number "gain in dB" $db] / 20.0)}]
 }
 
 # hand formulas
@@ -82,14 +74,14 @@ proc cascade::optimum {gain} {
 
 # omega_-3dB = B sqrt(2^(1/N) - 1) / A_tot^(1/N)
 proc cascade::bandwidth {product gain count} {
-    set product [cascade::number "gain-bandwidth product" $product]
+    set product [sizing::number "gain-bandwidth product" $product]
     set gain [cascade::check_gain $gain]
     return [expr {$product * [cascade::ratio $count] / pow($gain, 1.0 / [cascade::check_count $count])}]
 }
 
 # omega_max = 0.9 B / sqrt(2 ln A_tot) * A_tot^(-1 / (2 ln A_tot)), as the notes give it
 proc cascade::notes_peak {product gain} {
-    set product [cascade::number "gain-bandwidth product" $product]
+    set product [sizing::number "gain-bandwidth product" $product]
     set optimum [cascade::optimum $gain]
     return [expr {0.9 * $product / sqrt($optimum) * pow($gain, -1.0 / $optimum)}]
 }
@@ -115,7 +107,7 @@ proc cascade::best_n {bandwidths} {
         if {![string is integer -strict $count] || $count < 1} {
             error "stage count '$count' is not a whole number from 1"
         }
-        cascade::number "bandwidth at N = $count" $value
+        sizing::number "bandwidth at N = $count" $value
     }
     lassign [sizing::extreme $bandwidths greatest] best
     foreach neighbour [list [expr {$best - 1}] [expr {$best + 1}]] {

@@ -11,10 +11,6 @@ proc cut::device {path finger {type nfet}} {
     return "@m.xcut.$path$finger.msky130_fd_pr__${type}_01v8"
 }
 
-proc cut::echo {name expression} {
-    return "let $name = $expression\necho \"$name = \$&$name\"\n"
-}
-
 proc cut::outputs {index} {
     if {$index == 5} {
         return {outp outn}
@@ -31,11 +27,11 @@ proc cut::op_probes {table} {
         set tail [dict get $stage tail]
         set count [expr {[dict get $tail ref] * [dict get $tail ratio]}]
 
-        append text [cut::echo out_cm_$index "(v($outp) + v($outn)) / 2"]
-        append text [cut::echo drop_mv_$index "(v(vdd) - out_cm_$index) * 1e3"]
-        append text [cut::echo source_$index "v(xcut.xs$index.s1)"]
-        append text [cut::echo gm_ms_$index "[cut::device xs$index.xa 1]\[gm\] * $fingers * 1e3"]
-        append text [cut::echo half_tail_ua_$index "[cut::device xs$index.xt1mo 1]\[id\] * $count * 1e6"]
+        append text [sizing::echo out_cm_$index "(v($outp) + v($outn)) / 2"]
+        append text [sizing::echo drop_mv_$index "(v(vdd) - out_cm_$index) * 1e3"]
+        append text [sizing::echo source_$index "v(xcut.xs$index.s1)"]
+        append text [sizing::echo gm_ms_$index "[cut::device xs$index.xa 1]\[gm\] * $fingers * 1e3"]
+        append text [sizing::echo half_tail_ua_$index "[cut::device xs$index.xt1mo 1]\[id\] * $count * 1e6"]
 
         # least V_DS - V_DSAT of the four tail devices
         set margins {}
@@ -48,18 +44,18 @@ proc cut::op_probes {table} {
         foreach margin [lrange $margins 1 end] {
             append text "let next = $margin\nif next < margin\n  let margin = next\nend\n"
         }
-        append text [cut::echo tail_margin_mv_$index "margin * 1e3"]
-        append text [cut::echo tail_sum_mv_$index "([join [lrange $margins 0 1] { + }]) * 1e3"]
+        append text [sizing::echo tail_margin_mv_$index "margin * 1e3"]
+        append text [sizing::echo tail_sum_mv_$index "([join [lrange $margins 0 1] { + }]) * 1e3"]
     }
 
     set bias [dict get $table bias]
     set core [dict get $bias core fingers]
-    append text [cut::echo bias_core_ua "[cut::device xbias.xcore 1]\[id\] * $core * 1e6"]
+    append text [sizing::echo bias_core_ua "[cut::device xbias.xcore 1]\[id\] * $core * 1e6"]
     set out [expr {[dict get $bias mirror ref] * [dict get $bias mirror ratio]}]
-    append text [cut::echo bias_line_ua "[cut::device xbias.xpmo 1 pfet]\[id\] * $out * -1e6"]
-    append text [cut::echo vbn "v(xcut.vbn)"]
-    append text [cut::echo vcasn "v(xcut.vcasn)"]
-    append text [cut::echo vcasp "v(xcut.vcasp)"]
+    append text [sizing::echo bias_line_ua "[cut::device xbias.xpmo 1 pfet]\[id\] * $out * -1e6"]
+    append text [sizing::echo vbn "v(xcut.vbn)"]
+    append text [sizing::echo vcasn "v(xcut.vcasn)"]
+    append text [sizing::echo vcasp "v(xcut.vcasp)"]
     return $text
 }
 
@@ -74,7 +70,7 @@ proc cut::ac_probes {table} {
         append text "meas ac stage_db_$index find stage at=100e6\n"
         append text "let down = stage_db_$index - 3\n"
         append text "meas ac stage_bw_hz_$index when stage=down fall=1 from=100e6\n"
-        append text [cut::echo stage_bw_mhz_$index "stage_bw_hz_$index / 1e6"]
+        append text [sizing::echo stage_bw_mhz_$index "stage_bw_hz_$index / 1e6"]
         set previous [list $outp $outn]
     }
     return $text

@@ -42,35 +42,17 @@ namespace eval degeneration {
     variable capacitance_tolerance 0.01
 }
 
-# input checks
-
-proc degeneration::number {what value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] \
-            || [string match -nocase *inf* $value]} {
-        error "$what '$value' is not a number"
-    }
-    return [expr {double($value)}]
-}
-
-proc degeneration::positive {what value} {
-    set value [degeneration::number $what $value]
-    if {$value <= 0} {
-        error "$what $value is not above zero"
-    }
-    return $value
-}
-
 # hand formulas
 
 # D = 1 + g_m R_S / 2, R_S the whole resistor between the sources
 proc degeneration::factor {gm rs} {
-    return [expr {1.0 + [degeneration::positive g_m $gm] * [degeneration::positive R_S $rs] / 2.0}]
+    return [expr {1.0 + [sizing::positive g_m $gm] * [sizing::positive R_S $rs] / 2.0}]
 }
 
 # f_z = 1 / (2 pi R_S C_S), C_S the whole capacitor between the sources
 proc degeneration::zero {rs cs} {
-    set rs [degeneration::positive R_S $rs]
-    set cs [degeneration::positive C_S $cs]
+    set rs [sizing::positive R_S $rs]
+    set cs [sizing::positive C_S $cs]
     return [expr {1.0 / (2.0 * acos(-1) * $rs * $cs)}]
 }
 
@@ -92,8 +74,8 @@ proc degeneration::midpoint {gm rs cs} {
 proc degeneration::mim {unit count} {
     variable mim_area
     variable mim_grow
-    set unit [degeneration::positive "MiM unit" $unit]
-    set count [degeneration::positive "MiM count" $count]
+    set unit [sizing::positive "MiM unit" $unit]
+    set count [sizing::positive "MiM count" $count]
     return [expr {$count * $mim_area * ($unit + $mim_grow) ** 2}]
 }
 
@@ -187,7 +169,7 @@ proc degeneration::figures {log} {
     variable names
     set figures [dict create]
     foreach name $names {
-        dict set figures $name [degeneration::positive $name [sizing::value $log $name]]
+        dict set figures $name [sizing::positive $name [sizing::value $log $name]]
     }
     return $figures
 }
@@ -204,8 +186,8 @@ proc degeneration::source_gm {figures} {
 # R_D || r_o with the sources tied and about R_D || D r_o with R_S, so the
 # bandwidth gain is (D + g_ds R_D) / (1 + g_ds R_D), D when r_o is large.
 proc degeneration::bandwidth_gain {factor gds rd} {
-    set factor [degeneration::positive D $factor]
-    set load [expr {[degeneration::positive g_ds $gds] * [degeneration::positive R_D $rd]}]
+    set factor [sizing::positive D $factor]
+    set load [expr {[sizing::positive g_ds $gds] * [sizing::positive R_D $rd]}]
     return [expr {($factor + $load) / (1.0 + $load)}]
 }
 

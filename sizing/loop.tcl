@@ -42,47 +42,23 @@ namespace eval loop {
 
 # checked inputs
 
-proc loop::number {what value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] \
-            || [string match -nocase *inf* $value]} {
-        error "$what '$value' is not a number"
-    }
-    return [expr {double($value)}]
-}
-
-proc loop::positive {what value} {
-    set value [loop::number $what $value]
-    if {$value <= 0} {
-        error "$what $value is not above zero"
-    }
-    return $value
-}
-
-proc loop::not_negative {what value} {
-    set value [loop::number $what $value]
-    if {$value < 0} {
-        error "$what $value is below zero"
-    }
-    return $value
-}
-
 # hand formulas, SI units
 
 # D1 = 1 + (g_m1 + g_mb1 + g_ds1) R_S / 2. The pair's sources sit about
 # 0.5 V over its p-well, so the body effect is kept beside the notes' g_m.
 proc loop::degeneration {gm gmb gds rs} {
-    set gm [loop::positive g_m1 $gm]
-    set gmb [loop::not_negative g_mb1 $gmb]
-    set gds [loop::not_negative g_ds1 $gds]
-    set rs [loop::positive R_S $rs]
+    set gm [sizing::positive g_m1 $gm]
+    set gmb [sizing::not_negative g_mb1 $gmb]
+    set gds [sizing::not_negative g_ds1 $gds]
+    set rs [sizing::positive R_S $rs]
     return [expr {1.0 + ($gm + $gmb + $gds) * $rs / 2.0}]
 }
 
 # r = g_mf / G_m1 with G_m1 = g_m1 / D1
 proc loop::ratio {gmf gm1 degeneration} {
-    set gmf [loop::positive g_mf $gmf]
-    set gm1 [loop::positive g_m1 $gm1]
-    set degeneration [loop::positive D1 $degeneration]
+    set gmf [sizing::positive g_mf $gmf]
+    set gm1 [sizing::positive g_m1 $gm1]
+    set degeneration [sizing::positive D1 $degeneration]
     if {$degeneration < 1} {
         error "D1 $degeneration is below 1"
     }
@@ -91,27 +67,27 @@ proc loop::ratio {gmf gm1 degeneration} {
 
 # A_s = g_ms (R_L || r_o)
 proc loop::sense_gain {gms load gds} {
-    set gms [loop::positive g_ms $gms]
-    set load [loop::positive "sense load" $load]
-    set gds [loop::not_negative g_ds $gds]
+    set gms [sizing::positive g_ms $gms]
+    set load [sizing::positive "sense load" $load]
+    set gds [sizing::not_negative g_ds $gds]
     return [expr {$gms / (1.0 / $load + $gds)}]
 }
 
 # T0 = A A_s r
 proc loop::loop_gain {gain sense ratio} {
-    return [expr {[loop::positive A $gain] * [loop::positive A_s $sense] * [loop::positive r $ratio]}]
+    return [expr {[sizing::positive A $gain] * [sizing::positive A_s $sense] * [sizing::positive r $ratio]}]
 }
 
 # The excess delay of the loop at f_low: the RHP zero C_F / g_ms, the drain
 # pole C_d / (g_ms + 1/R_L) and R_F with its own capacitance C_RF spread
 # along it, R_F C_RF / 6.
 proc loop::excess_delay {gms load cf cd rf crf} {
-    set gms [loop::positive g_ms $gms]
-    set load [loop::positive "sense load" $load]
-    set cf [loop::positive C_F $cf]
-    set cd [loop::not_negative C_d $cd]
-    set rf [loop::positive R_F $rf]
-    set crf [loop::not_negative C_RF $crf]
+    set gms [sizing::positive g_ms $gms]
+    set load [sizing::positive "sense load" $load]
+    set cf [sizing::positive C_F $cf]
+    set cd [sizing::not_negative C_d $cd]
+    set rf [sizing::positive R_F $rf]
+    set crf [sizing::not_negative C_RF $crf]
     return [expr {$cf / $gms + $cd / ($gms + 1.0 / $load) + $rf * $crf / 6.0}]
 }
 
@@ -120,9 +96,9 @@ proc loop::excess_delay {gms load cf cd rf crf} {
 # gain A / (1 + T) is 3 dB under A where f_c / f = sin phi + sqrt(1 + sin^2 phi).
 proc loop::low_corner {gain sense ratio rf cf {delay 0}} {
     set product [loop::loop_gain $gain $sense $ratio]
-    set rf [loop::positive R_F $rf]
-    set cf [loop::positive C_F $cf]
-    set delay [loop::not_negative "excess delay" $delay]
+    set rf [sizing::positive R_F $rf]
+    set cf [sizing::positive C_F $cf]
+    set delay [sizing::not_negative "excess delay" $delay]
     set crossing [expr {$product / (2.0 * acos(-1) * $rf * $cf * (1.0 + $sense))}]
     set low $crossing
     for {set step 0} {$step < 20} {incr step} {
@@ -137,25 +113,25 @@ proc loop::low_corner {gain sense ratio rf cf {delay 0}} {
 
 # g_ms / (2 pi C_F)
 proc loop::rhp_zero {gms cf} {
-    return [expr {[loop::positive g_ms $gms] / (2.0 * acos(-1) * [loop::positive C_F $cf])}]
+    return [expr {[sizing::positive g_ms $gms] / (2.0 * acos(-1) * [sizing::positive C_F $cf])}]
 }
 
 # The feedback pair fully steered puts its whole tail current I_f into one
 # stage-1 load, which stage 1 matches with G_m1 times this input offset.
 proc loop::range {current gm1 degeneration} {
-    set current [loop::positive "feedback current" $current]
-    set gm1 [loop::positive g_m1 $gm1]
-    set degeneration [loop::positive D1 $degeneration]
+    set current [sizing::positive "feedback current" $current]
+    set gm1 [sizing::positive g_m1 $gm1]
+    set degeneration [sizing::positive D1 $degeneration]
     return [expr {$current * $degeneration / $gm1}]
 }
 
 # At balance half the feedback current flows in each stage-1 load.
 proc loop::extra_drop {current load} {
-    return [expr {[loop::positive "feedback current" $current] / 2.0 * [loop::positive "stage-1 load" $load]}]
+    return [expr {[sizing::positive "feedback current" $current] / 2.0 * [sizing::positive "stage-1 load" $load]}]
 }
 
 proc loop::from_db {db} {
-    return [expr {pow(10.0, [loop::number "gain in dB" $db] / 20.0)}]
+    return [expr {pow(10.0, [sizing::number "gain in dB" $db] / 20.0)}]
 }
 
 # netlist
@@ -286,10 +262,6 @@ proc loop::device {path {finger 1}} {
     return "@m.xamp.$path$finger.msky130_fd_pr__nfet_01v8"
 }
 
-proc loop::echo {name expression} {
-    return "let $name = $expression\necho \"$name = \$&$name\"\n"
-}
-
 # least V_DS - V_DSAT over a list of {device drain source}
 proc loop::margin {name devices} {
     set margins [lmap item $devices {
@@ -300,7 +272,7 @@ proc loop::margin {name devices} {
     foreach margin [lrange $margins 1 end] {
         append text "let next = $margin\nif next < margin\n  let margin = next\nend\n"
     }
-    append text [loop::echo $name "margin * 1e3"]
+    append text [sizing::echo $name "margin * 1e3"]
     return $text
 }
 
@@ -315,22 +287,22 @@ proc loop::op_probes {table} {
     set sense_tail [expr {[dict get $loop sense_tail ref] * [dict get $loop sense_tail ratio]}]
 
     set text ""
-    append text [loop::echo gm1 "[loop::device xs1.xa]\[gm\] * $pair"]
-    append text [loop::echo gmb1 "[loop::device xs1.xa]\[gmbs\] * $pair"]
-    append text [loop::echo gds1 "[loop::device xs1.xa]\[gds\] * $pair"]
-    append text [loop::echo half_tail1 "[loop::device xs1.xt1mo]\[id\] * $half_tail"]
-    append text [loop::echo out_cm1 "(v(xamp.o1p) + v(xamp.o1n)) / 2"]
-    append text [loop::echo drop1 "v(vdd) - out_cm1"]
+    append text [sizing::echo gm1 "[loop::device xs1.xa]\[gm\] * $pair"]
+    append text [sizing::echo gmb1 "[loop::device xs1.xa]\[gmbs\] * $pair"]
+    append text [sizing::echo gds1 "[loop::device xs1.xa]\[gds\] * $pair"]
+    append text [sizing::echo half_tail1 "[loop::device xs1.xt1mo]\[id\] * $half_tail"]
+    append text [sizing::echo out_cm1 "(v(xamp.o1p) + v(xamp.o1n)) / 2"]
+    append text [sizing::echo drop1 "v(vdd) - out_cm1"]
 
-    append text [loop::echo gms "[loop::device xloop.xsa]\[gm\] * $sense"]
-    append text [loop::echo gds_sense "[loop::device xloop.xsa]\[gds\] * $sense"]
-    append text [loop::echo sense_id "[loop::device xloop.xsa]\[id\] * $sense"]
-    append text [loop::echo sense_cm "(v(xamp.xloop.dp) + v(xamp.xloop.dn)) / 2"]
-    append text [loop::echo sense_load "(v(vdd) - v(xamp.xloop.dp)) / sense_id"]
-    append text [loop::echo sense_tail_id "[loop::device xloop.xstmo]\[id\] * $sense_tail"]
-    append text [loop::echo gmf "[loop::device xloop.xfa]\[gm\] * $feedback"]
-    append text [loop::echo feedback_id "[loop::device xloop.xftmo]\[id\] * $feedback_tail"]
-    append text [loop::echo loop_vdiff_mv "(v(xamp.xloop.dp) - v(xamp.xloop.dn)) * 1e3"]
+    append text [sizing::echo gms "[loop::device xloop.xsa]\[gm\] * $sense"]
+    append text [sizing::echo gds_sense "[loop::device xloop.xsa]\[gds\] * $sense"]
+    append text [sizing::echo sense_id "[loop::device xloop.xsa]\[id\] * $sense"]
+    append text [sizing::echo sense_cm "(v(xamp.xloop.dp) + v(xamp.xloop.dn)) / 2"]
+    append text [sizing::echo sense_load "(v(vdd) - v(xamp.xloop.dp)) / sense_id"]
+    append text [sizing::echo sense_tail_id "[loop::device xloop.xstmo]\[id\] * $sense_tail"]
+    append text [sizing::echo gmf "[loop::device xloop.xfa]\[gm\] * $feedback"]
+    append text [sizing::echo feedback_id "[loop::device xloop.xftmo]\[id\] * $feedback_tail"]
+    append text [sizing::echo loop_vdiff_mv "(v(xamp.xloop.dp) - v(xamp.xloop.dn)) * 1e3"]
 
     append text [loop::margin feedback_margin_mv {
         {xloop.xfa xamp.o1n xamp.xloop.fs}
@@ -398,8 +370,8 @@ proc loop::line {figures gain_db} {
     set ratio [loop::ratio $gmf $gm1 $degeneration]
     set sense [loop::sense_gain $gms $sense_load $gds_sense]
     set delay [loop::excess_delay $gms $sense_load $cf_f $cd_f $r_f $crf_f]
-    set load1 [expr {[loop::positive "stage-1 drop" $drop1] \
-        / ([loop::positive "stage-1 half tail" $half_tail1] + [loop::positive "feedback current" $feedback_id] / 2.0)}]
+    set load1 [expr {[sizing::positive "stage-1 drop" $drop1] \
+        / ([sizing::positive "stage-1 half tail" $half_tail1] + [sizing::positive "feedback current" $feedback_id] / 2.0)}]
 
     return [dict create \
         gain $gain degeneration $degeneration ratio $ratio sense $sense \

@@ -38,27 +38,11 @@ namespace eval noise {
 
 # input checks
 
-proc noise::number {what value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] \
-            || [string match -nocase *inf* $value]} {
-        error "$what '$value' is not a number"
-    }
-    return [expr {double($value)}]
-}
-
-proc noise::positive {what value} {
-    set value [noise::number $what $value]
-    if {$value <= 0} {
-        error "$what $value is not positive"
-    }
-    return $value
-}
-
 proc noise::field {values key {sense positive}} {
     if {![dict exists $values $key]} {
         error "no $key in the operating point"
     }
-    set value [noise::number $key [dict get $values $key]]
+    set value [sizing::number $key [dict get $values $key]]
     if {$sense eq "positive" && $value <= 0} {
         error "$key $value is not positive"
     }
@@ -108,7 +92,7 @@ proc noise::total {values} {
         if {![dict exists $values $part]} {
             error "no $part in the noise parts"
         }
-        set sum [expr {$sum + [noise::positive "$part noise" [dict get $values $part]]}]
+        set sum [expr {$sum + [sizing::positive "$part noise" [dict get $values $part]]}]
     }
     return $sum
 }
@@ -125,26 +109,22 @@ proc noise::shares {values} {
 # A white density over the noise bandwidth of one pole at the cascade's
 # -3 dB frequency, pi/2 times it, in V rms.
 proc noise::integrated {density bandwidth} {
-    set density [noise::positive "noise density" $density]
-    set bandwidth [noise::positive "bandwidth" $bandwidth]
+    set density [sizing::positive "noise density" $density]
+    set bandwidth [sizing::positive "bandwidth" $bandwidth]
     return [expr {sqrt($density * acos(-1) / 2.0 * $bandwidth)}]
 }
 
 # gamma from a lone finger's drain current noise
 proc noise::gamma {current_sq gm temp_k} {
     variable boltzmann
-    return [expr {[noise::positive "drain current noise" $current_sq] \
-        / (4.0 * $boltzmann * [noise::positive "temperature" $temp_k] * [noise::positive "g_m" $gm])}]
+    return [expr {[sizing::positive "drain current noise" $current_sq] \
+        / (4.0 * $boltzmann * [sizing::positive "temperature" $temp_k] * [sizing::positive "g_m" $gm])}]
 }
 
 # deck
 
 proc noise::device {path finger} {
     return "m.x1.$path$finger.msky130_fd_pr__nfet_01v8"
-}
-
-proc noise::echo {name expression} {
-    return "let $name = $expression\necho \"$name = \$&$name\"\n"
 }
 
 # the generators of each part, as ngspice names its noise vectors
@@ -227,23 +207,23 @@ proc noise::op_lines {stage} {
     set fingers [dict get $stage pair fingers]
     set outputs [expr {[dict get $stage tail ref] * [dict get $stage tail ratio]}]
     set pair @[noise::device xa 1]
-    set text [noise::echo gm "$pair\[gm\] * $fingers"]
-    append text [noise::echo gmb "$pair\[gmbs\] * $fingers"]
-    append text [noise::echo gds "$pair\[gds\] * $fingers"]
-    append text [noise::echo gm_tail_1 "@[noise::device xt1mo 1]\[gm\] * $outputs"]
-    append text [noise::echo gm_tail_2 "@[noise::device xt2mo 1]\[gm\] * $outputs"]
-    append text [noise::echo r_load "v(rload) / 1u"]
-    append text [noise::echo r_rs "v(rrs) / 1u"]
-    append text [noise::echo gm_probe_pair "@m.xprobe_pair1.msky130_fd_pr__nfet_01v8\[gm\]"]
-    append text [noise::echo gm_probe_tail "@m.xprobe_tail1.msky130_fd_pr__nfet_01v8\[gm\]"]
-    append text [noise::echo gm_finger_pair "$pair\[gm\]"]
-    append text [noise::echo gm_finger_tail "@[noise::device xt1mo 1]\[gm\]"]
+    set text [sizing::echo gm "$pair\[gm\] * $fingers"]
+    append text [sizing::echo gmb "$pair\[gmbs\] * $fingers"]
+    append text [sizing::echo gds "$pair\[gds\] * $fingers"]
+    append text [sizing::echo gm_tail_1 "@[noise::device xt1mo 1]\[gm\] * $outputs"]
+    append text [sizing::echo gm_tail_2 "@[noise::device xt2mo 1]\[gm\] * $outputs"]
+    append text [sizing::echo r_load "v(rload) / 1u"]
+    append text [sizing::echo r_rs "v(rrs) / 1u"]
+    append text [sizing::echo gm_probe_pair "@m.xprobe_pair1.msky130_fd_pr__nfet_01v8\[gm\]"]
+    append text [sizing::echo gm_probe_tail "@m.xprobe_tail1.msky130_fd_pr__nfet_01v8\[gm\]"]
+    append text [sizing::echo gm_finger_pair "$pair\[gm\]"]
+    append text [sizing::echo gm_finger_tail "@[noise::device xt1mo 1]\[gm\]"]
     return $text
 }
 
 proc noise::probe_lines {name} {
     set whole onoise.m.x$name.msky130_fd_pr__nfet_01v8
-    return [noise::echo ${name}_sq "$whole^2 - $whole.1overf^2"]
+    return [sizing::echo ${name}_sq "$whole^2 - $whole.1overf^2"]
 }
 
 # R_S legs in parallel between one node and ground
@@ -272,10 +252,10 @@ proc noise::deck {table corner cut} {
     return [sizing::fill $template [dict create \
         header [sizing::header $corner] \
         netlist "[sizing::stage 1 $stage][sizing::stage 2 [dict get $stages 2]]" \
-        vbn [noise::positive VBN [dict get $cut vbn]] \
-        vcasn [noise::positive VCASN [dict get $cut vcasn]] \
+        vbn [sizing::positive VBN [dict get $cut vbn]] \
+        vcasn [sizing::positive VCASN [dict get $cut vcasn]] \
         cm $cm frequency $frequency points $points start $start \
-        stop [expr {[noise::positive "cut bandwidth" [dict get $cut bw_mhz]] * 1e6}] \
+        stop [expr {[sizing::positive "cut bandwidth" [dict get $cut bw_mhz]] * 1e6}] \
         flicker [noise::flicker_lines $stage] \
         load_copy [sizing::res_leg load_copy rload 0 0 [dict get $stage load]] \
         rs_copy [noise::rs_copy rrs [dict get $stage rs]] \
@@ -306,8 +286,8 @@ proc noise::read_log {log corner} {
 
     # The lone fingers must sit at the stage's bias for their gamma to hold.
     foreach part {pair tail} {
-        set lone [noise::positive "lone $part finger g_m" [dict get $figures gm_probe_$part]]
-        set finger [noise::positive "$part finger g_m" [dict get $figures gm_finger_$part]]
+        set lone [sizing::positive "lone $part finger g_m" [dict get $figures gm_probe_$part]]
+        set finger [sizing::positive "$part finger g_m" [dict get $figures gm_finger_$part]]
         if {abs($lone - $finger) > 0.01 * $finger} {
             error "the lone $part finger has g_m $lone, the stage's finger $finger"
         }
@@ -329,13 +309,13 @@ proc noise::read_log {log corner} {
 # a total that the hand line falls short of.
 proc noise::simulated {figures} {
     variable parts
-    set gain_sq [noise::positive "gain squared" [dict get $figures gain_sq]]
-    set output [noise::positive "output noise" [dict get $figures onoise_sq]]
+    set gain_sq [sizing::positive "gain squared" [dict get $figures gain_sq]]
+    set output [sizing::positive "output noise" [dict get $figures onoise_sq]]
     set flicker 0.0
     set result [dict create]
     foreach part $parts {
-        dict set result $part [expr {[noise::positive "$part thermal" [dict get $figures ${part}_thermal]] / $gain_sq}]
-        set flicker [expr {$flicker + [noise::number "$part flicker" [dict get $figures ${part}_flicker]]}]
+        dict set result $part [expr {[sizing::positive "$part thermal" [dict get $figures ${part}_thermal]] / $gain_sq}]
+        set flicker [expr {$flicker + [sizing::number "$part flicker" [dict get $figures ${part}_flicker]]}]
     }
     set white [expr {($output - $flicker) / $gain_sq}]
     if {$white <= 0} {
@@ -343,7 +323,7 @@ proc noise::simulated {figures} {
     }
     dict set result white $white
     dict set result flicker [expr {$flicker / $gain_sq}]
-    dict set result flicker_integral [expr {[noise::positive "flicker integral" [dict get $figures flicker_integral]] / $gain_sq}]
+    dict set result flicker_integral [expr {[sizing::positive "flicker integral" [dict get $figures flicker_integral]] / $gain_sq}]
     return $result
 }
 
@@ -375,7 +355,7 @@ proc noise::compare_corner {corner op simulated} {
 # flicker from ngspice
 proc noise::budget {op simulated bandwidth} {
     set white [noise::integrated [noise::total [noise::parts $op]] $bandwidth]
-    set flicker [expr {sqrt([noise::positive "flicker integral" [dict get $simulated flicker_integral]])}]
+    set flicker [expr {sqrt([sizing::positive "flicker integral" [dict get $simulated flicker_integral]])}]
     return [dict create white $white flicker $flicker both [expr {hypot($white, $flicker)}]]
 }
 
@@ -429,7 +409,7 @@ proc noise::measure {table corner folder} {
     set log [sizing::run [file join $folder $name] $name [noise::deck $table $corner $cut]]
     set read [noise::read_log $log $corner]
     return [dict create op [dict get $read op] simulated [noise::simulated [dict get $read figures]] \
-        bandwidth [expr {[noise::positive "cut bandwidth" [dict get $cut bw_mhz]] * 1e6}]]
+        bandwidth [expr {[sizing::positive "cut bandwidth" [dict get $cut bw_mhz]] * 1e6}]]
 }
 
 proc noise::rows {table folder} {

@@ -161,3 +161,33 @@ proc sizing::extreme {values {sense least}} {
     }
     return [list $best $extreme]
 }
+
+# A finite number, or an error that names what it is
+proc sizing::number {what value} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] \
+            || [string match -nocase *inf* $value]} {
+        error "$what '$value' is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+proc sizing::positive {what value} {
+    set value [sizing::number $what $value]
+    if {$value <= 0} {
+        error "$what $value is not positive"
+    }
+    return $value
+}
+
+proc sizing::not_negative {what value} {
+    set value [sizing::number $what $value]
+    if {$value < 0} {
+        error "$what $value is below zero"
+    }
+    return $value
+}
+
+# control lines that compute a figure and print it for sizing::value
+proc sizing::echo {name expression} {
+    return "let $name = $expression\necho \"$name = \$&$name\"\n"
+}

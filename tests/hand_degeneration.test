@@ -97,11 +97,11 @@ test formula-mim-count {four units} -body {
 
 test refuse-gm-zero {g_m of zero} -body {
     degeneration::factor 0 250
-} -returnCodes error -match glob -result {*not above zero*}
+} -returnCodes error -match glob -result {*not positive*}
 
 test refuse-rs-negative {a negative R_S} -body {
     degeneration::zero -250 200e-15
-} -returnCodes error -match glob -result {*not above zero*}
+} -returnCodes error -match glob -result {*not positive*}
 
 test refuse-cs-word {C_S not a number} -body {
     degeneration::zero 250 200f
@@ -117,7 +117,7 @@ test refuse-rd-empty {R_D empty} -body {
 
 test refuse-mim-unit {a MiM unit of zero} -body {
     degeneration::mim 0 1
-} -returnCodes error -match glob -result {*not above zero*}
+} -returnCodes error -match glob -result {*not positive*}
 
 # netlists
 
@@ -212,7 +212,7 @@ test log-negative {a negative C_S set for the match} -body {
     set figures [exact_figures]
     dict set figures cmatch -2e-14
     degeneration::figures [log_of $figures]
-} -returnCodes error -match glob -result {*not above zero*}
+} -returnCodes error -match glob -result {*not positive*}
 
 test log-empty {an empty log} -body {
     degeneration::figures {}

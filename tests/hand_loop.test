@@ -133,7 +133,7 @@ foreach {name command} {
     gain-db-word {loop::from_db forty}
 } {
     test refuse-$name "refused input: $command" -body $command -returnCodes error \
-        -match regexp -result {not a number|not above zero|below zero|below 1}
+        -match regexp -result {not a number|not positive|below zero|below 1}
 }
 
 test refuse-line-missing {a hand line without one figure} -body {
