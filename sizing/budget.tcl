@@ -132,7 +132,17 @@ proc budget::read_curve {path} {
     return [list $voltages $currents]
 }
 
-# drain current at a V_GS, interpolated
+# y at x on a rising table of points, interpolated
+proc budget::interpolate {xs ys x} {
+    set upper [lsearch -bisect -real $xs $x]
+    set x0 [lindex $xs $upper]
+    set x1 [lindex $xs $upper+1]
+    set y0 [lindex $ys $upper]
+    set y1 [lindex $ys $upper+1]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+# drain current at a V_GS
 proc budget::current {curve vgs} {
     lassign $curve voltages currents
     if {$vgs <= [lindex $voltages 0]} {
@@ -141,26 +151,16 @@ proc budget::current {curve vgs} {
     if {$vgs >= [lindex $voltages end]} {
         error "V_GS = $vgs V is beyond the sweep"
     }
-    set upper [lsearch -bisect -real $voltages $vgs]
-    set v0 [lindex $voltages $upper]
-    set v1 [lindex $voltages $upper+1]
-    set i0 [lindex $currents $upper]
-    set i1 [lindex $currents $upper+1]
-    return [expr {$i0 + ($i1 - $i0) * ($vgs - $v0) / ($v1 - $v0)}]
+    return [budget::interpolate $voltages $currents $vgs]
 }
 
-# V_GS for a drain current, interpolated
+# V_GS for a drain current
 proc budget::vgs {curve current} {
     lassign $curve voltages currents
     if {$current <= [lindex $currents 0] || $current >= [lindex $currents end]} {
         error "a current of $current A is outside the sweep"
     }
-    set upper [lsearch -bisect -real $currents $current]
-    set v0 [lindex $voltages $upper]
-    set v1 [lindex $voltages $upper+1]
-    set i0 [lindex $currents $upper]
-    set i1 [lindex $currents $upper+1]
-    return [expr {$v0 + ($v1 - $v0) * ($current - $i0) / ($i1 - $i0)}]
+    return [budget::interpolate $currents $voltages $current]
 }
 
 proc budget::gm {curve vgs} {

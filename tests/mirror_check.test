@@ -5,8 +5,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build mirror_check]
 source [file join $root tests spice.tcl]
 set models [file join [file dirname $kit] continuous]
-set corners [file join [file dirname $kit] corners]
-set rescap [file join [file dirname $kit] rescap]
 source [file join $root benches mirror_post.tcl]
 
 # The planted faults: one stacked finger (mirror and cascode) is left out
@@ -47,27 +45,6 @@ proc printed {log name} {
         error "ngspice printed no $name"
     }
     return [bench_post::value $value $name]
-}
-
-# The header that signoff writes into its run.sp for a corner, with
-# mismatch on or off. Slow corners take high resistance and capacitance and
-# fast ones low, as in the corner table.
-proc header {mismatch seed {process tt} {temp 27}} {
-    global models corners rescap
-    set rc [dict get {tt {nom nom typical typical} ss {high high high high} ff {low low low low}} $process]
-    lassign $rc res cap res_file cap_file
-    set text ".param MC_MM_SWITCH=$mismatch\n.param MC_PR_SWITCH=0\n"
-    append text ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
-    foreach name [list parameters_fet_$process parameters_res_$res parameters_cap_$cap models_global models_fet \
-            models_bjt models_diodes models_resistors models_capacitors] {
-        append text ".include [file join $models $name.spice]\n"
-    }
-    append text ".include [file join $corners $process.spice]\n"
-    append text ".include [file join $corners $process specialized_cells.spice]\n"
-    append text ".include [file join $rescap res_${res_file}__cap_$cap_file.spice]\n"
-    append text ".include [file join $rescap res_${res_file}__cap_${cap_file}__lin.spice]\n"
-    append text ".option seed=$seed\n.temp $temp\n.param vdd=1.8\n"
-    return $text
 }
 
 proc sizes {} {
@@ -135,7 +112,7 @@ proc planted {} {
     dict for {size values} $hand {
         append probes "print i([lindex $values 2])\n"
     }
-    set log [ngspice_run planted [bench [header 0 1] [netlists 1] $probes]]
+    set log [ngspice_run planted [bench [sizing::header tt "" 0 1] [netlists 1] $probes]]
     set result [dict create errors [mirror_post::parse $log [sizes]]]
     dict for {size values} $hand {
         set source [string tolower [lindex $values 2]]
@@ -162,7 +139,7 @@ proc nominal {} {
         }
         append probes "print ${quantity}_sum\n"
     }
-    set log [ngspice_run nominal [bench [header 0 1] [netlists 0] $probes]]
+    set log [ngspice_run nominal [bench [sizing::header tt "" 0 1] [netlists 0] $probes]]
     set result [dict create errors [mirror_post::parse $log [sizes]] \
         gm_over_id [expr {[printed $log gm_sum] / [printed $log id_sum]}]]
     set ::nominal_result $result
@@ -179,7 +156,7 @@ proc spread {} {
     set includes [netlists 0]
     set values {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
-        set log [ngspice_run sample_$seed [bench [header 1 $seed] $includes ""]]
+        set log [ngspice_run sample_$seed [bench [sizing::header tt "" 1 $seed] $includes ""]]
         lappend values [dict get [mirror_post::parse $log [sizes]] cascode_mirror_n_w5_l0p5_x1]
     }
     set mean [expr {[tcl::mathop::+ {*}$values] / double($samples)}]
@@ -225,7 +202,7 @@ proc pelgrom {} {
 
 # V_DS - V_DSAT of every mirror and cascode finger, as magnitudes, in a dict
 # of size, then finger, at one corner of the clean netlists.
-proc margins {process temp} {
+proc margins {corner} {
     global root work
     set instances [dict create]
     foreach {line name size} [regexp -all -inline -line {^X(\S+)\s.*\s(cascode_mirror_\S+)$} \
@@ -251,7 +228,7 @@ proc margins {process temp} {
             dict set names $name [list $size $finger]
         }
     }
-    set log [ngspice_run margins_${process}_$temp [bench [header 0 1 $process $temp] $includes $probes]]
+    set log [ngspice_run margins_$corner [bench [sizing::header $corner] $includes $probes]]
     set result [dict create]
     dict for {name where} $names {
         dict set result {*}$where [printed $log $name]
@@ -299,14 +276,14 @@ test mirror_check-2.1 "the $samples-sample sigma of the x1 mirror is the Pelgrom
 
 test mirror_check-4.1 {every mirror and cascode finger keeps 50 mV of V_DS - V_DSAT at the outer corners} -body {
     set short {}
-    foreach {process temp} {ss -40 ss 125 ff -40 ff 125 tt 125} {
-        dict for {size fingers} [margins $process $temp] {
+    foreach corner {ss_cold ss_hot ff_cold ff_hot tt_hot} {
+        dict for {size fingers} [margins $corner] {
             dict for {finger margin} $fingers {
                 if {$margin < 0.05} {
-                    lappend short "$size $finger at $process $temp: [format %.3f $margin] V"
+                    lappend short "$size $finger at $corner: [format %.3f $margin] V"
                 }
                 if {![info exists ::least] || $margin < [lindex $::least 0]} {
-                    set ::least [list $margin $size $finger $process $temp]
+                    set ::least [list $margin $size $finger $corner]
                 }
             }
         }

@@ -5,30 +5,13 @@ if {![info exists ::env(PDK_ROOT)]} {
 }
 set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
-# Runs a deck in the test's own folder ($work) and returns the log. A non-zero
-# exit or an error line fails the run.
+source [file join [file dirname [file dirname [file normalize [info script]]]] sizing spice.tcl]
+
+# Runs a deck in the test's own folder ($work), with the kit's spinit beside
+# it, and returns the log. A non-zero exit or an error line fails the run.
 proc ngspice_run {name deck} {
     global work
-    set path [file join $work $name.sp]
-    set channel [open $path w]
-    puts -nonewline $channel $deck
-    close $channel
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on the PATH"
-    }
-    set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $work $name.sp 2>@1} log]
-    set channel [open [file join $work $name.log] w]
-    puts -nonewline $channel $log
-    close $channel
-    if {$status} {
-        error "ngspice failed on $name.sp, see [file join $work $name.log]"
-    }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|could not|failed} $line]} {
-            error "$name.sp: $line"
-        }
-    }
-    return $log
+    return [sizing::run $work $name $deck]
 }
 
 # Builds the cells' GDS and netlists with make, and fails when make does.
