@@ -9,6 +9,10 @@ Most findings concern the limiting amplifier, which is not built yet. Their
 rows say so, and the part that will carry the test stands open in
 ``signoff/pending`` until it exists.
 
+The hand-sizing figures in the rows were made by ``tclsh
+sizing/hand_sizing.tcl`` at commit 7ac864b, and ``doc/hand_sizing.md`` gives
+them in full.
+
 Findings of the design review
 -----------------------------
 
@@ -58,7 +62,7 @@ Findings of the design review
        half-tails.
      - The stage-1 noise line against ``.noise`` on stage 1 at tt, ss_cold
        and ff_hot (``tests/hand_noise.test``): the total agrees within 2 %
-       and every part's share within 15 %. Stage 1 gives at most 218 uVrms,
+       and every part's share within 15 %. Stage 1 gives at most 222 uVrms,
        flicker included, with D = 1.18 to 1.19 and the half-tails at 4 to
        5 % of the noise power. The noise row on the block is not built yet
        (``limiting_amp:spec:noise``).
@@ -148,7 +152,7 @@ Findings of the design review
        corner, and the filters' 8,900 um2 is in the area budget.
      - The loop line in hand sizing (``tests/hand_loop.test``) prints r and
        the loop gain at every corner against the closed-loop operating point:
-       r = 0.105 to 0.115, loop gain at least 136. The offset and area rows
+       r = 0.106 to 0.115, loop gain at least 138. The offset and area rows
        are not built yet (``unbuilt:offset_bench``,
        ``limiting_amp:spec:*``).
 
@@ -281,7 +285,7 @@ will carry its test.
      - moderate
      - The feedback current is counted in the stage-1 drop and gain lines.
      - The hand-sizing headroom and gain lines include the feedback pair
-       (``sizing/budget.tcl``, and the cut with the loop closed). It adds 37
+       (``sizing/budget.tcl``, and the cut with the loop closed). It adds 36
        to 52 mV to the stage-1 drop.
    * - L7
      - The 80 % load fault's offset was doubled. It is 80 mV at the stage-1

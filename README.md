@@ -2,7 +2,7 @@
 
 hackle-cells is a set of SKY130 analog layout primitives for designers who need matched devices next to noisy digital logic, and a five-stage limiting amplifier (LA) built only from them, which follows the transimpedance amplifier of an optical receiver. Every primitive is drawn by a Magic Tcl generator that also writes the cell's SPICE netlist from the same parameters, so LVS compares two independent views. The cells are signed off on their extracted netlists at every corner of the specification.
 
-Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier itself follows. Everything that is not built or not met yet is listed in `signoff/pending`.
+Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier is sized by hand so far: `sizing/hand_sizing.tcl` checks the lecture notes' equations against ngspice and prints the design's budget lines from the size table `layout/sizes/limiting_amp.tcl` (`doc/hand_sizing.md`). Its schematic and layout follow. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -33,9 +33,9 @@ The kit is sky130A under `$PDK_ROOT`. `signoff` is required. It judges DRC, LVS,
 
 | folder | contents |
 | --- | --- |
-| `layout/` | one Magic Tcl generator per primitive, `common.tcl`, the finger-width table and the size lists |
+| `layout/` | one Magic Tcl generator per primitive, `common.tcl`, the finger-width table, the size lists and the amplifier's size table |
 | `benches/` | ngspice decks and their Tcl post scripts |
-| `sizing/` | sweeps and hand calculations |
+| `sizing/` | the finger-width sweep, and the hand sizing of the amplifier with its comparison decks |
 | `signoff/` | configurations, the limits copied from the locked specification, the pending list |
 | `doc/` | design notes, the design review table and short reports |
 | `tests/` | the tcltest suite, `cases/`, `fixtures/` and `faults/` |
@@ -50,3 +50,13 @@ magic -dnull -noconsole -norcfile layout/diff_pair.tcl -- kit sky130A cell diff_
 ```
 
 It writes `build/gds/CELL.gds` and `build/spice/CELL.spice`. The kit name is checked before any technology is loaded, and a generator exits 1 on any error, including a kit other than sky130A or a parameter that is out of range or not in the finger-width table. Magic's batch mode would otherwise exit 0 after a Tcl error.
+
+## Hand sizing
+
+The amplifier's sizes live once, in `layout/sizes/limiting_amp.tcl`. The hand-sizing script reads them, runs its comparison decks and the five-stage cut at every corner, and prints Markdown tables:
+
+```
+tclsh sizing/hand_sizing.tcl -report build/hand/report.md
+```
+
+It takes about three minutes and exits non-zero only when a check cannot run. A hand value that disagrees with ngspice, or a line past its bound, is printed as a miss. The same comparisons run as tests in `make test`, and the misses that stand are listed in `tests/misses.txt`.

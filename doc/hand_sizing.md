@@ -1,0 +1,196 @@
+# Hand sizing
+
+The limiting amplifier is five capacitively degenerated nfet stages, a constant-g_m bias and a Miller-integrator offset loop, all in the sizes of `layout/sizes/limiting_amp.tcl`. `sizing/hand_sizing.tcl` recomputes the equations of the lecture notes "Limiting Amplifiers" and sets each one beside an ngspice deck. It also prints the design's budget lines from the same table, so no size moves without its headroom, gain, bandwidth, noise and loop figures beside it.
+
+```
+tclsh sizing/hand_sizing.tcl -report build/hand/report.md
+```
+
+The script runs about 90 small decks in sequence, one thread each, in 3 min 18 s. Every deck that runs a corner loads the files of the header of a `run.sp` that `signoff` writes (`sizing::header`), because the kit's `.lib ss` and `ff` keep nominal resistance and capacitance. `tests/hand_sizing.test` compares those include lines with a fresh `signoff sim` run, and one stage-1 load reads the same from both (1251.8 Ohm at ss_cold, 1016.1 Ohm at ff_hot). The same comparisons and lines run as `tests/hand_*.test` in `make test`.
+
+Unless a line says otherwise, every figure below was made by that command at commit 7ac864b.
+
+The decks see what the schematic will see. Every finger is its own instance with no junction areas, as in the primitives' netlists. The schematic targets of 44 dB and 1.1 GHz at every corner leave room for what the layout adds. As a rough estimate of that, one line repeats the cut with each finger's drain and source as an unshared 0.29 um diffusion.
+
+## The design as computed
+
+Each stage is an nfet pair with split sources, a res_high_po load per side, R_S as two res_high_po legs in parallel between the sources, C_S as a MiM array, and a cascoded nfet half-tail on each source. The table below is at tt. The gain by hand is g_m (R_D parallel to the pair's degenerated output resistance) / D, with D = 1 + (g_m + g_mb) R_S / 2 and g_m, g_mb and g_ds read off single-finger curves. The gain and bandwidth "in the cut" are each stage's own in the five-stage run, loaded by the next stage.
+
+| stage | pair fingers | half-tail (uA) | R_D (Ohm) | R_S (Ohm) | D | C_S (fF) | gain by hand | gain in the cut | bandwidth in the cut (MHz) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | 16 x 2 / 0.15 | 321 | 1130 | 81.7 | 1.20 | 895 | 3.36 | 3.23 | 5569 |
+| 2 | 8 x 2 / 0.15 | 174 | 2199 | 310.8 | 1.40 | 459 | 3.03 | 2.97 | 4044 |
+| 3 | 8 x 2 / 0.15 | 174 | 2199 | 310.8 | 1.40 | 459 | 3.03 | 2.96 | 2642 |
+| 4 | 12 x 2 / 0.15 | 289 | 1284 | 202.6 | 1.42 | 895 | 2.84 | 2.78 | 2735 |
+| 5 | 24 x 2 / 0.15 | 609 | 610 | 121.3 | 1.52 | 1602 | 2.64 | 2.57 | 2326 |
+
+Each load drops about 0.38 V at tt, so every output sits near 1.4 V, the next stage's input. In stage 1 the feedback pair adds its 75 uA, and 42 mV more drop, which the stage-1 load leaves room for. The stages are tapered toward the 200 fF output. The slowest point is stage 3 driving the wider stage 4, not the output.
+
+C_S was set from the cut, not from the notes' rule R_S C_S = R_D C_L. Stepping each stage's MiM unit in the cut at ss_cold and ff_hot, the bandwidth rose until the zero sat about 1.5 times below the rule's value, which is where the peaking above 100 MHz reaches 0.2 to 0.34 dB at the slow corners. The degeneration comparison below shows the same factor on one stage.
+
+### Bias
+
+The tails hang their reference stacks on one line, VBN. Those stacks are the diode side of the constant-g_m cell, fed by a pfet mirror at a ratio of 8 from the other branch, where eight nfet fingers of the tails' size sit on a res_high_po resistor (4 x 2.85 x 3.5 um, about 2.2 kOhm). Their density is about a quarter of the diode side's, so g_m R_B, and with it every stage's g_m R_D, holds over process and temperature. VCASN and VCASP come from a diode over a triode device each, and a 0.9 MOhm start-up resistor keeps VBN off zero. The cell also has a low state with its cascode lines starved, so the cut starts its operating point from the running state, and the settling bench must show the start-up.
+
+| corner | core current (uA) | against tt | supply current (mA) | gain (dB) | bandwidth (MHz) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 29.66 | 1.00 | 3.46 | 46.14 | 1266 |
+| tt_cold | 24.75 | 0.83 | 2.88 | 45.72 | 1260 |
+| tt_hot | 36.05 | 1.22 | 4.22 | 46.74 | 1238 |
+| ss_cold | 21.13 | 0.71 | 2.45 | 45.79 | 1173 |
+| ss_hot | 30.86 | 1.04 | 3.61 | 47.45 | 1156 |
+| ff_cold | 30.01 | 1.01 | 3.50 | 45.60 | 1363 |
+| ff_hot | 43.78 | 1.48 | 5.12 | 45.71 | 1340 |
+
+The current rises 1.48 times from tt to ff_hot, as the plan expected, and the gain spreads only 1.9 dB over all seven corners. With a fixed current the plan's first sweep spread the gain 1.68 times per stage.
+
+### Offset loop
+
+| part | size | value |
+| --- | --- | --- |
+| R_F | 4 legs of 16 x 0.35 x 50 um, two in series a side | 1.62 MOhm a side |
+| C_F | split MiM, 2 x 4 units of 24 um | 4.67 pF a side |
+| sense pair | 32 x 4 / 1 um a side | A_s 6.2 to 8.6 |
+| sense loads | 3 x 1.41 x 40 um a side | |
+| drain capacitors | split MiM, 2 x 4 units of 16 um | 2.09 pF a side |
+| feedback pair | 2 x 1 / 0.15 um a side | r 0.106 to 0.115 |
+| tails | cascoded nfet, ratio 12 (sense) and 14 (feedback) | 23 uA and 75 uA at tt |
+
+The sense pair runs near weak inversion, so that A_s costs little drop and the feedback tail keeps its headroom at the hot corners. That holds A_s at 6.2 (ss_cold) to 8.6 (ff_hot), below the plan's 10, and r A_s at 0.71 to 0.97. The sense pair's offset came out at 1.5 to 1.8 mV at 3 sigma, from one scratch run of 30 copies of the pair with the kit's mismatch (seeds 1 and 2, tt), so it is inside the plan's 3 to 4 mV. That run is not a product check.
+
+## The notes' equations against ngspice
+
+### Cascade of single poles
+
+"Cascade Gain Stages" and "Find an optimum value of N", against a behavioural deck of identical single-pole stages (`sizing/cascade.sp`). The notes' N_opt = 2 ln A_tot comes from the shortcut 0.9/sqrt(N) for sqrt(2^(1/N) - 1), so the true best whole N sits up to about 0.85 lower, and the tolerance of 10 % allows that.
+
+| quantity | hand | ngspice | tolerance | result |
+| --- | --- | --- | --- | --- |
+| bandwidth ratio sqrt(2^(1/N) - 1), N = 2 | 0.6436 | 0.6436 | 1 % | pass |
+| the same, N = 4 (reciprocal 2.30) | 0.4350 | 0.4350 | 1 % | pass |
+| the same, N = 5 (reciprocal 2.59) | 0.3856 | 0.3856 | 1 % | pass |
+| best N, 40 dB | 9.21 | 9 | 10 % | pass |
+| best N, 44 dB | 10.13 | 10 | 10 % | pass |
+| peak bandwidth over B, 40 dB | 0.1696 | 0.1696 | 1 % | pass |
+| the notes' closed form for it | 0.1799 | 0.1696 | 10 % | pass |
+
+At 44 dB five stages give up 13.3 % of bandwidth against the best whole N of 10, which the notes' "no more than five" accepts.
+
+### Capacitive degeneration
+
+"Differential pair with capacitive degeneration", on stage 3 driven from stage 2's output level and loaded by stage 4 (`sizing/degeneration.sp`). R_S and C_S are the whole resistor and capacitor between the sources, so the half circuit sees R_S / 2 and 2 C_S. D must include g_mb and g_ds, because the body sits on VSS. With g_m alone D reads 4 % low.
+
+| quantity, stage 3 | tt | ss_cold | ff_hot | tolerance | result |
+| --- | --- | --- | --- | --- | --- |
+| D, hand / ngspice | 1.420 / 1.415 | 1.390 / 1.386 | 1.441 / 1.435 | 3 % | pass |
+| G_m at 1 MHz (mS) | 1.637 / 1.623 | 1.401 / 1.391 | 1.879 / 1.861 | 3 % | pass |
+| sqrt(f_z f_p) (GHz) | 1.329 / 1.342 | 1.054 / 1.065 | 1.688 / 1.683 | 15 % | pass |
+| bandwidth gain with R_S C_S = R_D C_L | 1.324 / 1.170 | 1.314 / 1.180 | 1.324 / 1.153 | 10 % | miss |
+
+The bandwidth gain misses at every corner. The low-frequency part of the model holds, and a C_S about 1.5 times the rule's value reaches the hand figure, so the degenerated stage's drain pole is slower than the tied stage's pole predicts. The cause is not found. The design's C_S sits near that larger value (459 fF on stage 3 against 297 fF by the rule).
+
+The notes' slide (2/2) writes the extended bandwidth as (1 + g_m R_S / 2) 2 / (R_S C_S). The factor 2 disagrees with the pole on the slide before it and with "Three stages with & without capacitive degeneration". The bandwidth grows by D, not 2D.
+
+### AM/PM conversion
+
+"AM/PM conversion in a differential pair" has two slips in the converted text. The third harmonic of α3 V_m^3 sin^3 ωt is -(1/4) α3 V_m^3 sin 3ωt, not -(3/4), and the slide linearises about t = nπ/ω. With tan θ2 = 3 tan θ1 for one RC pole, that linearised root is exactly RC at every amplitude, so it predicts no AM/PM at all. `ampm::delay` solves the same model next to ωt = -θ1. To first order the shift is (A3 B3 / A1 B1) sin(θ2 - 3θ1) / ω, with B1 = α1 V_m + (3/4) α3 V_m^3 and B3 = (1/4) α3 V_m^3, and it is earlier for α3 < 0. The slide's small-V_m form drops a term of the same order and gets the sign wrong.
+
+The comparison uses the slide's own circuit: stage 3 with its sources tied, on its table loads, with a linear capacitor on each output that puts ωRC at 0.75 at 625 MHz, and α1 and α3 from the same pair's DC transfer over ±100 mV (`sizing/ampm.sp`, tt).
+
+| quantity (ps) | hand | ngspice | tolerance | result |
+| --- | --- | --- | --- | --- |
+| delay atan(ωRC)/ω against the 10 mV delay, both edges | 164.1 | 167.0 | 5 % | pass |
+| shift 60 mV against 10 mV, both edges | -0.375 | -0.213 | 30 % | miss |
+| shift 100 mV against 10 mV, both edges | -1.077 | -0.651 | 30 % | miss |
+| the same pair with its drains held, current into an ideal RC, 60 mV | -0.774 | -0.925 | 30 % | pass |
+| the same, 100 mV | -2.255 | -2.613 | 30 % | pass |
+| the slide's small-V_m form, 100 mV | +1.712 | -0.651 | 30 % | miss, as expected |
+
+On its own loads the pair shifts by about 0.6 of the model. Its current also follows its drain voltage, which lags the input by the pole, and the model leaves this out. The α3/α1 of the pair on its loads is half of that with the drains held (-4.68 against -9.57 per V^2). With the drains held and the current put through an ideal RC at the same pole, the model holds. The design's own stage 3, degenerated and loaded by stage 4, moves its crossings by -0.40 ps between 5 and 60 mV, about 0.05 %UI.
+
+## Budget lines
+
+### Headroom and tail margin (R1)
+
+| corner | least output common mode (V) | least tail V_DS - V_DSAT (mV) | result |
+| --- | --- | --- | --- |
+| tt | 1.400 (stage 1) | 58.0 | pass |
+| ss_cold | 1.452 (stage 1) | 41.3 | pass |
+| ss_hot | 1.323 (stage 1) | 68.9 | miss: under 1.35 V |
+| ff_hot | 1.295 (stage 2) | 79.5 | pass |
+
+Every tail keeps at least 41 mV at every corner. The plan holds every stage output at or above 1.35 V at ss_cold and ss_hot. At ss_hot the outputs sit at 1.32 to 1.35 V, because res_high_po reads about 18 % high there while the constant-g_m current stays near its tt value. Holding 1.35 V would take about 10 % off every load, about 4.5 dB of gain, and the gain would then fall under 44 dB at ff_hot. The tails, which the rule protects, keep 69 mV there, so the miss is listed and the loads stay.
+
+Hand and cut agree on every stage's drop within 5 % and on its source voltage within 10 % at all seven corners, for example 406 mV by hand against 400 mV for stage 1 at tt, where the hand drop counts half the feedback tail.
+
+### Five-stage cut (R2)
+
+The cut is the whole block at transistor level with the loop closed, 200 fF on each output and the inputs at 1.4 V. At schematic level it meets 44 dB and 1.1 GHz at every corner.
+
+| line | value | corner | bound | result |
+| --- | --- | --- | --- | --- |
+| least gain | 45.60 dB | ff_cold | at least 44 dB | pass |
+| gain at ff_hot | 45.71 dB | ff_hot | at least 44 dB | pass |
+| least bandwidth | 1156 MHz | ss_hot | at least 1100 MHz | pass |
+| bandwidth at ss_cold | 1173 MHz | ss_cold | at least 1100 MHz | pass |
+| largest peaking above 100 MHz | 0.34 dB | ss_hot | reported | |
+| bandwidth with unshared junctions | 1030 MHz | ss_cold | reported | |
+
+The hand gain, the product of the five stage gains, reads 1.1 to 1.8 dB above the cut (47.55 against 45.71 dB at ff_hot, 5 % allowed). The cascade of single poles at each stage's own -3 dB point reads low where the stages peak, 1022 against 1173 MHz at ss_cold and 995 against 1156 MHz at ss_hot, a miss at both. A stage whose degeneration zero sits near its drain pole stays flatter below its -3 dB point than a single pole, so the single-pole formula is conservative here.
+
+### Supply current
+
+| line | value | corner | bound | result |
+| --- | --- | --- | --- | --- |
+| supply current, hand / cut | 5.25 / 5.12 mA | ff_hot | at most 6 mA | pass |
+| constant-g_m core current, hand / cut | 45.1 / 43.8 uA | ff_hot | 10 % | pass |
+
+The tails take 3.13 mA at tt, the tails' reference stacks 0.24 mA and the loop's tails 0.10 mA.
+
+### Stage-1 noise (R3)
+
+The hand line takes g_m, g_mb, g_ds and γ from ngspice and sums the pair, the loads, R_S and the two half-tails, referred to the input (`sizing/noise.tcl`). It is compared with `.noise` on stage 1, loaded by stage 2, at 100 MHz. γ is not 2/3 here: a lone pair finger gives 1.05 to 1.30 and a tail finger 1.77 to 2.16.
+
+| quantity | tt | ss_cold | ff_hot | tolerance | result |
+| --- | --- | --- | --- | --- | --- |
+| white input density, hand / ngspice (1e-17 V^2/Hz) | 1.337 / 1.358 | 1.053 / 1.066 | 1.741 / 1.773 | 10 % | pass |
+| pair share | 0.656 / 0.661 | 0.628 / 0.634 | 0.681 / 0.685 | 15 % | pass |
+| loads share | 0.164 / 0.164 | 0.172 / 0.173 | 0.154 / 0.155 | 15 % | pass |
+| R_S share | 0.137 / 0.135 | 0.152 / 0.150 | 0.124 / 0.121 | 15 % | pass |
+| half-tails share | 0.044 / 0.041 | 0.048 / 0.044 | 0.041 / 0.039 | 15 % | pass |
+
+D = 1 + g_m R_S / 2 of stage 1 is 1.18 to 1.19. Over the cut's bandwidth times π/2, stage 1 gives at most 191 uVrms of white noise, and 222 uVrms with its flicker from 1 kHz (ff_hot). The half-tails carry 4 % of the noise power and R_S 12 to 15 %. These leave out the later stages and the feedback pair, and the flicker part reads high because the loop removes what lies below about 1 MHz.
+
+### Offset loop (R10, L2, L5, L6)
+
+The hand line takes its small-signal values from the loop deck's operating point and is compared with the closed-loop run at every corner (`sizing/loop.tcl`). r = g_mf D1 / g_m1, A_s = g_ms / (1/R_L + g_ds), and the low corner f_low follows the plan's A A_s r / (2π R_F C_F (1 + A_s)), corrected for the loop's excess phase.
+
+| quantity | hand against the closed loop, over 7 corners | tolerance | result |
+| --- | --- | --- | --- |
+| r | +0.7 to +1.2 % | 5 % | pass |
+| A_s | within 0.05 % | 5 % | pass |
+| f_low | +2 to +4 % | 10 % | pass |
+
+| line | worst | corner | bound | result |
+| --- | --- | --- | --- | --- |
+| r = g_mf / G_m1 | 0.106 to 0.115 | ss_hot, ss_cold | 0.05 to 0.15 | pass |
+| loop gain A A_s r | 138.6 (least) | ss_cold | at least 14 | pass |
+| f_low | 0.49 MHz | ff_cold | at most 1 MHz | pass |
+| least V_DS - V_DSAT in the loop | 34.3 mV | ss_cold | at least 0 | pass |
+| extra stage-1 drop | 36 to 52 mV | ss_cold, ff_hot | reported | |
+| loop range at the input | 17.1 to 25.5 mV | ss_cold, ff_hot | against 27 mV of the 80 % load fault | reported |
+| gain peak near 2 MHz | 0.73 to 0.93 dB | ff_hot, ss_cold | reported | |
+| RHP zero g_ms / (2π C_F) | 6.3 to 13.6 MHz | ss_cold, ff_hot | reported | |
+
+R_F C_F (1 + A_s) is 64 us at tt, under the plan's 80 us, because the loop gain is lower than the plan's worst case (A up to 250, r up to 0.15). The low corner, which is what the rule protects, stays at 0.49 MHz or below. The loop's range is short of the 27 mV that the 80 % load fault puts at the input, so a nominal part should rail the loop on that fault. The peak near 2 MHz comes from the loop's excess delay (about 83° of phase margin) and is for the eye bench to judge.
+
+## Misses
+
+| row | figure | why |
+| --- | --- | --- |
+| headroom at ss_hot | 1.323 V against 1.35 V | see the headroom line |
+| cascade of single poles at the stages' -3 dB points | 1022 against 1173 MHz at ss_cold, and ss_hot | the stages' degeneration zeros |
+| bandwidth gain of the degeneration rule | 1.15 to 1.18 against 1.31 to 1.32 | cause not found |
+| AM/PM shift of the tied pair on its loads | 0.57 to 0.60 of the model | the pair's drain voltage, left out of the model |
+
+Each stands as a failing test in `tests/misses.txt`. The slide's small-V_m form of the AM/PM shift is a miss by design, and its test expects the miss.
