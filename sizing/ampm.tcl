@@ -337,6 +337,23 @@ proc ampm::picoseconds {seconds} {
 
 # hand values from the fitted cubic and the tied stage's pole against the
 # simulated delays
+# One row an edge and amplitude: the model's shift against the change of
+# the simulated delay from the smallest amplitude. The name takes the edge
+# and "A mV against B mV".
+proc ampm::shift_rows {case name shifts figures smallest} {
+    variable shift_tolerance
+    set rows {}
+    dict for {amplitude shift} $shifts {
+        foreach edge {rise fall} {
+            set change [expr {[dict get $figures $case $edge $amplitude] - [dict get $figures $case $edge $smallest]}]
+            set amplitudes "[ampm::millivolts $amplitude] mV against [ampm::millivolts $smallest] mV"
+            lappend rows [sizing::compare [format $name $edge $amplitudes] \
+                [ampm::picoseconds $shift] [ampm::picoseconds $change] $shift_tolerance]
+        }
+    }
+    return $rows
+}
+
 proc ampm::compare {figures} {
     variable stage
     variable frequency
@@ -393,26 +410,12 @@ proc ampm::compare {figures} {
             [ampm::picoseconds [dict get $figures tied $edge $smallest]] $delay_tolerance]
     }
 
-    set exact [ampm::shifts delay $alpha1 $alpha3 $rc $frequency $ordered]
-    dict for {amplitude shift} $exact {
-        foreach edge {rise fall} {
-            set change [expr {[dict get $figures tied $edge $amplitude] - [dict get $figures tied $edge $smallest]}]
-            lappend rows [sizing::compare \
-                "$edge crossing shift [ampm::millivolts $amplitude] mV against [ampm::millivolts $smallest] mV, cubic through RC (ps)" \
-                [ampm::picoseconds $shift] [ampm::picoseconds $change] $shift_tolerance]
-        }
-    }
+    lappend rows {*}[ampm::shift_rows tied "%s crossing shift %s, cubic through RC (ps)" \
+        [ampm::shifts delay $alpha1 $alpha3 $rc $frequency $ordered] $figures $smallest]
 
     # the held pair's current through an ideal RC at the same pole
-    set exact [ampm::shifts delay $held_alpha1 $held_alpha3 $rc $frequency $ordered]
-    dict for {amplitude shift} $exact {
-        foreach edge {rise fall} {
-            set change [expr {[dict get $figures held $edge $amplitude] - [dict get $figures held $edge $smallest]}]
-            lappend rows [sizing::compare \
-                "held pair into an ideal RC, $edge crossing shift [ampm::millivolts $amplitude] mV against [ampm::millivolts $smallest] mV (ps)" \
-                [ampm::picoseconds $shift] [ampm::picoseconds $change] $shift_tolerance]
-        }
-    }
+    lappend rows {*}[ampm::shift_rows held "held pair into an ideal RC, %s crossing shift %s (ps)" \
+        [ampm::shifts delay $held_alpha1 $held_alpha3 $rc $frequency $ordered] $figures $smallest]
 
     # The notes' form moves the crossing later where the pair moves it
     # earlier, so this row is a miss on sign.
