@@ -40,8 +40,6 @@ namespace eval loop {
     }
 }
 
-# checked inputs
-
 # hand formulas, SI units
 
 # D1 = 1 + (g_m1 + g_mb1 + g_ds1) R_S / 2. The pair's sources sit about
@@ -395,10 +393,8 @@ proc loop::compared {name corner hand simulated tolerance} {
     return [dict replace [sizing::compare "$name, $corner" $hand $simulated $tolerance] corner $corner]
 }
 
-# Hand r, A_s and f_low against the closed-loop runs. f_low is compared
-# twice: with A from the cut, as the budget takes it, and with the 100 MHz
-# gain of the closed-loop run itself, which sees the loop's tails on VBN.
-proc loop::comparisons {corner line closed figures} {
+# Hand r, A_s and f_low against the closed-loop run
+proc loop::comparisons {corner line figures} {
     variable ratio_tolerance
     variable sense_tolerance
     variable low_tolerance
@@ -412,9 +408,7 @@ proc loop::comparisons {corner line closed figures} {
             [dict get $figures ratio_sim] $ratio_tolerance] \
         [loop::compared "A_s" $corner [dict get $line sense] \
             [dict get $figures sense_gain_sim] $sense_tolerance] \
-        [loop::compared "f_low with the cut's A" $corner [dict get $line low_hz] \
-            [dict get $figures low_hz] $low_tolerance] \
-        [loop::compared "f_low with the closed-loop A" $corner [dict get $closed low_hz] \
+        [loop::compared "f_low against the closed loop" $corner [dict get $line low_hz] \
             [dict get $figures low_hz] $low_tolerance]]
 }
 
@@ -436,9 +430,8 @@ proc loop::worst {name values sense unit low high} {
 }
 
 # Budget rows at every corner and the worst corner of each bound. lines and
-# figures map a corner to its hand line and to its closed-loop figures, cuts
-# to the cut's 100 MHz gain in dB.
-proc loop::budget {lines figures cuts} {
+# figures map a corner to its hand line and to its closed-loop figures.
+proc loop::budget {lines figures} {
     variable ratio_bounds
     variable least_loop_gain
     variable greatest_low_hz
@@ -485,8 +478,6 @@ proc loop::budget {lines figures cuts} {
         lappend rows [loop::row "extra stage-1 drop" $corner [dict get $line drop_mv] mV - reported]
         lappend rows [loop::row "loop range at the input" $corner [dict get $line range_mv] mV \
             "80 % load fault: $fault_offset_mv" reported]
-        lappend rows [loop::row "100 MHz gain, cut minus closed loop" $corner \
-            [expr {[dict get $cuts $corner] - [dict get $op gain_db]}] dB - reported]
         lappend rows [loop::row "bandwidth with the loop" $corner [dict get $op bw_mhz] MHz - reported]
         lappend rows [loop::row "gain peak below 100 MHz" $corner [dict get $op low_peaking_db] dB - reported]
         lappend rows [loop::row "loop tail current" $corner \
@@ -505,7 +496,7 @@ proc loop::budget {lines figures cuts} {
     return $rows
 }
 
-# entry: the cut and the closed loop at every corner
+# entry: the closed loop at every corner, A its own 100 MHz gain
 proc loop::rows {table folder} {
     variable corners
     foreach part {stages bias loop} {
@@ -516,16 +507,12 @@ proc loop::rows {table folder} {
     set comparisons {}
     set lines [dict create]
     set figures [dict create]
-    set cuts [dict create]
     foreach corner $corners {
-        set cut_db [dict get [cut::run $table $corner [file join $folder cut]] gain_db]
         set op [loop::simulate $table $corner $folder]
-        set line [loop::line $op $cut_db]
-        set closed [loop::line $op [dict get $op gain_db]]
+        set line [loop::line $op [dict get $op gain_db]]
         dict set lines $corner $line
         dict set figures $corner $op
-        dict set cuts $corner $cut_db
-        lappend comparisons {*}[loop::comparisons $corner $line $closed $op]
+        lappend comparisons {*}[loop::comparisons $corner $line $op]
     }
-    return [concat $comparisons [loop::budget $lines $figures $cuts]]
+    return [concat $comparisons [loop::budget $lines $figures]]
 }

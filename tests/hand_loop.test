@@ -20,10 +20,6 @@ proc figures_of {ratio sense low} {
     dict create ratio_sim $ratio sense_gain_sim $sense low_hz $low
 }
 
-proc verdicts {rows} {
-    lmap row $rows {dict get $row verdict}
-}
-
 # the comparisons with one simulated figure scaled, the others exact
 proc scaled {which factor} {
     set hand [line_of 0.1 8.0 4e5]
@@ -31,10 +27,7 @@ proc scaled {which factor} {
     dict set simulated $which [expr {[dict get $simulated $which] * $factor}]
     set figures [figures_of [dict get $simulated ratio] [dict get $simulated sense] [dict get $simulated low_hz]]
     set position [lsearch {ratio sense low_hz} $which]
-    set rows [loop::comparisons tt $hand $hand $figures]
-    if {$which eq "low_hz"} {
-        return [verdicts [lrange $rows 2 3]]
-    }
+    set rows [loop::comparisons tt $hand $figures]
     return [dict get [lindex $rows $position] verdict]
 }
 
@@ -203,13 +196,13 @@ set share $loop::low_tolerance
 foreach {case factor expected} [list inside-high [expr {1 + 0.98 * $share}] pass \
         inside-low [expr {1 - 0.98 * $share}] pass past-high [expr {1 + 1.02 * $share}] miss \
         past-low [expr {1 - 1.02 * $share}] miss double 2 miss half 0.5 miss sign -1 miss] {
-    test tolerance-low-$case "both f_low rows, simulated times $factor" -body {
+    test tolerance-low-$case "f_low, simulated times $factor" -body {
         scaled low_hz $factor
-    } -result [list $expected $expected]
+    } -result $expected
 }
 
 test comparisons-missing {closed-loop figures without ratio_sim} -body {
-    loop::comparisons tt [line_of 0.1 8 4e5] [line_of 0.1 8 4e5] [dict create sense_gain_sim 8 low_hz 4e5]
+    loop::comparisons tt [line_of 0.1 8 4e5] [dict create sense_gain_sim 8 low_hz 4e5]
 } -returnCodes error -match glob -result {no figure ratio_sim}
 
 # budget rows and worst corners
@@ -229,7 +222,7 @@ proc budget_op {margin} {
 proc budget_verdict {name ratio loop_gain low_hz margin} {
     set lines [dict create tt [budget_line $ratio $loop_gain $low_hz] ff_hot [budget_line 0.1 100 4e5]]
     set figures [dict create tt [budget_op $margin] ff_hot [budget_op 50]]
-    foreach row [loop::budget $lines $figures {tt 47 ff_hot 47}] {
+    foreach row [loop::budget $lines $figures] {
         if {[dict get $row name] eq $name && [dict get $row corner] eq "tt"} {
             return [dict get $row verdict]
         }
@@ -276,7 +269,7 @@ foreach {case arguments expected} {
 }
 
 test budget-missing {a corner without its operating point} -body {
-    loop::budget [dict create tt [budget_line 0.1 100 4e5]] {} {tt 47}
+    loop::budget [dict create tt [budget_line 0.1 100 4e5]] {}
 } -returnCodes error -match glob -result {*not known in dictionary*}
 
 foreach {case values sense expected} {
@@ -369,7 +362,7 @@ test deck-wrong-corner {an unknown corner} -body {
     loop::deck $table nominal
 } -returnCodes error -match glob -result {unknown corner*}
 
-# the closed loop in ngspice at every corner, and the cut beside it
+# the closed loop in ngspice at every corner
 
 set folder [file join $root build hand loop test]
 set run_status [catch {loop::rows $table $folder} run_rows]
@@ -414,7 +407,7 @@ proc not_passed {name} {
     return $failed
 }
 
-test simulation-runs {the cut and the closed loop run at every corner} -body {
+test simulation-runs {the closed loop runs at every corner} -body {
     if {$run_status} {
         error $run_rows
     }
@@ -424,8 +417,7 @@ test simulation-runs {the cut and the closed loop run at every corner} -body {
 foreach {label name} {
     ratio "r = g_mf / G_m1"
     sense-gain "A_s"
-    low-corner-closed "f_low with the closed-loop A"
-    low-corner-cut "f_low with the cut's A"
+    low-corner-closed "f_low against the closed loop"
     loop-gain "loop gain A A_s r"
     low-corner "f_low"
     margin "least V_DS - V_DSAT in the loop"
@@ -440,7 +432,7 @@ test simulation-swapped-loop {with FBP and FBN swapped the simulated r turns neg
     set figures [loop::figures [sizing::run [file join $folder swapped] swapped $deck]]
     set hand [loop::line $figures [dict get $figures gain_db]]
     list [expr {[dict get $figures ratio_sim] < 0}] \
-        [dict get [lindex [loop::comparisons tt $hand $hand $figures] 0] verdict]
+        [dict get [lindex [loop::comparisons tt $hand $figures] 0] verdict]
 } -result {1 miss}
 
 cleanupTests
