@@ -2,8 +2,6 @@
 # its pole, and in ngspice ("AM/PM conversion in a differential pair")
 
 namespace eval ampm {
-    variable here [file dirname [file normalize [info script]]]
-
     # Stage 3 sits mid-cascade. Its pair with the sources tied, on the
     # table's loads and a linear C, is the notes' circuit.
     variable stage 3
@@ -255,7 +253,6 @@ proc ampm::drives {held} {
 }
 
 proc ampm::deck {table figures} {
-    variable here
     variable stage
     variable corner
     variable frequency
@@ -278,10 +275,7 @@ proc ampm::deck {table figures} {
     set held [dict get $figures out_cm_$stage]
     lassign [ampm::drives $held] drives alters ideal_alters
 
-    set channel [open [file join $here ampm.sp]]
-    set template [read $channel]
-    close $channel
-    return [sizing::fill $template [dict create \
+    return [sizing::deck ampm [dict create \
         header [sizing::header $corner] \
         netlist [ampm::tied $stage [dict get $stages $stage]][sizing::stage $stage [dict get $stages $stage]][sizing::stage $next [dict get $stages $next]] \
         tied ampm_tied$stage \

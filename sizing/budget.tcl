@@ -4,7 +4,6 @@
 # set beside the five-stage cut
 
 namespace eval budget {
-    variable here [file dirname [file normalize [info script]]]
     variable vdd 1.8
     variable input_cm 1.4
 
@@ -70,7 +69,6 @@ proc budget::parts {table} {
 }
 
 proc budget::deck {table corner folder} {
-    variable here
     variable sweep
     lassign [budget::parts $table] fingers legs
 
@@ -96,21 +94,13 @@ proc budget::deck {table corner folder} {
         append resistances "let r_$name = -1 / i(V$name)\necho \"r_$name = \$&r_$name\"\n"
     }
 
-    set channel [open [file join $here devices.sp] r]
-    set template [read $channel]
-    close $channel
-    return [sizing::fill $template [dict create header [sizing::header $corner] \
+    return [sizing::deck devices [dict create header [sizing::header $corner] \
         fingers $devices legs $resistors resistances $resistances sweeps $sweeps]]
 }
 
 # A curve written by wrdata: V_GS against drain current, rising
 proc budget::read_curve {path} {
-    if {![file readable $path]} {
-        error "no curve at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [sizing::read_text $path]
     set voltages {}
     set currents {}
     foreach line [split [string trim $text] \n] {

@@ -2,8 +2,6 @@
 # behavioural ngspice deck ("Cascade Gain Stages", "Find an optimum value of N")
 
 namespace eval cascade {
-    variable here [file dirname [file normalize [info script]]]
-
     # ratio chains: any gain, one pole
     variable ratio_counts {2 4}
     variable ratio_gain 2
@@ -142,7 +140,6 @@ proc cascade::chain {name count gain pole} {
 }
 
 proc cascade::deck {counts} {
-    variable here
     variable ratio_gain
     variable ratio_pole
     variable gains_db
@@ -169,10 +166,7 @@ proc cascade::deck {counts} {
         }
     }
 
-    set channel [open [file join $here cascade.sp]]
-    set template [read $channel]
-    close $channel
-    return [sizing::fill $template [dict create chains $chains outputs $outputs \
+    return [sizing::deck cascade [dict create chains $chains outputs $outputs \
         points $points start $start stop $stop]]
 }
 

@@ -4,6 +4,7 @@
 
 namespace eval cut {
     variable here [file dirname [file normalize [info script]]]
+    variable done [dict create]
 }
 source [file join $cut::here loop.tcl]
 
@@ -77,11 +78,7 @@ proc cut::ac_probes {table} {
 }
 
 proc cut::deck {table corner {rc ""} {cm 1.4}} {
-    variable here
-    set channel [open [file join $here cut.sp] r]
-    set template [read $channel]
-    close $channel
-    return [sizing::fill $template [dict create \
+    return [sizing::deck cut [dict create \
         header [sizing::header $corner $rc] netlist [loop::amplifier $table] cm $cm \
         op_probes [cut::op_probes $table] ac_probes [cut::ac_probes $table]]]
 }
@@ -89,12 +86,19 @@ proc cut::deck {table corner {rc ""} {cm 1.4}} {
 variable cut::names {idd_ma gain_db bw_mhz peaking_db bias_core_ua bias_line_ua vbn vcasn vcasp}
 variable cut::stage_names {out_cm drop_mv source gm_ms half_tail_ua tail_margin_mv tail_sum_mv stage_db stage_bw_mhz}
 
-# Runs the cut at one corner and returns its figures as a dict.
+# Runs the cut at one corner and returns its figures as a dict. The hand
+# lines and several comparisons need the same corner, so a deck that has
+# run once in this process is not run again.
 proc cut::run {table corner folder {rc ""} {cm 1.4}} {
     variable names
     variable stage_names
+    variable done
+    set deck [cut::deck $table $corner $rc $cm]
+    if {[dict exists $done $deck]} {
+        return [dict get $done $deck]
+    }
     set name cut_$corner
-    set log [sizing::run [file join $folder $name] $name [cut::deck $table $corner $rc $cm]]
+    set log [sizing::run [file join $folder $name] $name $deck]
     set figures [dict create corner $corner]
     foreach name $names {
         dict set figures $name [sizing::value $log $name]
@@ -104,5 +108,6 @@ proc cut::run {table corner folder {rc ""} {cm 1.4}} {
             dict set figures ${name}_$index [sizing::value $log ${name}_$index]
         }
     }
+    dict set done $deck $figures
     return $figures
 }

@@ -2,8 +2,6 @@
 # ngspice ("Differential pair with capacitive degeneration")
 
 namespace eval degeneration {
-    variable here [file dirname [file normalize [info script]]]
-
     # stage 3 is a middle gain stage, and stage 4 loads it as in the cut
     variable stage 3
     variable corners {tt ss_cold ff_hot}
@@ -137,7 +135,6 @@ proc degeneration::netlist {table index} {
 # The stage runs at the bias, input common mode and source voltage that the
 # cut gives it at this corner.
 proc degeneration::deck {table corner cut} {
-    variable here
     variable stage
     variable points
     variable start
@@ -147,10 +144,7 @@ proc degeneration::deck {table corner cut} {
     set previous [expr {$stage - 1}]
     set source [dict get $cut source_$stage]
 
-    set channel [open [file join $here degeneration.sp]]
-    set template [read $channel]
-    close $channel
-    return [sizing::fill $template [dict create \
+    return [sizing::deck degeneration [dict create \
         header [sizing::header $corner] netlist [degeneration::netlist $table $stage] \
         stage la_stage$stage next la_stage[expr {$stage + 1}] \
         vbn [dict get $cut vbn] vcasn [dict get $cut vcasn] cm [dict get $cut out_cm_$previous] \

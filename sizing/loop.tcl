@@ -1,7 +1,6 @@
 # The offset loop: its netlist, the hand loop line and the closed-loop deck
 
 namespace eval loop {
-    variable here [file dirname [file normalize [info script]]]
     variable corners {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot}
 
     variable points 100
@@ -318,16 +317,12 @@ proc loop::op_probes {table} {
 }
 
 proc loop::deck {table corner} {
-    variable here
     variable points
     variable probe_hz
     variable cm
     variable rf_bias
     variable rs_bias
-    set channel [open [file join $here loop.sp] r]
-    set template [read $channel]
-    close $channel
-    return [sizing::fill $template [dict create \
+    return [sizing::deck loop [dict create \
         header [sizing::header $corner] \
         netlist "[loop::amplifier $table][loop::probes $table]" \
         cm $cm points $points probe_hz $probe_hz \

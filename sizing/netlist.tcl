@@ -30,10 +30,7 @@ proc sizing::table {path} {
     }
     set reader [interp create -safe]
     try {
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        $reader eval $text
+        $reader eval [sizing::read_text $path]
         set table [dict create]
         foreach name {stages bias loop} {
             if {![$reader eval [list info exists ::limiting_amp::$name]]} {

@@ -2,7 +2,6 @@
 # .noise on stage 1 alone ("Aspects of LA")
 
 namespace eval noise {
-    variable here [file dirname [file normalize [info script]]]
     variable boltzmann 1.380649e-23
     variable corners {tt ss_cold ff_hot}
     variable parts {pair loads rs tails}
@@ -236,7 +235,6 @@ proc noise::rs_copy {node rs} {
 }
 
 proc noise::deck {table corner cut} {
-    variable here
     variable frequency
     variable cm
     variable start
@@ -246,10 +244,7 @@ proc noise::deck {table corner cut} {
     set pair [dict get $stage pair]
     set tail [dict get $stage tail]
 
-    set channel [open [file join $here noise.sp] r]
-    set template [read $channel]
-    close $channel
-    return [sizing::fill $template [dict create \
+    return [sizing::deck noise [dict create \
         header [sizing::header $corner] \
         netlist "[sizing::stage 1 $stage][sizing::stage 2 [dict get $stages 2]]" \
         vbn [sizing::positive VBN [dict get $cut vbn]] \

@@ -1,6 +1,7 @@
 # Corner headers and ngspice runs for the hand-sizing decks
 
 namespace eval sizing {
+    variable here [file dirname [file normalize [info script]]]
     # the lock's corner table, with the resistance and capacitance pairing
     variable corners {
         tt      {process tt temp 27  rc nom}
@@ -110,6 +111,22 @@ proc sizing::value {log name} {
         error "$name = $text is not a number"
     }
     return [expr {double($text)}]
+}
+
+proc sizing::read_text {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# One of the decks in sizing/, filled
+proc sizing::deck {name fields} {
+    variable here
+    return [sizing::fill [sizing::read_text [file join $here $name.sp]] $fields]
 }
 
 # the deck with its {{name}} fields filled from a dict, and none left over

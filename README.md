@@ -59,4 +59,4 @@ The amplifier's sizes live once, in `layout/sizes/limiting_amp.tcl`. The hand-si
 tclsh sizing/hand_sizing.tcl -report build/hand/report.md
 ```
 
-It takes about three minutes and exits non-zero only when a check cannot run. A hand value that disagrees with ngspice, or a line past its bound, is printed as a miss. The same comparisons run as tests in `make test`, and the misses that stand are listed in `tests/misses.txt`.
+It takes under three minutes and exits non-zero only when a check cannot run. A hand value that disagrees with ngspice, or a line past its bound, is printed as a miss. The same comparisons run as tests in `make test`, and the misses that stand are listed in `tests/misses.txt`.
