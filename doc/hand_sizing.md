@@ -6,7 +6,7 @@ The limiting amplifier is five capacitively degenerated nfet stages, a constant-
 tclsh sizing/hand_sizing.tcl -report build/hand/report.md
 ```
 
-The script runs about 80 small decks in sequence, one thread each, and took 2 min 37 s on this machine. A run of the cut is done once a corner and shared by the lines that need it. Every deck that runs a corner loads the files of the header of a `run.sp` that `signoff` writes (`sizing::header`), because the kit's `.lib ss` and `ff` keep nominal resistance and capacitance. `tests/hand_sizing.test` compares those include lines with a fresh `signoff sim` run, and one stage-1 load reads the same from both (1251.8 Ohm at ss_cold, 1016.1 Ohm at ff_hot). The same comparisons and lines run as `tests/hand_*.test` in `make test`.
+The script runs about 80 small decks in sequence, one thread each, and took 2 min 37 s on this machine at commit dc38164. A run of the cut is done once a corner and shared by the lines that need it. Every deck that runs a corner loads the files of the header of a `run.sp` that `signoff` writes (`sizing::header`), because the kit's `.lib ss` and `ff` keep nominal resistance and capacitance. `tests/hand_sizing.test` compares those include lines with a fresh `signoff sim` run, and one stage-1 load reads the same from both (1251.8 Ohm at ss_cold, 1016.1 Ohm at ff_hot). The same comparisons and lines run as `tests/hand_*.test` in `make test`.
 
 Unless a line says otherwise, every figure below was made by that command at commit 7ac864b.
 
