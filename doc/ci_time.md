@@ -11,6 +11,7 @@ A whole `.ci/run` is timed on two cores at each landing that changes what CI run
 | all five primitive families, shared folder read-only | bb9d48c | 231 s | 344 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | the same after comment and wording changes | 2698ef6 | 249 s | 351 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | the MiM outline in one procedure, last code commit of the landing | 39d2efc | 222 s | 317 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
-| hand sizing of the amplifier, last code commit of the landing | e2a6340 | 343 s | 427 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
+| hand sizing of the amplifier | e2a6340 | 343 s | 427 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
+| the same with one run of the cut a corner, last code commit of the landing | 49af011 | 346 s | 432 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 
 In the run on 16b032c the tcltest suite took 19 s and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults were the largest parts. In the run on bb9d48c the 24 primitive cells were built first, and the tcltest suite then took 103 s, because the mirror and mim second calculations run 30 mismatch samples each and the mirror check runs five corners. In `signoff run signoff/primitives.toml` the spec rows took 76 s and the five planted faults 35 s. The budget is 60 minutes on two cores.
