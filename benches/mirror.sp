@@ -47,6 +47,14 @@ Xtriode_p2 drop_p2 vcas_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2
 Vout_p2 out_p2 mid 0
 Xp2 in_p2 out_p2 vcas_p2 vdd vdd cascode_mirror_p_w4_l1_x2
 
+* cascode_mirror_n_w5_l0p5_x8_split: 25 uA in, 0.2 mA out, 25 uA a finger
+Iref_s8 vdd in_s8 25u
+Ibias_s8 vdd vcas_s8 25u
+Xcas_s8 vcas_s8 vcas_s8 drop_s8 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5
+Xtriode_s8 drop_s8 vcas_s8 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+Vout_s8 mid out_s8 0
+Xs8 in_s8 out_s8 vcas_s8 0 0 0 cascode_mirror_n_w5_l0p5_x8_split
+
 .control
 op
 
@@ -55,10 +63,12 @@ let ratio_error_pct_cascode_mirror_n_w5_l0p5_x1 = 100 * (i(Vout_x1) / (1 * 200u)
 let ratio_error_pct_cascode_mirror_n_w5_l0p5_x4 = 100 * (i(Vout_x4) / (4 * 100u) - 1)
 let ratio_error_pct_cascode_mirror_n_w5_l1_x4 = 100 * (i(Vout_l1) / (4 * 150u) - 1)
 let ratio_error_pct_cascode_mirror_p_w4_l1_x2 = 100 * (i(Vout_p2) / (2 * 20u) - 1)
+let ratio_error_pct_cascode_mirror_n_w5_l0p5_x8_split = 100 * (i(Vout_s8) / (8 * 25u) - 1)
 print ratio_error_pct_cascode_mirror_n_w5_l0p5_x1
 print ratio_error_pct_cascode_mirror_n_w5_l0p5_x4
 print ratio_error_pct_cascode_mirror_n_w5_l1_x4
 print ratio_error_pct_cascode_mirror_p_w4_l1_x2
+print ratio_error_pct_cascode_mirror_n_w5_l0p5_x8_split
 .endc
 
 .end

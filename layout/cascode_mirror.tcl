@@ -16,7 +16,7 @@ namespace eval cascode_mirror {
 }
 
 proc cascode_mirror::parameters {params} {
-    hc::require $params {kit cell out type w l ref ratio cw cl dummies}
+    hc::require $params {kit cell out type w l ref ratio cw cl dummies source}
     hc::load_kit [dict get $params kit]
     set type [hc::choice $params type {nfet pfet}]
     set device ${type}_01v8
@@ -30,11 +30,12 @@ proc cascode_mirror::parameters {params} {
     set cw [hc::finger_width $device [hc::number $params cw 0.42 100]]
     set cl [cascode_mirror::length $params cl]
     set dummies [hc::count $params dummies 1 4]
+    set source [hc::choice $params source {shared split}]
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $params cell]]} {
         error "cell name '[dict get $params cell]' is not a plain identifier"
     }
     return [dict create cell [dict get $params cell] out [dict get $params out] type $type \
-        w $w l $l ref $ref ratio $ratio cw $cw cl $cl dummies $dummies]
+        w $w l $l ref $ref ratio $ratio cw $cw cl $cl dummies $dummies source $source]
 }
 
 # The kit centres each gate on the origin, so half a length must fall on the grid.
@@ -73,16 +74,30 @@ proc cascode_mirror::order {ref ratio} {
     return [concat $half $middle [lreverse $half]]
 }
 
+# With split sources the output fingers stand on SO, for example a resistor
+# in a constant-gm cell, while the reference fingers stay on S.
+proc cascode_mirror::ports {source} {
+    if {$source eq "shared"} {
+        return {IN OUT VCAS S B}
+    }
+    return {IN OUT VCAS S SO B}
+}
+
+proc cascode_mirror::source_net {source branch} {
+    expr {$source eq "split" && $branch eq "O" ? "SO" : "S"}
+}
+
 # netlist
 
 proc cascode_mirror::netlist {design} {
     dict with design {}
     set model sky130_fd_pr__${type}_01v8
     set text "* $cell: low-voltage cascoded ${type}_01v8 mirror, written by layout/cascode_mirror.tcl\n"
-    append text ".subckt $cell IN OUT VCAS S B\n"
+    append text ".subckt $cell [cascode_mirror::ports $source]\n"
     foreach {branch count drain inner} [list R $ref IN inner_ref O [expr {$ref * $ratio}] OUT inner_out] {
+        set node [cascode_mirror::source_net $source $branch]
         for {set finger 1} {$finger <= $count} {incr finger} {
-            append text "XM$branch$finger $inner IN S B $model w=$w l=$l\n"
+            append text "XM$branch$finger $inner IN $node B $model w=$w l=$l\n"
         }
         for {set finger 1} {$finger <= $count} {incr finger} {
             append text "XC$branch$finger $drain VCAS $inner B $model w=$cw l=$cl\n"
@@ -154,14 +169,19 @@ proc cascode_mirror::draw {design} {
 
     # Rows and buses from the bottom up. The mirror row has its gate
     # contacts below and the cascode row above, so every drain and source
-    # strip runs into the space between the rows.
+    # strip runs into the space between the rows. A split cell puts SO
+    # just above S, at the same width.
     set y_mirror 0.0
     set mirror_pad [expr {-$w / 2.0 - $to_polycont}]
     set bus_y [dict create]
     dict set bus_y GATE [expr {$mirror_pad - 0.7}]
+    set sources [lrange [cascode_mirror::ports $source] 3 end-1]
     set y [expr {$w / 2.0 + 0.4 + $source_width / 2.0}]
-    dict set bus_y S $y
-    set y [expr {$y + $source_width / 2.0 + 0.3 + $bus_width / 2.0}]
+    foreach net $sources {
+        dict set bus_y $net $y
+        set y [expr {$y + $source_width + 0.3}]
+    }
+    set y [expr {$y - $source_width / 2.0 + $bus_width / 2.0}]
     foreach net {INNER_REF INNER_OUT IN OUT} {
         dict set bus_y $net $y
         set y [expr {$y + $bus_pitch}]
@@ -214,12 +234,12 @@ proc cascode_mirror::draw {design} {
         set inner [expr {$branch eq "R" ? "INNER_REF" : "INNER_OUT"}]
         set drain [expr {$branch eq "R" ? "IN" : "OUT"}]
 
-        # mirror: drain left to its inner bus, source right to S
+        # mirror: drain left to its inner bus, source right to S or SO
         set strip_x [dict get $sizes mirror strip_x]
         set y [dict get $bus_y $inner]
         hc::rect m1 [expr {$x - $strip_x - $strip_half}] $y_mirror [expr {$x - $strip_x + $strip_half}] $y
         cascode_mirror::tap [expr {$x - $strip_x}] $y
-        set y [dict get $bus_y S]
+        set y [dict get $bus_y [cascode_mirror::source_net $source $branch]]
         hc::rect m1 [expr {$x + $strip_x - $strip_half}] $y_mirror [expr {$x + $strip_x + $strip_half}] $y
         cascode_mirror::tap [expr {$x + $strip_x}] $y [expr {$source_width - 0.2}]
         set half [expr {max([dict get $sizes mirror pad_half_w], 0.13)}]
@@ -260,7 +280,7 @@ proc cascode_mirror::draw {design} {
 
     # buses
     dict for {net y} $bus_y {
-        set half [expr {$net eq "S" ? $source_width / 2.0 : $bus_width / 2.0}]
+        set half [expr {$net in $sources ? $source_width / 2.0 : $bus_width / 2.0}]
         hc::rect m2 $bus_left [expr {$y - $half}] $bus_right [expr {$y + $half}]
     }
 
@@ -284,7 +304,7 @@ proc cascode_mirror::draw {design} {
     set x [expr {-$join_x}]
     set y [dict get $bus_y S]
     hc::port_label IN m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    foreach net {OUT VCAS S} {
+    foreach net [concat {OUT VCAS} $sources] {
         set y [dict get $bus_y $net]
         hc::port_label $net m2 -0.2 [expr {$y - 0.2}] 0.2 [expr {$y + 0.2}]
     }

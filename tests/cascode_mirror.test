@@ -3,7 +3,7 @@ namespace import tcltest::*
 
 source [file join [file dirname [file normalize [info script]]] generators.tcl]
 
-set mirror {cell cm type nfet w 2 l 0.5 ref 2 ratio 2 cw 2 cl 0.5 dummies 1}
+set mirror {cell cm type nfet w 2 l 0.5 ref 2 ratio 2 cw 2 cl 0.5 dummies 1 source shared}
 
 proc run_mirror {params} {
     generate cascode_mirror [list kit sky130A {*}$params]
@@ -59,6 +59,14 @@ test cascode_mirror-1.12 {a missing parameter is refused} -body {
     refused [run_mirror [dict remove $mirror dummies]] {missing parameter 'dummies'}
 } -result 1
 
+test cascode_mirror-1.13 {a garbled source is refused} -body {
+    refused [run_mirror [dict replace $mirror source splits]] {source = 'splits' is not one of: shared, split}
+} -result 1
+
+test cascode_mirror-1.14 {a missing source is refused} -body {
+    refused [run_mirror [dict remove $mirror source]] {missing parameter 'source'}
+} -result 1
+
 # good runs
 
 test cascode_mirror-2.1 {an nfet run exits 0 and writes GDS and netlist} -body {
@@ -70,6 +78,51 @@ test cascode_mirror-2.2 {a pfet run with both counts odd exits 0 and writes GDS 
     lassign [run_mirror [dict replace $mirror type pfet ref 1 ratio 1 cl 0.15]] status output
     list $status [file size [file join $::folder gds cm.gds]] [file exists [file join $::folder spice cm.spice]]
 } -match glob -result {0 [1-9]* 1}
+
+# the netlist's port list, then each device line's name and source node
+proc source_nodes {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.subckt\s+\S+\s+(.*)$} $text -> ports]} {
+        error "$path has no .subckt line"
+    }
+    set nodes {}
+    foreach line [split $text \n] {
+        if {[string match X* $line]} {
+            lappend nodes [lindex $line 0] [lindex $line 3]
+        }
+    }
+    return [list [string trim $ports] $nodes]
+}
+
+# fingers grouped by the source node they stand on
+proc by_source {nodes} {
+    set groups [dict create]
+    dict for {name node} $nodes {
+        dict lappend groups $node $name
+    }
+    return [lsort -stride 2 -index 0 $groups]
+}
+
+test cascode_mirror-2.3 {a split run exits 0 and writes GDS and a netlist with SO on exactly the output fingers} -body {
+    lassign [run_mirror [dict replace $mirror ref 1 ratio 3 source split]] status output
+    lassign [source_nodes [file join $::folder spice cm.spice]] ports nodes
+    list $status [file size [file join $::folder gds cm.gds]] $ports [by_source $nodes]
+} -match glob -result {0 [1-9]* {IN OUT VCAS S SO B} {B {XDUMMY1 XDUMMY2 XDUMMY3 XDUMMY4} S XMR1\
+    SO {XMO1 XMO2 XMO3} inner_out {XCO1 XCO2 XCO3} inner_ref XCR1}}
+
+test cascode_mirror-2.4 {a shared run keeps every mirror finger on S} -body {
+    lassign [run_mirror [dict replace $mirror ref 1 ratio 3]] status output
+    lassign [source_nodes [file join $::folder spice cm.spice]] ports nodes
+    list $status $ports [by_source $nodes]
+} -result {0 {IN OUT VCAS S B} {B {XDUMMY1 XDUMMY2 XDUMMY3 XDUMMY4} S {XMR1 XMO1 XMO2 XMO3}\
+    inner_out {XCO1 XCO2 XCO3} inner_ref XCR1}}
+
+test cascode_mirror-2.5 {a pfet split run with both counts odd exits 0 and writes GDS and netlist} -body {
+    lassign [run_mirror [dict replace $mirror type pfet ref 1 ratio 1 cl 0.15 source split]] status output
+    list $status [file size [file join $::folder gds cm.gds]] [lindex [source_nodes [file join $::folder spice cm.spice]] 0]
+} -match glob -result {0 [1-9]* {IN OUT VCAS S SO B}}
 
 # finger order
 

@@ -30,23 +30,27 @@ PARAMS_res_array_w0p35_l8_s4_k2 := w 0.35 l 8 segments 4 legs 2
 GEN_res_array_w5p73_l2_s4_k2 := res_array
 PARAMS_res_array_w5p73_l2_s4_k2 := w 5.73 l 2 segments 4 legs 2
 
-MIRRORS := cascode_mirror_n_w5_l0p5_x1 cascode_mirror_n_w5_l0p5_x4 cascode_mirror_n_w5_l1_x4 cascode_mirror_p_w4_l1_x2
+MIRRORS := cascode_mirror_n_w5_l0p5_x1 cascode_mirror_n_w5_l0p5_x4 cascode_mirror_n_w5_l1_x4 cascode_mirror_p_w4_l1_x2 cascode_mirror_n_w5_l0p5_x8_split
 
 # 0.2 mA half-tail of a gain stage
 GEN_cascode_mirror_n_w5_l0p5_x1 := cascode_mirror
-PARAMS_cascode_mirror_n_w5_l0p5_x1 := type nfet w 5 l 0.5 ref 4 ratio 1 cw 5 cl 0.5 dummies 1
+PARAMS_cascode_mirror_n_w5_l0p5_x1 := type nfet w 5 l 0.5 ref 4 ratio 1 cw 5 cl 0.5 dummies 1 source shared
 
 # 0.4 mA half-tail from 0.1 mA
 GEN_cascode_mirror_n_w5_l0p5_x4 := cascode_mirror
-PARAMS_cascode_mirror_n_w5_l0p5_x4 := type nfet w 5 l 0.5 ref 2 ratio 4 cw 5 cl 0.5 dummies 1
+PARAMS_cascode_mirror_n_w5_l0p5_x4 := type nfet w 5 l 0.5 ref 2 ratio 4 cw 5 cl 0.5 dummies 1 source shared
 
 # 0.6 mA half-tail from 0.15 mA, long channel for low noise
 GEN_cascode_mirror_n_w5_l1_x4 := cascode_mirror
-PARAMS_cascode_mirror_n_w5_l1_x4 := type nfet w 5 l 1 ref 4 ratio 4 cw 5 cl 1 dummies 1
+PARAMS_cascode_mirror_n_w5_l1_x4 := type nfet w 5 l 1 ref 4 ratio 4 cw 5 cl 1 dummies 1 source shared
 
 # 20 uA to 40 uA, constant-gm bias cell
 GEN_cascode_mirror_p_w4_l1_x2 := cascode_mirror
-PARAMS_cascode_mirror_p_w4_l1_x2 := type pfet w 4 l 1 ref 2 ratio 2 cw 4 cl 0.5 dummies 1
+PARAMS_cascode_mirror_p_w4_l1_x2 := type pfet w 4 l 1 ref 2 ratio 2 cw 4 cl 0.5 dummies 1 source shared
+
+# 1 to 8 core of the constant-gm bias, output sources on the bias resistor
+GEN_cascode_mirror_n_w5_l0p5_x8_split := cascode_mirror
+PARAMS_cascode_mirror_n_w5_l0p5_x8_split := type nfet w 5 l 0.5 ref 1 ratio 8 cw 5 cl 0.5 dummies 1 source split
 
 MIM_ARRAYS := mim_array_u14_r4_c4_split mim_array_u11_r4_c4_split mim_array_u6_r2_c2 mim_array_u20_r2_c2
 MIM_SPLITS := mim_array_u14_r4_c4_split mim_array_u11_r4_c4_split

@@ -43,12 +43,15 @@ The mirror is a low-voltage (wide-swing) cascode in nfet_01v8 or pfet_01v8. The 
 
 Drain and source strips run on metal1 into metal2 buses between the rows (S, the two inner nodes, IN and OUT), and the gate buses lie outside the rows. Metal3 columns at both ends join the mirror gates to IN, as a low-voltage cascode needs. The body is the p+ ring for nfet and, for pfet, an n+ ring on one n-well that holds the whole cell.
 
+With `source split` the output mirror fingers stand on a second source bus, SO, which lies just above S at the same width, while the reference fingers stay on S. This is the core of the constant-g_m bias, where SO goes to the bias resistor. Every output finger's source strip is 1.3 um longer than a reference finger's, and the SO bus carries the whole output current to its port, so the extracted cell reads 0.06 to 0.09 % lower than its netlist in the mirror bench.
+
 | port | function |
 | --- | --- |
 | IN | reference input, the reference cascode's drain and every mirror gate |
 | OUT | output, the output cascode's drain |
 | VCAS | cascode gate bias, driven by the bias cell |
-| S | source rail of the mirror fingers |
+| S | source rail of the mirror fingers, or of the reference fingers only with `source split` |
+| SO | source rail of the output mirror fingers, with `source split` only |
 | B | body: the substrate ring (nfet) or the n-well ring (pfet) |
 
 | cell | type | mirror finger | cascode finger | ref fingers | ratio | current out | area (um2) |
@@ -57,8 +60,9 @@ Drain and source strips run on metal1 into metal2 buses between the rows (S, the
 | cascode_mirror_n_w5_l0p5_x4 | nfet | 5 um x 0.5 um | 5 um x 0.5 um | 2 | 4 | 0.4 mA | 436.69 |
 | cascode_mirror_n_w5_l1_x4 | nfet | 5 um x 1 um | 5 um x 1 um | 4 | 4 | 0.6 mA | 937.21 |
 | cascode_mirror_p_w4_l1_x2 | pfet | 4 um x 1 um | 4 um x 0.5 um | 2 | 2 | 40 uA | 373.57 |
+| cascode_mirror_n_w5_l0p5_x8_split | nfet, split | 5 um x 0.5 um | 5 um x 0.5 um | 1 | 8 | 0.2 mA | 435.32 |
 
-The nfet sizes are the gain stages' half-tails and the pfet size is the constant-g_m bias mirror.
+The first three nfet sizes are the gain stages' half-tails. The pfet size is the constant-g_m bias mirror, and the split nfet size is that cell's core, with its eight output fingers on the bias resistor.
 
 ## MiM array
 
@@ -147,7 +151,7 @@ Each bench figure was compared once with a hand calculation or a second simulati
 | res | longer segments planted in one leg | to the printed digits | the kit's sheet and head resistance | `tests/res_check.test` |
 | mirror | one of eight output fingers of cascode_mirror_n_w5_l0p5_x4 left out | -12.475 % | -12.5 % | `tests/mirror_check.test` |
 | mirror | one of four reference fingers of cascode_mirror_n_w5_l0p5_x1 left out | +33.363 % | +33.333 % | `tests/mirror_check.test` |
-| mirror | 30-sample sigma of cascode_mirror_n_w5_l0p5_x1, written netlist | 1.70 % | 1.58 % (Pelgrom, from the kit's nfet_01v8 matching terms and g_m/I_D) | `tests/mirror_check.test` |
+| mirror | 30-sample sigma of cascode_mirror_n_w5_l0p5_x1, written netlist | 1.67 % | 1.58 % (Pelgrom, from the kit's nfet_01v8 matching terms and g_m/I_D) | `tests/mirror_check.test` |
 | mim | each half of both split arrays | agrees to 1e-6 | sw_cap_mim_ca (w + dw)(l + dw) per unit, from the kit's files | `tests/mim_check.test` |
 | mim | one unit of half A of u14 at 15 um | +1.829215 % | +1.8292 % | `tests/mim_check.test` |
 | mim | one unit of half A of u11 left out | -12.5 % | -12.5 % | `tests/mim_check.test` |
