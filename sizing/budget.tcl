@@ -61,8 +61,6 @@ proc budget::parts {table} {
     set l [dict get $core l]
     dict set fingers [budget::key n $w $l] [list nfet $w $l 0 $tail_drain]
     dict set fingers [budget::key raised $w $l] [list nfet $w $l $core_source [expr {$core_source + $tail_drain}]]
-    set w [dict get $bias cascode nw]
-    dict set fingers [budget::key n $w $l] [list nfet $w $l 0 $tail_drain]
     dict set legs resistor [dict get $bias resistor]
     dict set legs startup [dict get $bias startup]
     return [list $fingers $legs]
@@ -179,14 +177,16 @@ proc budget::measure {table corner folder} {
     return $data
 }
 
-# Every cascoded tail on the VBN line, with how many cells of it there are:
-# two half-tails a stage, and the loop's sense and feedback tails.
+# Every cascoded mirror on the VBN line, with how many cells of it there
+# are: two half-tails a stage, the loop's sense and feedback tails, and the
+# bias core's own reference stack.
 proc budget::tails {table} {
     set tails {}
     dict for {index stage} [dict get $table stages] {
         lappend tails [dict get $stage tail] 2
     }
     lappend tails [dict get $table loop sense_tail] 1 [dict get $table loop feedback_tail] 1
+    lappend tails [dict get $table bias core] 1
     return $tails
 }
 
@@ -196,19 +196,22 @@ proc budget::tail_current {table data bias name} {
     return [expr {[dict get $tail ref] * [dict get $tail ratio] * [budget::current $curve [dict get $bias vbn]]}]
 }
 
-# The constant-gm cell by hand. The pfet mirror copies the core branch's
-# current ratio times into the VBN line, where the tails' reference stacks
-# and the start-up resistor meet. The core finger sits at VBN less the
-# resistor's drop. VBN is the upper root: the lower one is the off state.
+# The constant-gm cell by hand. The core mirror's output fingers sit on
+# the resistor, and their current is shared among the pfet reference
+# stacks. The main pfet mirror copies its share into the VBN line, where
+# the reference stacks and the start-up resistor meet. VBN is the upper
+# root: the lower one is the off state.
 proc budget::bias {table data} {
     variable vdd
     set bias [dict get $table bias]
     set core [dict get $bias core]
     set core_curve [dict get $data curve [budget::key n [dict get $core w] [dict get $core l]]]
     set raised_curve [dict get $data curve [budget::key raised [dict get $core w] [dict get $core l]]]
-    set r_bias [dict get $data r resistor]
-    set r_start [dict get $data r startup]
-    set ratio [dict get $bias mirror ratio]
+    set r_bias [expr {[dict get $data r resistor] * [dict get $bias resistor legs]}]
+    set r_start [expr {[dict get $data r startup] * [dict get $bias startup legs]}]
+    set references [expr {double([dict get $bias mirror ref] + [dict get $bias feed ref])}]
+    set ratio [expr {[dict get $bias mirror ref] * [dict get $bias mirror ratio] / $references}]
+    set feed_ratio [expr {[dict get $bias feed ref] * [dict get $bias feed ratio] / $references}]
 
     set residual {{vbn} {
         upvar table table data data core core core_curve core_curve raised_curve raised_curve
@@ -228,7 +231,8 @@ proc budget::bias {table data} {
         set share [expr {$source / $budget::core_source}]
         set low [budget::current $core_curve $gate]
         set high [budget::current $raised_curve $gate]
-        set drawn [expr {[dict get $core fingers] * ($low + $share * ($high - $low))}]
+        set count [expr {[dict get $core ref] * [dict get $core ratio]}]
+        set drawn [expr {$count * ($low + $share * ($high - $low))}]
         return [list [expr {$drawn - $core_current}] $core_current $line $start]
     }}
 
@@ -254,10 +258,10 @@ proc budget::bias {table data} {
         }
     }
     lassign [apply $residual $low] -> core_current line start
-    set pfet_finger [expr {$core_current / [dict get $bias mirror ref]}]
-    set feed [budget::current [dict get $data curve [budget::key n [dict get $bias cascode nw] [dict get $core l]]] $low]
+    set vcasn_branch [expr {$feed_ratio * $core_current}]
+    set vcasp_branch [expr {$vcasn_branch * [dict get $bias vcasn ratio]}]
     return [dict create vbn $low core $core_current line [expr {$ratio * $core_current}] \
-        start $start vcasn_branch $pfet_finger vcasp_branch $feed]
+        start $start vcasn_branch $vcasn_branch vcasp_branch $vcasp_branch]
 }
 
 # Each stage by hand: current, drop, output common mode, source, g_m, D and

@@ -50,10 +50,10 @@ proc cut::op_probes {table} {
     }
 
     set bias [dict get $table bias]
-    set core [dict get $bias core fingers]
-    append text [sizing::echo bias_core_ua "[cut::device xbias.xcore 1]\[id\] * $core * 1e6"]
+    set core [expr {[dict get $bias core ref] * [dict get $bias core ratio]}]
+    append text [sizing::echo bias_core_ua "[cut::device xbias.xcoremo 1]\[id\] * $core * 1e6"]
     set out [expr {[dict get $bias mirror ref] * [dict get $bias mirror ratio]}]
-    append text [sizing::echo bias_line_ua "[cut::device xbias.xpmo 1 pfet]\[id\] * $out * -1e6"]
+    append text [sizing::echo bias_line_ua "[cut::device xbias.xpmmo 1 pfet]\[id\] * $out * -1e6"]
     append text [sizing::echo vbn "v(xcut.vbn)"]
     append text [sizing::echo vcasn "v(xcut.vcasn)"]
     append text [sizing::echo vcasp "v(xcut.vcasp)"]

@@ -16,7 +16,7 @@ namespace eval sizing {
         rs {w l segments legs}
         cs {unit rows columns}
         tail {w l ref ratio cw cl}
-        bias {core resistor mirror cascode startup decoupling}
+        bias {core resistor mirror feed vcasn vcasp startup decoupling}
         loop {rf cf sense sense_load sense_tail drain_cap feedback feedback_tail}
     }
 }
@@ -123,13 +123,37 @@ proc sizing::mim {name top bottom entry} {
     return $text
 }
 
+# A low-voltage cascoded mirror as the cascode_mirror generator draws it:
+# reference fingers from IN, output fingers to OUT, cascodes on VCAS. With
+# output_source set, the output fingers' sources are brought out apart.
+proc sizing::mirror {name type in out vcas source body entry {output_source ""}} {
+    dict with entry {}
+    if {$output_source eq ""} {
+        set output_source $source
+    }
+    set count [expr {$ref * $ratio}]
+    set text [sizing::fet ${name}mr $type ${name}_ref $in $source $body $w $l $ref]
+    append text [sizing::fet ${name}cr $type $in $vcas ${name}_ref $body $cw $cl $ref]
+    append text [sizing::fet ${name}mo $type ${name}_out $in $output_source $body $w $l $count]
+    append text [sizing::fet ${name}co $type $out $vcas ${name}_out $body $cw $cl $count]
+    return $text
+}
+
 # A cascoded nfet half-tail whose reference stacks hang on the bias line.
 proc sizing::half_tail {name out vbn vcas vss entry} {
-    dict with entry {}
-    set text [sizing::fet ${name}mr nfet ${name}_ref $vbn $vss $vss $w $l $ref]
-    append text [sizing::fet ${name}cr nfet $vbn $vcas ${name}_ref $vss $cw $cl $ref]
-    append text [sizing::fet ${name}mo nfet ${name}_out $vbn $vss $vss $w $l [expr {$ref * $ratio}]]
-    append text [sizing::fet ${name}co nfet $out $vcas ${name}_out $vss $cw $cl [expr {$ref * $ratio}]]
+    return [sizing::mirror $name nfet $vbn $out $vcas $vss $vss $entry]
+}
+
+# legs of a res_array in series, from one end to the other
+proc sizing::res_series {name from to body entry} {
+    set legs [dict get $entry legs]
+    set text ""
+    set node $from
+    for {set leg 1} {$leg <= $legs} {incr leg} {
+        set next [expr {$leg == $legs ? $to : "${name}_leg$leg"}]
+        append text [sizing::res_leg $name$leg $node $next $body $entry]
+        set node $next
+    }
     return $text
 }
 
@@ -153,36 +177,26 @@ proc sizing::stage {index stage} {
     return $text
 }
 
-# The constant-gm cell. The tails' reference stacks, on VBN, are its diode
-# side. The start-up resistor keeps VBN off zero when everything is off.
+# The constant-gm cell. The tails' reference stacks and the core mirror's
+# own reference stack, all on VBN, are its diode side. The core mirror's
+# output fingers sit on R_B and feed the pfet mirrors' reference on VBP.
+# VCASN and VCASP each come from a mirror whose cascode is tied to its
+# input, a diode over a device in triode. The start-up resistor keeps VBN
+# off zero when everything is off.
 proc sizing::bias {bias} {
     set text ".subckt la_bias VDD VSS VBN VCASN VCASP\n"
     dict with bias {}
 
-    # core branch on the resistor, and the pfet mirror's reference
-    append text [sizing::fet core nfet core_top VBN core_src VSS [dict get $core w] [dict get $core l] [dict get $core fingers]]
-    append text [sizing::fet corec nfet VBP VCASN core_top VSS [dict get $core cw] [dict get $core cl] [dict get $core fingers]]
-    append text [sizing::res_leg rb core_src VSS VSS $resistor]
-    set ref [dict get $mirror ref]
-    set out [expr {$ref * [dict get $mirror ratio]}]
-    append text [sizing::fet pmr pfet pref VBP VDD VDD [dict get $mirror w] [dict get $mirror l] $ref]
-    append text [sizing::fet pcr pfet VBP VCASP pref VDD [dict get $mirror cw] [dict get $mirror cl] $ref]
-    append text [sizing::fet pmo pfet pout VBP VDD VDD [dict get $mirror w] [dict get $mirror l] $out]
-    append text [sizing::fet pco pfet VBN VCASP pout VDD [dict get $mirror cw] [dict get $mirror cl] $out]
+    append text [sizing::mirror core nfet VBN VBP VCASN VSS VSS $core core_source]
+    append text [sizing::res_series rb core_source VSS VSS $resistor]
+    append text [sizing::mirror pm pfet VBP VBN VCASP VDD VDD $mirror]
+    append text [sizing::mirror pf pfet VBP VCASN VCASP VDD VDD $feed]
 
-    # VCASN: a pfet finger's current through an nfet diode over a triode nfet
-    append text [sizing::fet pn pfet pn_mid VBP VDD VDD [dict get $mirror w] [dict get $mirror l] $ref]
-    append text [sizing::fet pnc pfet VCASN VCASP pn_mid VDD [dict get $mirror cw] [dict get $mirror cl] $ref]
-    append text [sizing::fet casn nfet VCASN VCASN casn_mid VSS [dict get $cascode w] [dict get $cascode l] 1]
-    append text [sizing::fet casnt nfet casn_mid VCASN VSS VSS [dict get $cascode tw] [dict get $cascode tl] 1]
+    # the VCASN stack's output draws the VCASP stack's current
+    append text [sizing::mirror casn nfet VCASN VCASP VCASN VSS VSS $vcasn]
+    append text [sizing::mirror casp pfet VCASP VCASP VCASP VDD VDD $vcasp]
 
-    # VCASP: a narrow nfet finger's current through a pfet diode over a triode pfet
-    append text [sizing::fet np nfet np_mid VBN VSS VSS [dict get $cascode nw] [dict get $core l] 1]
-    append text [sizing::fet npc nfet VCASP VCASN np_mid VSS [dict get $cascode nw] [dict get $core cl] 1]
-    append text [sizing::fet casp pfet VCASP VCASP casp_mid VDD [dict get $cascode pw] [dict get $cascode pl] 1]
-    append text [sizing::fet caspt pfet casp_mid VCASP VDD VDD [dict get $cascode ptw] [dict get $cascode ptl] 1]
-
-    append text [sizing::res_leg start VDD VBN VSS $startup]
+    append text [sizing::res_series start VDD VBN VSS $startup]
     append text [sizing::mim dec VBN VSS $decoupling]
     append text ".ends la_bias\n"
     return $text

@@ -186,8 +186,8 @@ test table-widths {every finger width, stages, bias and loop, is one of the tabl
         }
     }
     set bias [dict get $table bias]
-    foreach {part key widths} [list core w $nfet core cw $nfet cascode w $nfet cascode tw $nfet cascode nw $nfet \
-            cascode pw $pfet cascode ptw $pfet mirror w $pfet mirror cw $pfet] {
+    foreach {part key widths} [list core w $nfet core cw $nfet vcasn w $nfet vcasn cw $nfet \
+            vcasp w $pfet vcasp cw $pfet mirror w $pfet mirror cw $pfet feed w $pfet feed cw $pfet] {
         lappend checks "bias $part $key" [dict get $bias $part $key] $widths
     }
     set loop [dict get $table loop]
@@ -201,7 +201,7 @@ test table-widths {every finger width, stages, bias and loop, is one of the tabl
         }
     }
     list [expr {[llength $checks] / 3}] $bad
-} -setup {namespace eval hc {}} -result {30 {}}
+} -setup {namespace eval hc {}} -result {31 {}}
 
 # hand lines on fixed numbers
 
@@ -240,9 +240,10 @@ test curve-lookup {interpolation both ways on a straight curve, and a current pa
 
 # In weak inversion I = I0 exp(V / (n V_T)), and the constant-gm core runs at
 # n V_T ln(K) / R_B, with K the density ratio p n_core / n_ref. Here n V_T is
-# 40 mV, the pfet ratio p is 8, 16 core fingers and 8 reference fingers (two
-# a stage for three stages, and the loop's two tails) give
-# K = 16 and ln K = 2.773, so 1 kOhm gives 110.9 uA.
+# 40 mV, and the pfet mirror gives the line p = 18/3 = 6 times the core
+# current. Sixteen core fingers and nine reference fingers (two a stage for
+# three stages, the loop's two tails and the core's own reference) give
+# K = 6 * 16 / 9 = 10.67 and ln K = 2.367, so 1 kOhm gives 94.7 uA.
 proc weak_curve {} {
     set voltages {}
     set currents {}
@@ -259,9 +260,10 @@ proc weak_case {r_bias} {
     set stage {tail {w 5 l 0.5 ref 1 ratio 1 cw 5 cl 0.5}}
     set table [dict create stages [dict create 1 $stage 2 $stage 3 $stage] \
         loop [dict create sense_tail [dict get $stage tail] feedback_tail [dict get $stage tail]] \
-        bias {core {w 5 l 0.5 fingers 16 cw 5 cl 0.5} mirror {ref 1 ratio 8} cascode {nw 1}}]
-    set data [dict create r [dict create resistor $r_bias startup 1e15]]
-    foreach key [list [budget::key n 5 0.5] [budget::key raised 5 0.5] [budget::key n 1 0.5]] {
+        bias {core {w 5 l 0.5 ref 1 ratio 16 cw 5 cl 0.5} mirror {ref 2 ratio 9} feed {ref 1 ratio 1}
+            vcasn {ratio 1} resistor {legs 2} startup {legs 1}}]
+    set data [dict create r [dict create resistor [expr {$r_bias / 2}] startup 1e15]]
+    foreach key [list [budget::key n 5 0.5] [budget::key raised 5 0.5]] {
         dict set data curve $key $curve
     }
     return [budget::bias $table $data]
@@ -269,7 +271,7 @@ proc weak_case {r_bias} {
 
 test bias-weak {the hand bias meets n V_T ln K / R_B} -body {
     format %.1f [expr {[dict get [weak_case 1000.0] core] * 1e6}]
-} -result 110.9
+} -result 94.7
 
 test bias-resistor {twice the resistor gives half the current} -body {
     format %.3f [expr {[dict get [weak_case 1000.0] core] / [dict get [weak_case 2000.0] core]}]

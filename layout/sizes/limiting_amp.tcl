@@ -48,23 +48,28 @@ namespace eval limiting_amp {
         }
     }
 
-    # Constant-gm cell. The tails' reference stacks on the VBN line are its
-    # diode side, fed by the pfet mirror's output. The other branch is a wide
-    # nfet with its sources on the resistor, so it runs at a lower density.
-    #   core       nfet on the resistor, at the tails' w l   w l fingers cw cl
-    #   resistor   res_array leg                              w l segments
-    #   mirror     pfet, reference in the core branch          w l ref ratio cw cl
-    #   cascode    VCASN from an nfet diode over a triode nfet, fed by one
-    #              pfet finger, and VCASP likewise, fed by an nfet finger nw wide
-    #              w l tw tl nw (nfet)  pw pl ptw ptl (pfet)
-    #   startup    res_array leg from VDD to the VBN line      w l segments
-    #   decoupling mim_array, VBN line to VSS                  unit rows columns
+    # Constant-gm cell, every part a primitive. The tails' reference stacks
+    # on the VBN line and the core mirror's own reference are its diode side.
+    # The core's output fingers sit on the resistor and run at about a
+    # quarter of the diode side's density.
+    #   core       cascode_mirror nfet, output sources apart      w l ref ratio cw cl
+    #   resistor   res_array, legs in series                      w l segments legs
+    #   mirror     cascode_mirror pfet, VBP to the VBN line        w l ref ratio cw cl
+    #   feed       cascode_mirror pfet, VBP to the VCASN stack     w l ref ratio cw cl
+    #   vcasn      cascode_mirror nfet with VCAS on IN: a diode   w l ref ratio cw cl
+    #              (cw cl) over a triode device (w l); its output
+    #              draws the VCASP stack's current
+    #   vcasp      cascode_mirror pfet, likewise, output on IN    w l ref ratio cw cl
+    #   startup    res_array, legs in series, VDD to VBN          w l segments legs
+    #   decoupling mim_array, VBN line to VSS                      unit rows columns
     variable bias {
-        core       {w 5 l 0.5 fingers 8 cw 5 cl 0.5}
-        resistor   {w 2.85 l 3.5 segments 4}
-        mirror     {w 6 l 0.5 ref 2 ratio 8 cw 6 cl 0.5}
-        cascode    {w 2 l 0.5 tw 5 tl 0.5 nw 1 pw 1.5 pl 1 ptw 1.5 ptl 1}
-        startup    {w 0.35 l 50 segments 16}
+        core       {w 5 l 0.5 ref 1 ratio 8 cw 5 cl 0.5}
+        resistor   {w 2.85 l 3.2 segments 2 legs 2}
+        mirror     {w 6 l 0.5 ref 2 ratio 12 cw 6 cl 0.5}
+        feed       {w 6 l 0.5 ref 1 ratio 3 cw 6 cl 0.5}
+        vcasn      {w 5 l 0.5 ref 1 ratio 1 cw 2 cl 0.5}
+        vcasp      {w 6 l 1 ref 1 ratio 1 cw 6 cl 1}
+        startup    {w 0.35 l 50 segments 8 legs 2}
         decoupling {unit 20 rows 2 columns 2}
     }
 
