@@ -4,13 +4,29 @@ BUILD := build
 
 include layout/sizes/primitives.mk
 
+# The amplifier's cells come from its size table, so a change there redraws
+# them and renetlists the schematic.
+LA_CELLS_MK := $(BUILD)/limiting_amp_cells.mk
+include $(LA_CELLS_MK)
+
+$(LA_CELLS_MK): layout/sizes/limiting_amp.tcl layout/sizes/limiting_amp_cells.tcl
+	@mkdir -p $(BUILD)
+	tclsh layout/sizes/limiting_amp_cells.tcl $@
+
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
+LA_GDS := $(LA_CELLS:%=$(BUILD)/gds/%.gds)
+SCHEMATICS := $(wildcard schematic/*.sch schematic/*.sym) schematic/xschemrc
 
 .PHONY: all test clean gds mc300
 
-all: gds
+all: gds $(BUILD)/spice/limiting_amp.spice
 
-gds: $(GDS)
+gds: $(GDS) $(LA_GDS)
+
+$(LA_GDS): $(LA_CELLS_MK)
+
+$(BUILD)/spice/limiting_amp.spice: $(SCHEMATICS) schematic/netlist.tcl $(LA_GDS)
+	tclsh schematic/netlist.tcl $@
 
 .SECONDEXPANSION:
 

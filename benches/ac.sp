@@ -1,0 +1,105 @@
+ac: small-signal bench of the limiting amplifier
+
+* Operating point, the differential response with the offset loop closed,
+* the response to an AC source on VDD alone, the input admittance and the
+* output noise, in one run. The sweeps go to files in the run folder, and
+* benches/ac_post.tcl turns them into the ac figures.
+
+.options num_threads=1
+
+Vdd vdd 0 dc {vdd} ac 0
+Vcm cm 0 1.4
+Vinp inp cm dc 0 ac 0.5
+Vinn inn cm dc 0 ac 0.5 180
+Xdut inp inn outp outn vdd 0 0 limiting_amp
+Cloadp outp 0 200f
+Cloadn outn 0 200f
+
+* The constant-gm cell also has a state with no current, and its cascode
+* lines starved. The operating point starts from the running state.
+.nodeset v(xdut.vbn)=0.71 v(xdut.vcasn)=0.93 v(xdut.vcasp)=0.41
+
+.control
+op
+let idd_ma = -i(vdd) * 1e3
+echo "idd_ma = $&idd_ma"
+let loop_vdiff_mv = (v(xdut.xloop.dp) - v(xdut.xloop.dn)) * 1e3
+echo "loop_vdiff_mv = $&loop_vdiff_mv"
+
+* V_DS - V_DSAT of the first finger of every tail mirror and cascode
+let margin = v(xdut.xs1.xt1.inner_out) - @m.xdut.xs1.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs1.xt1.mo $&margin"
+let margin = v(xdut.xs1.s1) - v(xdut.xs1.xt1.inner_out) - @m.xdut.xs1.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs1.xt1.co $&margin"
+let margin = v(xdut.xs1.xt2.inner_out) - @m.xdut.xs1.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs1.xt2.mo $&margin"
+let margin = v(xdut.xs1.s2) - v(xdut.xs1.xt2.inner_out) - @m.xdut.xs1.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs1.xt2.co $&margin"
+let margin = v(xdut.xs2.xt1.inner_out) - @m.xdut.xs2.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs2.xt1.mo $&margin"
+let margin = v(xdut.xs2.s1) - v(xdut.xs2.xt1.inner_out) - @m.xdut.xs2.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs2.xt1.co $&margin"
+let margin = v(xdut.xs2.xt2.inner_out) - @m.xdut.xs2.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs2.xt2.mo $&margin"
+let margin = v(xdut.xs2.s2) - v(xdut.xs2.xt2.inner_out) - @m.xdut.xs2.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs2.xt2.co $&margin"
+let margin = v(xdut.xs3.xt1.inner_out) - @m.xdut.xs3.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs3.xt1.mo $&margin"
+let margin = v(xdut.xs3.s1) - v(xdut.xs3.xt1.inner_out) - @m.xdut.xs3.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs3.xt1.co $&margin"
+let margin = v(xdut.xs3.xt2.inner_out) - @m.xdut.xs3.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs3.xt2.mo $&margin"
+let margin = v(xdut.xs3.s2) - v(xdut.xs3.xt2.inner_out) - @m.xdut.xs3.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs3.xt2.co $&margin"
+let margin = v(xdut.xs4.xt1.inner_out) - @m.xdut.xs4.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs4.xt1.mo $&margin"
+let margin = v(xdut.xs4.s1) - v(xdut.xs4.xt1.inner_out) - @m.xdut.xs4.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs4.xt1.co $&margin"
+let margin = v(xdut.xs4.xt2.inner_out) - @m.xdut.xs4.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs4.xt2.mo $&margin"
+let margin = v(xdut.xs4.s2) - v(xdut.xs4.xt2.inner_out) - @m.xdut.xs4.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs4.xt2.co $&margin"
+let margin = v(xdut.xs5.xt1.inner_out) - @m.xdut.xs5.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs5.xt1.mo $&margin"
+let margin = v(xdut.xs5.s1) - v(xdut.xs5.xt1.inner_out) - @m.xdut.xs5.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs5.xt1.co $&margin"
+let margin = v(xdut.xs5.xt2.inner_out) - @m.xdut.xs5.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs5.xt2.mo $&margin"
+let margin = v(xdut.xs5.s2) - v(xdut.xs5.xt2.inner_out) - @m.xdut.xs5.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xs5.xt2.co $&margin"
+let margin = v(xdut.xloop.xstail.inner_out) - @m.xdut.xloop.xstail.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xloop.xstail.mo $&margin"
+let margin = v(xdut.xloop.ss) - v(xdut.xloop.xstail.inner_out) - @m.xdut.xloop.xstail.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xloop.xstail.co $&margin"
+let margin = v(xdut.xloop.xftail.inner_out) - @m.xdut.xloop.xftail.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xloop.xftail.mo $&margin"
+let margin = v(xdut.xloop.fs) - v(xdut.xloop.xftail.inner_out) - @m.xdut.xloop.xftail.xco1.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin xloop.xftail.co $&margin"
+
+* differential input
+ac dec 50 1e3 1e10
+let out = v(outp) - v(outn)
+wrdata ac_dm.txt out
+
+* AC source on VDD alone
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @vdd[acmag] = 1
+ac dec 50 1e3 1e10
+let out = v(outp) - v(outn)
+wrdata ac_dd.txt out
+
+* INP alone, INN held at AC ground
+alter @vdd[acmag] = 0
+alter @vinp[acmag] = 1
+ac lin 1 625e6 625e6
+let admittance = -i(vinp)
+wrdata ac_cin.txt admittance
+
+* output noise, integrated by ngspice and as a spectrum
+noise v(outp, outn) vinp dec 50 1e3 2e9
+echo "onoise_total_v $&onoise_total"
+setplot previous
+wrdata ac_noise.txt onoise_spectrum
+.endc
+.end
