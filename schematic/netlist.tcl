@@ -46,7 +46,18 @@ proc la_netlist::xschem {schematic folder} {
     if {![file exists $path] || [file size $path] == 0} {
         error "xschem wrote no netlist for $schematic"
     }
-    return [la_netlist::read_text $path]
+    set text [la_netlist::read_text $path]
+    la_netlist::missing $text
+    return $text
+}
+
+# xschem leaves only a comment where an instance's symbol was not found
+proc la_netlist::missing {text} {
+    foreach line [split $text \n] {
+        if {[string match {\**IS MISSING*} $line]} {
+            error "a symbol is missing: [string trim $line {* }]"
+        }
+    }
 }
 
 # the .subckt blocks of a netlist, as a dict of name to {ports lines}

@@ -4,7 +4,8 @@ package require tcltest 2
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set report [file join $root build tests tcltest.out]
+# one report a run, so a run inside a test does not overwrite its caller's
+set report [file join $root build tests tcltest-[pid].out]
 file mkdir [file dirname $report]
 file delete -force $report
 
@@ -59,6 +60,22 @@ if {[regexp {Test files exiting with errors:} $output]} {
     puts "a test file exited with an error"
     exit 1
 }
+# A case skipped for a constraint (a missing tool, say) has not run, so it
+# fails the suite. Cases left out by -match, -skip or -file are not counted.
+set constraints {}
+if {[regexp {Number of tests skipped for each constraint:\n((?:\s+\d+\s+\S+\n?)+)} $output -> block]} {
+    foreach {count constraint} [regexp -all -inline {\d+|\S+} $block] {
+        if {$constraint ni {userSpecifiedSkip userSpecifiedNonMatch}} {
+            lappend constraints "$constraint ($count)"
+        }
+    }
+}
+if {[llength $constraints]} {
+    puts "cases skipped for a constraint: [join $constraints {, }]"
+    exit 1
+}
+file delete $report
+
 if {[llength $missed]} {
     puts "listed misses, failing as expected: [join $missed {, }]"
 }
