@@ -1,0 +1,407 @@
+# Post script of the ac bench: gain, bandwidth, noise, PSRR, input capacitance and tail margin
+
+source [file join [file dirname [file normalize [info script]]] post_common.tcl]
+
+namespace eval ac_post {
+    variable gain_hz 100e6
+    variable start_hz 1e3
+    variable noise_hz 2e9
+    variable cin_hz 625e6
+    variable margin_count 24
+    variable least_points 10
+    variable noise_tolerance 0.03
+    variable cin_tolerance 0.001
+
+    # The noise sweep (dec 50 from 1 kHz to 2 GHz) stops at its last grid
+    # point below 2 GHz, so that point is all a run can be asked to reach.
+    variable noise_end_hz [expr {1e3 * 10 ** (315 / 50.0)}]
+
+    # frequencies this close, relative, are the same point
+    variable same 1e-6
+}
+
+# sweep files
+
+# A wrdata file as a list of rows of numbers, frequency first and rising.
+proc ac_post::parse_sweep {text where columns} {
+    set rows {}
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            error "$where, line $row: [llength $fields] columns where $columns were expected"
+        }
+        set values [lmap field $fields {bench_post::value $field "$where, line $row"}]
+        set frequency [lindex $values 0]
+        if {$frequency <= 0} {
+            error "$where, line $row: frequency $frequency is not positive"
+        }
+        if {[llength $rows] > 0 && $frequency <= [lindex $rows end 0]} {
+            error "$where, line $row: frequency $frequency does not rise"
+        }
+        lappend rows $values
+    }
+    return $rows
+}
+
+proc ac_post::read_sweep {path columns} {
+    return [ac_post::parse_sweep [bench_post::read_file $path] $path $columns]
+}
+
+proc ac_post::check_sweep {rows where end_hz} {
+    variable start_hz
+    variable least_points
+    variable same
+    if {[llength $rows] < $least_points} {
+        error "$where: [llength $rows] points, fewer than $least_points"
+    }
+    set first [lindex $rows 0 0]
+    if {$first > $start_hz * (1 + $same)} {
+        error "$where: the sweep starts at $first Hz, above $start_hz Hz"
+    }
+    set last [lindex $rows end 0]
+    if {$last < $end_hz * (1 - $same)} {
+        error "$where: the sweep ends at $last Hz, below $end_hz Hz"
+    }
+}
+
+# complex rows to {frequency dB} points
+proc ac_post::levels {rows where} {
+    set points {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude == 0} {
+            error "$where: no output at $frequency Hz"
+        }
+        lappend points [list $frequency [expr {20 * log10($magnitude)}]]
+    }
+    return $points
+}
+
+# gain, bandwidth, low corner and peaking
+
+# level at a frequency, straight in dB against log frequency between points
+proc ac_post::level_at {points frequency where} {
+    variable same
+    set previous {}
+    foreach point $points {
+        lassign $point at level
+        if {abs($at - $frequency) <= $same * $frequency} {
+            return $level
+        }
+        if {$at > $frequency} {
+            if {$previous eq ""} {
+                break
+            }
+            lassign $previous below below_level
+            set share [expr {log($frequency / $below) / log($at / $below)}]
+            return [expr {$below_level + $share * ($level - $below_level)}]
+        }
+        set previous $point
+    }
+    error "$where: no points around $frequency Hz"
+}
+
+proc ac_post::gain_db {points where} {
+    variable gain_hz
+    return [ac_post::level_at $points $gain_hz $where]
+}
+
+# Walks away from 100 MHz, up or down, and returns the first frequency where
+# the level is 3 dB below the reference.
+proc ac_post::crossing {points reference direction where} {
+    variable gain_hz
+    variable same
+    if {$direction eq "up"} {
+        set side [lmap point $points {
+            if {[lindex $point 0] <= $gain_hz * (1 + $same)} continue
+            set point
+        }]
+        set side_name above
+    } else {
+        set side [lreverse [lmap point $points {
+            if {[lindex $point 0] >= $gain_hz * (1 - $same)} continue
+            set point
+        }]]
+        set side_name below
+    }
+
+    set target [expr {$reference - 3.0}]
+    set previous [list $gain_hz $reference]
+    foreach point $side {
+        lassign $point frequency level
+        if {$level <= $target} {
+            lassign $previous near near_level
+            set share [expr {($near_level - $target) / ($near_level - $level)}]
+            return [expr {$near * ($frequency / $near) ** $share}]
+        }
+        set previous $point
+    }
+    error "$where: the gain never falls 3 dB $side_name $gain_hz Hz inside the sweep"
+}
+
+proc ac_post::bandwidth_hz {points reference where} {
+    return [ac_post::crossing $points $reference up $where]
+}
+
+proc ac_post::low_corner_hz {points reference where} {
+    return [ac_post::crossing $points $reference down $where]
+}
+
+# largest level above 100 MHz over the reference, never below zero
+proc ac_post::peaking_db {points reference} {
+    variable gain_hz
+    variable same
+    set peaking 0.0
+    foreach point $points {
+        lassign $point frequency level
+        if {$frequency > $gain_hz * (1 + $same)} {
+            set peaking [expr {max($peaking, $level - $reference)}]
+        }
+    }
+    return $peaking
+}
+
+# PSRR
+
+# Least 20 log(|A_dm| / |A_dd|) from 1 kHz to 100 MHz, as {dB Hz}. A point
+# where A_dd is exactly zero is skipped. A symmetric run leaves only solver
+# noise in A_dd, so figures near 250 dB are normal.
+proc ac_post::psrr {dm dd where_dm where_dd} {
+    variable start_hz
+    variable gain_hz
+    variable same
+    if {[llength $dm] != [llength $dd]} {
+        error "$where_dd: [llength $dd] points against [llength $dm] in $where_dm"
+    }
+
+    set least {}
+    set band 0
+    foreach dm_row $dm dd_row $dd {
+        lassign $dm_row frequency dm_real dm_imaginary
+        lassign $dd_row dd_frequency dd_real dd_imaginary
+        if {abs($frequency - $dd_frequency) > $same * $frequency} {
+            error "$where_dd: point at $dd_frequency Hz where $where_dm has $frequency Hz"
+        }
+        if {$frequency < $start_hz * (1 - $same) || $frequency > $gain_hz * (1 + $same)} {
+            continue
+        }
+        incr band
+        set supply [expr {hypot($dd_real, $dd_imaginary)}]
+        if {$supply == 0} {
+            continue
+        }
+        set signal [expr {hypot($dm_real, $dm_imaginary)}]
+        if {$signal == 0} {
+            error "$where_dm: no output at $frequency Hz"
+        }
+        set ratio [expr {20 * log10($signal / $supply)}]
+        if {$least eq "" || $ratio < [lindex $least 0]} {
+            set least [list $ratio $frequency]
+        }
+    }
+
+    if {$band == 0} {
+        error "$where_dd: no point from $start_hz Hz to $gain_hz Hz"
+    }
+    if {$least eq ""} {
+        error "$where_dd: the supply response is exactly zero at every point from $start_hz Hz to $gain_hz Hz"
+    }
+    return $least
+}
+
+# noise
+
+# output noise power in V^2, trapezoids in linear frequency from 1 kHz to 2 GHz
+proc ac_post::noise_power {rows} {
+    variable start_hz
+    variable noise_hz
+    variable same
+    set power 0.0
+    set previous {}
+    foreach row $rows {
+        lassign $row frequency density
+        if {$frequency < $start_hz * (1 - $same) || $frequency > $noise_hz * (1 + $same)} {
+            continue
+        }
+        if {$previous ne ""} {
+            lassign $previous below below_density
+            set power [expr {$power + 0.5 * ($below_density ** 2 + $density ** 2) * ($frequency - $below)}]
+        }
+        set previous $row
+    }
+    return $power
+}
+
+# Our integral against ngspice's onoise_total, in V rms.
+proc ac_post::noise_check {power total where} {
+    variable noise_tolerance
+    if {!($total > 0)} {
+        error "$where: onoise_total_v is $total, not a noise voltage"
+    }
+    set own [expr {sqrt($power)}]
+    set apart [expr {$own / $total - 1}]
+    if {abs($apart) > $noise_tolerance} {
+        error [format "%s: integrated noise %.6g V against ngspice's %.6g V, %+.2f %% apart" \
+            $where $own $total [expr {100 * $apart}]]
+    }
+    return $own
+}
+
+proc ac_post::input_noise_uv {power gain_db} {
+    return [expr {1e6 * sqrt($power) / 10 ** ($gain_db / 20.0)}]
+}
+
+# input capacitance
+
+proc ac_post::cin_ff {rows where} {
+    variable cin_hz
+    variable cin_tolerance
+    if {[llength $rows] != 1} {
+        error "$where: [llength $rows] rows where one was expected"
+    }
+    lassign [lindex $rows 0] frequency real imaginary
+    if {abs($frequency / $cin_hz - 1) > $cin_tolerance} {
+        error "$where: the point is at $frequency Hz, not $cin_hz Hz"
+    }
+    return [expr {1e15 * $imaginary / (2 * acos(-1) * $frequency)}]
+}
+
+# run.log
+
+proc ac_post::log_errors {text where} {
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        if {[string match Error* [string trim $line]]} {
+            error "$where, line $row: ngspice says '[string trim $line]'"
+        }
+    }
+}
+
+# the one "NAME VALUE" line of a name
+proc ac_post::log_value {text name where} {
+    set value {}
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        set line [string trim $line]
+        if {![regexp "^$name\\M" $line]} {
+            continue
+        }
+        if {![regexp "^$name\\s+(\\S+)\$" $line -> number]} {
+            error "$where, line $row: cannot read '$line'"
+        }
+        if {$value ne ""} {
+            error "$where, line $row: $name is printed twice"
+        }
+        set value [bench_post::value $number "$where, line $row, $name"]
+    }
+    if {$value eq ""} {
+        error "$where: no $name line"
+    }
+    return $value
+}
+
+# every "margin NAME VALUE" line as a list of {NAME volts}
+proc ac_post::margins {text where} {
+    variable margin_count
+    set margins {}
+    set names {}
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        set line [string trim $line]
+        if {![regexp {^margin\M} $line]} {
+            continue
+        }
+        if {![regexp {^margin\s+(\S+)\s+(\S+)$} $line -> name number]} {
+            error "$where, line $row: cannot read '$line'"
+        }
+        if {$name in $names} {
+            error "$where, line $row: margin of $name is printed twice"
+        }
+        lappend names $name
+        lappend margins [list $name [bench_post::value $number "$where, line $row, margin $name"]]
+    }
+    if {[llength $margins] != $margin_count} {
+        error "$where: [llength $margins] margin lines where $margin_count were expected"
+    }
+    return $margins
+}
+
+# least margin as {NAME volts}, the first one on a tie
+proc ac_post::least_margin {margins} {
+    if {[llength $margins] == 0} {
+        error "no margins to pick from"
+    }
+    set least [lindex $margins 0]
+    foreach margin $margins {
+        if {[lindex $margin 1] < [lindex $least 1]} {
+            set least $margin
+        }
+    }
+    return $least
+}
+
+# the run folder
+
+proc ac_post::figures {folder} {
+    variable gain_hz
+    variable noise_end_hz
+
+    set log_path [file join $folder run.log]
+    set log [bench_post::read_file $log_path]
+    ac_post::log_errors $log $log_path
+
+    set dm_path [file join $folder ac_dm.txt]
+    set dm [ac_post::read_sweep $dm_path 3]
+    ac_post::check_sweep $dm $dm_path $gain_hz
+    set points [ac_post::levels $dm $dm_path]
+    set gain [ac_post::gain_db $points $dm_path]
+    dict set figures gain_db $gain
+    dict set figures bw_mhz [expr {[ac_post::bandwidth_hz $points $gain $dm_path] / 1e6}]
+    dict set figures peaking_db [ac_post::peaking_db $points $gain]
+    dict set figures low_corner_mhz [expr {[ac_post::low_corner_hz $points $gain $dm_path] / 1e6}]
+
+    set noise_path [file join $folder ac_noise.txt]
+    set noise [ac_post::read_sweep $noise_path 2]
+    ac_post::check_sweep $noise $noise_path $noise_end_hz
+    set power [ac_post::noise_power $noise]
+    ac_post::noise_check $power [ac_post::log_value $log onoise_total_v $log_path] $noise_path
+    dict set figures noise_uvrms [ac_post::input_noise_uv $power $gain]
+
+    set dd_path [file join $folder ac_dd.txt]
+    set dd [ac_post::read_sweep $dd_path 3]
+    ac_post::check_sweep $dd $dd_path $gain_hz
+    lassign [ac_post::psrr $dm $dd $dm_path $dd_path] psrr psrr_hz
+    dict set figures psrr_db $psrr
+    dict set figures psrr_mhz [expr {$psrr_hz / 1e6}]
+
+    set cin_path [file join $folder ac_cin.txt]
+    dict set figures cin_ff [ac_post::cin_ff [ac_post::read_sweep $cin_path 3] $cin_path]
+
+    lassign [ac_post::least_margin [ac_post::margins $log $log_path]] device margin
+    dict set figures tail_margin_mv [expr {1e3 * $margin}]
+    dict set figures tail_margin_device $device
+    return $figures
+}
+
+# The deck prints idd_ma and loop_vdiff_mv itself, and a second line under
+# either name would replace its value, so they stay out of this list.
+proc ac_post::report {figures} {
+    set lines {}
+    foreach name {gain_db bw_mhz peaking_db low_corner_mhz noise_uvrms psrr_db psrr_mhz cin_ff tail_margin_mv} {
+        lappend lines "$name = [dict get $figures $name]"
+    }
+    return [join $lines \n]
+}
+
+bench_post::main [info script] ac_post {
+    puts [ac_post::report [ac_post::figures $::env(SIGNOFF_DIR)]]
+}
