@@ -7,8 +7,10 @@ ac: small-signal bench of the limiting amplifier
 
 .options num_threads=1
 
+.param vcm = 1.4
+
 Vdd vdd 0 dc {vdd} ac 0
-Vcm cm 0 1.4
+Vcm cm 0 {vcm}
 Vinp inp cm dc 0 ac 0.5
 Vinn inn cm dc 0 ac 0.5 180
 Xdut inp inn outp outn vdd 0 0 limiting_amp
@@ -25,6 +27,18 @@ let idd_ma = -i(vdd) * 1e3
 echo "idd_ma = $&idd_ma"
 let loop_vdiff_mv = (v(xdut.xloop.dp) - v(xdut.xloop.dn)) * 1e3
 echo "loop_vdiff_mv = $&loop_vdiff_mv"
+
+* each stage's output common mode, reported
+let out_cm_1 = (v(xdut.o1p) + v(xdut.o1n)) / 2
+echo "out_cm_1 = $&out_cm_1"
+let out_cm_2 = (v(xdut.o2p) + v(xdut.o2n)) / 2
+echo "out_cm_2 = $&out_cm_2"
+let out_cm_3 = (v(xdut.o3p) + v(xdut.o3n)) / 2
+echo "out_cm_3 = $&out_cm_3"
+let out_cm_4 = (v(xdut.o4p) + v(xdut.o4n)) / 2
+echo "out_cm_4 = $&out_cm_4"
+let out_cm_5 = (v(outp) + v(outn)) / 2
+echo "out_cm_5 = $&out_cm_5"
 
 * V_DS - V_DSAT of the first finger of every tail mirror and cascode
 let margin = v(xdut.xs1.xt1.inner_out) - @m.xdut.xs1.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
@@ -80,6 +94,18 @@ echo "margin xloop.xftail.co $&margin"
 ac dec 50 1e3 1e10
 let out = v(outp) - v(outn)
 wrdata ac_dm.txt out
+
+* each stage's gain at 100 MHz, reported
+let stage = db(v(xdut.o1p) - v(xdut.o1n)) - db(v(inp) - v(inn))
+meas ac stage_db_1 find stage at=100e6
+let stage = db(v(xdut.o2p) - v(xdut.o2n)) - db(v(xdut.o1p) - v(xdut.o1n))
+meas ac stage_db_2 find stage at=100e6
+let stage = db(v(xdut.o3p) - v(xdut.o3n)) - db(v(xdut.o2p) - v(xdut.o2n))
+meas ac stage_db_3 find stage at=100e6
+let stage = db(v(xdut.o4p) - v(xdut.o4n)) - db(v(xdut.o3p) - v(xdut.o3n))
+meas ac stage_db_4 find stage at=100e6
+let stage = db(v(outp) - v(outn)) - db(v(xdut.o4p) - v(xdut.o4n))
+meas ac stage_db_5 find stage at=100e6
 
 * AC source on VDD alone
 alter @vinp[acmag] = 0

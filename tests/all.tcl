@@ -5,7 +5,7 @@ package require tcltest 2
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 # one report a run, so a run inside a test does not overwrite its caller's
-set report [file join $root build tests tcltest-[pid].out]
+set report [file join $root build test_reports tcltest-[pid].out]
 file mkdir [file dirname $report]
 file delete -force $report
 

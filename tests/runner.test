@@ -2,7 +2,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set work [file join $root build tests runner]
+set work [file join $root build runner_test]
 
 # A folder holding one test file, run by tests/all.tcl in a child process.
 # Returns the exit status and the runner's last line.
