@@ -13,7 +13,7 @@ namespace eval limiting_amp {
     variable stages {
         1 {
             pair {w 2 l 0.15 fingers 16}
-            load {w 2.85 l 2.05 segments 3}
+            load {w 2.85 l 1.95 segments 3}
             rs   {w 5.73 l 1.6 segments 1 legs 2}
             cs   {unit 21 rows 1 columns 1}
             tail {w 5 l 1 ref 2 ratio 14 cw 5 cl 0.5}
