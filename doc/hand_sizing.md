@@ -6,9 +6,9 @@ The limiting amplifier is five capacitively degenerated nfet stages, a constant-
 tclsh sizing/hand_sizing.tcl -report build/hand/report.md
 ```
 
-The script runs about 80 small decks in sequence, one thread each, and took 2 min 37 s on this machine at commit dc38164. A run of the cut is done once a corner and shared by the lines that need it. Every deck that runs a corner loads the files of the header of a `run.sp` that `signoff` writes (`sizing::header`), because the kit's `.lib ss` and `ff` keep nominal resistance and capacitance. `tests/hand_sizing.test` compares those include lines with a fresh `signoff sim` run, and one stage-1 load reads the same from both (1251.8 Ohm at ss_cold, 1016.1 Ohm at ff_hot). The same comparisons and lines run as `tests/hand_*.test` in `make test`.
+The script runs its decks in sequence, one thread each, and took 2 min 54 s on this machine at commit 741af49. A run of the cut is done once a corner and shared by the lines that need it. Every deck that runs a corner loads the files of the header of a `run.sp` that `signoff` writes (`sizing::header`), because the kit's `.lib ss` and `ff` keep nominal resistance and capacitance. `tests/hand_sizing.test` compares those include lines with a fresh `signoff sim` run, and one stage-1 load reads the same from both (1251.8 Ohm at ss_cold, 1016.1 Ohm at ff_hot, which the script's own resistor deck also reads). The same comparisons and lines run as `tests/hand_*.test` in `make test`.
 
-Unless a line says otherwise, every figure below was made by that command at commit 7ac864b.
+Unless a line says otherwise, every figure below was made by that command at commit 741af49.
 
 The decks see what the schematic will see. Every finger is its own instance with no junction areas, as in the primitives' netlists. The schematic targets of 44 dB and 1.1 GHz at every corner leave room for what the layout adds. As a rough estimate of that, one line repeats the cut with each finger's drain and source as an unshared 0.29 um diffusion.
 
@@ -18,31 +18,35 @@ Each stage is an nfet pair with split sources, a res_high_po load per side, R_S 
 
 | stage | pair fingers | half-tail (uA) | R_D (Ohm) | R_S (Ohm) | D | C_S (fF) | gain by hand | gain in the cut | bandwidth in the cut (MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 16 x 2 / 0.15 | 321 | 1130 | 81.7 | 1.20 | 895 | 3.36 | 3.23 | 5569 |
-| 2 | 8 x 2 / 0.15 | 174 | 2199 | 310.8 | 1.40 | 459 | 3.03 | 2.97 | 4044 |
-| 3 | 8 x 2 / 0.15 | 174 | 2199 | 310.8 | 1.40 | 459 | 3.03 | 2.96 | 2642 |
-| 4 | 12 x 2 / 0.15 | 289 | 1284 | 202.6 | 1.42 | 895 | 2.84 | 2.78 | 2735 |
-| 5 | 24 x 2 / 0.15 | 609 | 610 | 121.3 | 1.52 | 1602 | 2.64 | 2.57 | 2326 |
+| 1 | 16 x 2 / 0.15 | 310 | 1130 | 81.7 | 1.19 | 895 | 3.31 | 3.19 | 5544 |
+| 2 | 8 x 2 / 0.15 | 167 | 2199 | 310.8 | 1.39 | 459 | 2.98 | 2.93 | 4013 |
+| 3 | 8 x 2 / 0.15 | 167 | 2199 | 310.8 | 1.39 | 459 | 2.98 | 2.91 | 2626 |
+| 4 | 12 x 2 / 0.15 | 277 | 1284 | 202.6 | 1.41 | 895 | 2.79 | 2.74 | 2718 |
+| 5 | 24 x 2 / 0.15 | 584 | 610 | 121.3 | 1.51 | 1602 | 2.60 | 2.54 | 2299 |
 
-Each load drops about 0.38 V at tt, so every output sits near 1.4 V, the next stage's input. In stage 1 the feedback pair adds its 75 uA, and 42 mV more drop, which the stage-1 load leaves room for. The stages are tapered toward the 200 fF output. The slowest point is stage 3 driving the wider stage 4, not the output.
+Each load drops about 0.36 V at tt, so every output sits near 1.4 V, the next stage's input. In stage 1 the feedback pair adds its 73 uA, and 41 mV more drop, which the stage-1 load leaves room for. The stages are tapered toward the 200 fF output. The last stage, driving that load, is the slowest at 2.3 GHz, and stage 3, driving the wider stage 4, comes next at 2.6 GHz.
 
-C_S was set from the cut, not from the notes' rule R_S C_S = R_D C_L. Stepping each stage's MiM unit in the cut at ss_cold and ff_hot, the bandwidth rose until the zero sat about 1.5 times below the rule's value, which is where the peaking above 100 MHz reaches 0.2 to 0.34 dB at the slow corners. The degeneration comparison below shows the same factor on one stage.
+C_S was set from the cut, not from the notes' rule R_S C_S = R_D C_L. Stepping each stage's MiM unit in the cut at ss_cold and ff_hot, the bandwidth rose until the zero sat about 1.5 times below the rule's value, which is where the peaking above 100 MHz reaches 0.2 to 0.3 dB at the slow corners. The degeneration comparison below shows the same factor on one stage.
 
 ### Bias
 
-The tails hang their reference stacks on one line, VBN. Those stacks are the diode side of the constant-g_m cell, fed by a pfet mirror at a ratio of 8 from the other branch, where eight nfet fingers of the tails' size sit on a res_high_po resistor (4 x 2.85 x 3.5 um, about 2.2 kOhm). Their density is about a quarter of the diode side's, so g_m R_B, and with it every stage's g_m R_D, holds over process and temperature. VCASN and VCASP come from a diode over a triode device each, and a 0.9 MOhm start-up resistor keeps VBN off zero. The cell also has a low state with its cascode lines starved, so the cut starts its operating point from the running state, and the settling bench must show the start-up.
+The constant-g_m cell is built from primitives only. Its core is the split-source cascoded mirror cascode_mirror_n_w5_l0p5_x8_split (5 um x 0.5 um fingers, one reference finger at a ratio of 8). Its reference stack stands on VSS with its input on VBN, and the eight output fingers stand on R_B, a res_array of two legs in series of two 2.85 x 3.2 um segments each (2.03 kOhm at tt). The core's output current flows into VBP, the input of two pfet mirrors that share it among their three reference fingers. The main mirror (two reference fingers at a ratio of 12) returns eight times the core current to VBN. The feed (one finger at a ratio of 3) passes the core current itself to the VCASN stack.
+
+The diode side of the cell is everything on VBN: the core mirror's own reference stack and every tail's reference stack. At tt each core output finger carries 3.8 uA, against about 14 uA in a 5 um x 0.5 um reference finger on VBN. At about a quarter of the diode side's density, g_m R_B, and with it every stage's g_m R_D, holds over process and temperature. The segment length of R_B sets the level, and 3.2 um puts 30 uA in the core at tt.
+
+VCASN and VCASP each come from a mirror whose cascode gate is tied to its input, a diode over a device in triode. The VCASN stack's output draws the VCASP stack's current, so the one feed serves both lines. A start-up resistor of two legs of 8 x 0.35 x 50 um in series (0.81 MOhm at tt) keeps VBN off zero. The cell also has a low state with its cascode lines starved, so the cut starts its operating point from the running state, and the settling bench must show the start-up.
 
 | corner | core current (uA) | against tt | supply current (mA) | gain (dB) | bandwidth (MHz) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 29.66 | 1.00 | 3.46 | 46.14 | 1266 |
-| tt_cold | 24.75 | 0.83 | 2.88 | 45.72 | 1260 |
-| tt_hot | 36.05 | 1.22 | 4.22 | 46.74 | 1238 |
-| ss_cold | 21.13 | 0.71 | 2.45 | 45.79 | 1173 |
-| ss_hot | 30.86 | 1.04 | 3.61 | 47.45 | 1156 |
-| ff_cold | 30.01 | 1.01 | 3.50 | 45.60 | 1363 |
-| ff_hot | 43.78 | 1.48 | 5.12 | 45.71 | 1340 |
+| tt | 30.25 | 1.00 | 3.39 | 45.56 | 1254 |
+| tt_cold | 25.39 | 0.84 | 2.85 | 45.32 | 1252 |
+| tt_hot | 36.59 | 1.21 | 4.09 | 45.99 | 1222 |
+| ss_cold | 21.80 | 0.72 | 2.45 | 45.58 | 1169 |
+| ss_hot | 31.37 | 1.04 | 3.51 | 46.73 | 1142 |
+| ff_cold | 30.68 | 1.01 | 3.44 | 45.13 | 1352 |
+| ff_hot | 44.37 | 1.47 | 4.96 | 44.95 | 1322 |
 
-The current rises 1.48 times from tt to ff_hot, as the plan expected, and the gain spreads only 1.9 dB over all seven corners. With a fixed current the plan's first sweep spread the gain 1.68 times per stage.
+The current rises 1.47 times from tt to ff_hot, as the plan expected, and the gain spreads only 1.8 dB over all seven corners. With a fixed current the plan's first sweep spread the gain 1.68 times per stage.
 
 ### Offset loop
 
@@ -50,13 +54,13 @@ The current rises 1.48 times from tt to ff_hot, as the plan expected, and the ga
 | --- | --- | --- |
 | R_F | 4 legs of 16 x 0.35 x 50 um, two in series a side | 1.62 MOhm a side |
 | C_F | split MiM, 2 x 4 units of 24 um | 4.67 pF a side |
-| sense pair | 32 x 4 / 1 um a side | A_s 6.2 to 8.6 |
+| sense pair | 32 x 4 / 1 um a side | A_s 6.1 to 8.3 |
 | sense loads | 3 x 1.41 x 40 um a side | |
 | drain capacitors | split MiM, 2 x 4 units of 16 um | 2.09 pF a side |
 | feedback pair | 2 x 1 / 0.15 um a side | r 0.106 to 0.115 |
-| tails | cascoded nfet, ratio 12 (sense) and 14 (feedback) | 23 uA and 75 uA at tt |
+| tails | cascoded nfet, ratio 12 (sense) and 14 (feedback) | 23 uA and 73 uA at tt |
 
-The sense pair runs near weak inversion, so that A_s costs little drop and the feedback tail keeps its headroom at the hot corners. That holds A_s at 6.2 (ss_cold) to 8.6 (ff_hot), below the plan's 10, and r A_s at 0.71 to 0.97. The sense pair's offset came out at 1.5 to 1.8 mV at 3 sigma, from one scratch run of 30 copies of the pair with the kit's mismatch (seeds 1 and 2, tt), so it is inside the plan's 3 to 4 mV. That run is not a product check.
+The sense pair runs near weak inversion, so that A_s costs little drop and the feedback tail keeps its headroom at the hot corners. That holds A_s at 6.1 (ss_cold) to 8.3 (ff_hot), below the plan's 10, and r A_s at 0.70 to 0.94. The sense pair's offset came out at 1.5 to 1.8 mV at 3 sigma, from one scratch run of 30 copies of the pair with the kit's mismatch (seeds 1 and 2, tt), so it is inside the plan's 3 to 4 mV. That run is not a product check.
 
 ## The notes' equations against ngspice
 
@@ -82,12 +86,12 @@ At 44 dB five stages give up 13.3 % of bandwidth against the best whole N of 10,
 
 | quantity, stage 3 | tt | ss_cold | ff_hot | tolerance | result |
 | --- | --- | --- | --- | --- | --- |
-| D, hand / ngspice | 1.420 / 1.415 | 1.390 / 1.386 | 1.441 / 1.435 | 3 % | pass |
-| G_m at 1 MHz (mS) | 1.637 / 1.623 | 1.401 / 1.391 | 1.879 / 1.861 | 3 % | pass |
-| sqrt(f_z f_p) (GHz) | 1.329 / 1.342 | 1.054 / 1.065 | 1.688 / 1.683 | 15 % | pass |
-| bandwidth gain with R_S C_S = R_D C_L | 1.324 / 1.170 | 1.314 / 1.180 | 1.324 / 1.153 | 10 % | miss |
+| D, hand / ngspice | 1.410 / 1.405 | 1.386 / 1.382 | 1.427 / 1.421 | 3 % | pass |
+| G_m at 1 MHz (mS) | 1.609 / 1.596 | 1.393 / 1.383 | 1.838 / 1.821 | 3 % | pass |
+| sqrt(f_z f_p) (GHz) | 1.325 / 1.338 | 1.053 / 1.064 | 1.680 / 1.683 | 15 % | pass |
+| bandwidth gain with R_S C_S = R_D C_L | 1.318 / 1.168 | 1.312 / 1.179 | 1.316 / 1.151 | 10 % | miss |
 
-The bandwidth gain misses at every corner. The low-frequency part of the model holds, and a C_S about 1.5 times the rule's value reaches the hand figure, so the degenerated stage's drain pole is slower than the tied stage's pole predicts. The cause is not found. The design's C_S sits near that larger value (459 fF on stage 3 against 297 fF by the rule).
+The bandwidth gain misses at every corner. The low-frequency part of the model holds, and a C_S about 1.5 times the rule's value reaches the hand figure, so the degenerated stage's drain pole is slower than the tied stage's pole predicts. The cause is not found. The design's C_S sits near that larger value (459 fF on stage 3 against 296 fF by the rule).
 
 The notes' slide (2/2) writes the extended bandwidth as (1 + g_m R_S / 2) 2 / (R_S C_S). The factor 2 disagrees with the pole on the slide before it and with "Three stages with & without capacitive degeneration". The bandwidth grows by D, not 2D.
 
@@ -99,14 +103,14 @@ The comparison uses the slide's own circuit: stage 3 with its sources tied, on i
 
 | quantity (ps) | hand | ngspice | tolerance | result |
 | --- | --- | --- | --- | --- |
-| delay atan(ωRC)/ω against the 10 mV delay, both edges | 164.1 | 167.0 | 5 % | pass |
-| shift 60 mV against 10 mV, both edges | -0.375 | -0.213 | 30 % | miss |
-| shift 100 mV against 10 mV, both edges | -1.077 | -0.651 | 30 % | miss |
-| the same pair with its drains held, current into an ideal RC, 60 mV | -0.774 | -0.925 | 30 % | pass |
-| the same, 100 mV | -2.255 | -2.613 | 30 % | pass |
-| the slide's small-V_m form, 100 mV | +1.712 | -0.651 | 30 % | miss, as expected |
+| delay atan(ωRC)/ω against the 10 mV delay, both edges | 164.7 | 167.7 | 5 % | pass |
+| shift 60 mV against 10 mV, both edges | -0.393 | -0.232 | 30 % | miss |
+| shift 100 mV against 10 mV, both edges | -1.128 | -0.708 | 30 % | miss |
+| the same pair with its drains held, current into an ideal RC, 60 mV | -0.796 | -0.957 | 30 % | pass |
+| the same, 100 mV | -2.321 | -2.700 | 30 % | pass |
+| the slide's small-V_m form, 100 mV | +1.785 | -0.708 | 30 % | miss, as expected |
 
-On its own loads the pair shifts by about 0.6 of the model. Its current also follows its drain voltage, which lags the input by the pole, and the model leaves this out. The α3/α1 of the pair on its loads is half of that with the drains held (-4.68 against -9.57 per V^2). With the drains held and the current put through an ideal RC at the same pole, the model holds. The design's own stage 3, degenerated and loaded by stage 4, moves its crossings by -0.40 ps between 5 and 60 mV, about 0.05 %UI.
+On its own loads the pair shifts by about 0.6 of the model. Its current also follows its drain voltage, which lags the input by the pole, and the model leaves this out. The α3/α1 of the pair on its loads is half of that with the drains held (-4.88 against -9.81 per V^2). With the drains held and the current put through an ideal RC at the same pole, the model holds. The design's own stage 3, degenerated and loaded by stage 4, moves its crossings by -0.41 ps between 5 and 60 mV, about 0.05 %UI.
 
 ## Budget lines
 
@@ -114,14 +118,14 @@ On its own loads the pair shifts by about 0.6 of the model. Its current also fol
 
 | corner | least output common mode (V) | least tail V_DS - V_DSAT (mV) | result |
 | --- | --- | --- | --- |
-| tt | 1.400 (stage 1) | 58.0 | pass |
-| ss_cold | 1.452 (stage 1) | 41.3 | pass |
-| ss_hot | 1.323 (stage 1) | 68.9 | miss: under 1.35 V |
-| ff_hot | 1.295 (stage 2) | 79.5 | pass |
+| tt | 1.412 (stage 1) | 65.4 | pass |
+| ss_cold | 1.455 (stage 1) | 47.2 | pass |
+| ss_hot | 1.341 (stage 1) | 78.2 | miss: under 1.35 V |
+| ff_hot | 1.317 (stage 2) | 90.5 | pass |
 
-Every tail keeps at least 41 mV at every corner. The plan holds every stage output at or above 1.35 V at ss_cold and ss_hot. At ss_hot the outputs sit at 1.32 to 1.35 V, because res_high_po reads about 18 % high there while the constant-g_m current stays near its tt value. Holding 1.35 V would take about 10 % off every load, about 4.5 dB of gain, and the gain would then fall under 44 dB at ff_hot. The tails, which the rule protects, keep 69 mV there, so the miss is listed and the loads stay.
+Every tail keeps at least 47 mV at every corner. The plan holds every stage output at or above 1.35 V at ss_cold and ss_hot. At ss_hot stage 1 sits at 1.341 V and stages 2 to 5 at 1.35 to 1.37 V, because res_high_po reads about 18 % high there while the constant-g_m current stays near its tt value, and stage 1 also carries half the feedback tail. By hand, holding 1.35 V would take about 2 % off the stage-1 load, under 0.2 dB of gain. The size table has not taken that step, so the miss is listed. The tails, which the rule protects, keep 78 mV there.
 
-Hand and cut agree on every stage's drop within 5 % and on its source voltage within 10 % at all seven corners, for example 406 mV by hand against 400 mV for stage 1 at tt, where the hand drop counts half the feedback tail.
+Hand and cut agree on every stage's drop within 5 % and on its source voltage within 10 % at all seven corners, for example 392 mV by hand against 388 mV for stage 1 at tt, where the hand drop counts half the feedback tail.
 
 ### Five-stage cut (R2)
 
@@ -129,37 +133,37 @@ The cut is the whole block at transistor level with the loop closed, 200 fF on e
 
 | line | value | corner | bound | result |
 | --- | --- | --- | --- | --- |
-| least gain | 45.60 dB | ff_cold | at least 44 dB | pass |
-| gain at ff_hot | 45.71 dB | ff_hot | at least 44 dB | pass |
-| least bandwidth | 1156 MHz | ss_hot | at least 1100 MHz | pass |
-| bandwidth at ss_cold | 1173 MHz | ss_cold | at least 1100 MHz | pass |
-| largest peaking above 100 MHz | 0.34 dB | ss_hot | reported | |
-| bandwidth with unshared junctions | 1030 MHz | ss_cold | reported | |
+| least gain | 44.95 dB | ff_hot | at least 44 dB | pass |
+| gain at ff_cold | 45.13 dB | ff_cold | at least 44 dB | pass |
+| least bandwidth | 1142 MHz | ss_hot | at least 1100 MHz | pass |
+| bandwidth at ss_cold | 1169 MHz | ss_cold | at least 1100 MHz | pass |
+| largest peaking above 100 MHz | 0.31 dB | ss_hot | reported | |
+| bandwidth with unshared junctions | 1026 MHz | ss_cold | reported | |
 
-The hand gain, the product of the five stage gains, reads 1.1 to 1.8 dB above the cut (47.55 against 45.71 dB at ff_hot, 5 % allowed). The cascade of single poles at each stage's own -3 dB point reads low where the stages peak, 1022 against 1173 MHz at ss_cold and 995 against 1156 MHz at ss_hot, a miss at both. A stage whose degeneration zero sits near its drain pole stays flatter below its -3 dB point than a single pole, so the single-pole formula is conservative here.
+The hand gain, the product of the five stage gains, reads 0.6 to 1.9 dB above the cut (46.82 against 44.95 dB at ff_hot, 5 % allowed). The cascade of single poles at each stage's own -3 dB point reads low where the stages peak, 1019 against 1169 MHz at ss_cold and 986 against 1142 MHz at ss_hot, a miss at both. A stage whose degeneration zero sits near its drain pole stays flatter below its -3 dB point than a single pole, so the single-pole formula is conservative here.
 
 ### Supply current
 
 | line | value | corner | bound | result |
 | --- | --- | --- | --- | --- |
-| supply current, hand / cut | 5.25 / 5.12 mA | ff_hot | at most 6 mA | pass |
-| constant-g_m core current, hand / cut | 45.1 / 43.8 uA | ff_hot | 10 % | pass |
+| supply current, hand / cut | 5.12 / 4.96 mA | ff_hot | at most 6 mA | pass |
+| constant-g_m core current, hand / cut | 45.8 / 44.4 uA | ff_hot | 10 % | pass |
 
-The tails take 3.13 mA at tt, the tails' reference stacks 0.24 mA and the loop's tails 0.10 mA.
+By hand at tt the tails take 3.01 mA, the VBN line 0.25 mA and the loop's tails 0.10 mA. The core, the feed and the VCASP stack take the core current each, 0.03 mA.
 
 ### Stage-1 noise (R3)
 
-The hand line takes g_m, g_mb, g_ds and γ from ngspice and sums the pair, the loads, R_S and the two half-tails, referred to the input (`sizing/noise.tcl`). It is compared with `.noise` on stage 1, loaded by stage 2, at 100 MHz. γ is not 2/3 here: a lone pair finger gives 1.05 to 1.30 and a tail finger 1.77 to 2.16.
+The hand line takes g_m, g_mb, g_ds and γ from ngspice and sums the pair, the loads, R_S and the two half-tails, referred to the input (`sizing/noise.tcl`). It is compared with `.noise` on stage 1, loaded by stage 2, at 100 MHz. γ is not 2/3 here: a lone pair finger gives 1.05 to 1.29 and a tail finger 1.78 to 2.16.
 
 | quantity | tt | ss_cold | ff_hot | tolerance | result |
 | --- | --- | --- | --- | --- | --- |
-| white input density, hand / ngspice (1e-17 V^2/Hz) | 1.337 / 1.358 | 1.053 / 1.066 | 1.741 / 1.773 | 10 % | pass |
+| white input density, hand / ngspice (1e-17 V^2/Hz) | 1.359 / 1.380 | 1.059 / 1.072 | 1.779 / 1.812 | 10 % | pass |
 | pair share | 0.656 / 0.661 | 0.628 / 0.634 | 0.681 / 0.685 | 15 % | pass |
-| loads share | 0.164 / 0.164 | 0.172 / 0.173 | 0.154 / 0.155 | 15 % | pass |
-| R_S share | 0.137 / 0.135 | 0.152 / 0.150 | 0.124 / 0.121 | 15 % | pass |
-| half-tails share | 0.044 / 0.041 | 0.048 / 0.044 | 0.041 / 0.039 | 15 % | pass |
+| loads share | 0.167 / 0.167 | 0.173 / 0.174 | 0.159 / 0.159 | 15 % | pass |
+| R_S share | 0.135 / 0.132 | 0.151 / 0.149 | 0.121 / 0.119 | 15 % | pass |
+| half-tails share | 0.042 / 0.040 | 0.047 / 0.044 | 0.040 / 0.037 | 15 % | pass |
 
-D = 1 + g_m R_S / 2 of stage 1 is 1.18 to 1.19. Over the cut's bandwidth times π/2, stage 1 gives at most 191 uVrms of white noise, and 222 uVrms with its flicker from 1 kHz (ff_hot). The half-tails carry 4 % of the noise power and R_S 12 to 15 %. These leave out the later stages and the feedback pair, and the flicker part reads high because the loop removes what lies below about 1 MHz.
+D = 1 + g_m R_S / 2 of stage 1 is 1.17 to 1.19. Over the cut's bandwidth times π/2, stage 1 gives at most 192 uVrms of white noise, and 222 uVrms with its flicker from 1 kHz (ff_hot). The half-tails carry 4 to 5 % of the noise power and R_S 12 to 15 %. These leave out the later stages and the feedback pair, and the flicker part reads high because the loop removes what lies below about 1 MHz.
 
 ### Offset loop (R10, L2, L5, L6)
 
@@ -174,23 +178,23 @@ The hand line takes its small-signal values from the loop deck's operating point
 | line | worst | corner | bound | result |
 | --- | --- | --- | --- | --- |
 | r = g_mf / G_m1 | 0.106 to 0.115 | ss_hot, ss_cold | 0.05 to 0.15 | pass |
-| loop gain A A_s r | 138.6 (least) | ss_cold | at least 14 | pass |
-| f_low | 0.49 MHz | ff_cold | at most 1 MHz | pass |
-| least V_DS - V_DSAT in the loop | 34.3 mV | ss_cold | at least 0 | pass |
-| extra stage-1 drop | 36 to 52 mV | ss_cold, ff_hot | reported | |
-| loop range at the input | 17.1 to 25.5 mV | ss_cold, ff_hot | against 27 mV of the 80 % load fault | reported |
-| gain peak near 2 MHz | 0.73 to 0.93 dB | ff_hot, ss_cold | reported | |
-| RHP zero g_ms / (2π C_F) | 6.3 to 13.6 MHz | ss_cold, ff_hot | reported | |
+| loop gain A A_s r | 133.8 (least) | ss_cold | at least 14 | pass |
+| f_low | 0.47 MHz | ff_cold | at most 1 MHz | pass |
+| least V_DS - V_DSAT in the loop | 40.1 mV | ss_cold | at least 0 | pass |
+| extra stage-1 drop | 36 to 50 mV | ss_cold, ff_hot | reported | |
+| loop range at the input | 17.1 to 25.2 mV | ss_cold, ff_hot | against 27 mV of the 80 % load fault | reported |
+| gain peak at 2.2 to 4.0 MHz | 0.68 to 0.91 dB | ff_hot, ss_cold | reported | |
+| RHP zero g_ms / (2π C_F) | 6.2 to 13.1 MHz | ss_cold, ff_hot | reported | |
 
-R_F C_F (1 + A_s) is 64 us at tt, under the plan's 80 us, because the loop gain is lower than the plan's worst case (A up to 250, r up to 0.15). The low corner, which is what the rule protects, stays at 0.49 MHz or below. The loop's range is short of the 27 mV that the 80 % load fault puts at the input, so a nominal part should rail the loop on that fault. The peak near 2 MHz comes from the loop's excess delay (about 83° of phase margin) and is for the eye bench to judge.
+R_F C_F (1 + A_s) is 63 us at tt, under the plan's 80 us, because the loop gain is lower than the plan's worst case (A up to 250, r up to 0.15). The low corner, which is what the rule protects, stays at 0.47 MHz or below. The loop's range is short of the 27 mV that the 80 % load fault puts at the input, so a nominal part should rail the loop on that fault. The gain peak comes from the loop's excess delay (about 83° of phase margin at ss_cold, by the hand line's delay) and is for the eye bench to judge.
 
 ## Misses
 
 | row | figure | why |
 | --- | --- | --- |
-| headroom at ss_hot | 1.323 V against 1.35 V | see the headroom line |
-| cascade of single poles at the stages' -3 dB points | 1022 against 1173 MHz at ss_cold, and ss_hot | the stages' degeneration zeros |
+| headroom at ss_hot | 1.341 V (stage 1) against 1.35 V | see the headroom line |
+| cascade of single poles at the stages' -3 dB points | 1019 against 1169 MHz at ss_cold, 986 against 1142 MHz at ss_hot | the stages' degeneration zeros |
 | bandwidth gain of the degeneration rule | 1.15 to 1.18 against 1.31 to 1.32 | cause not found |
-| AM/PM shift of the tied pair on its loads | 0.57 to 0.60 of the model | the pair's drain voltage, left out of the model |
+| AM/PM shift of the tied pair on its loads | 0.59 to 0.63 of the model | the pair's drain voltage, left out of the model |
 
-Each stands as a failing test in `tests/misses.txt`. The slide's small-V_m form of the AM/PM shift is a miss by design, and its test expects the miss.
+Each stands as a failing test in `tests/misses.txt`, except the cascade line at ss_hot, because the suite sets hand against cut only at tt, ss_cold and ff_hot. The slide's small-V_m form of the AM/PM shift is a miss by design, and its test expects the miss.

@@ -62,7 +62,7 @@ With `source split` the output mirror fingers stand on a second source bus, SO, 
 | cascode_mirror_p_w4_l1_x2 | pfet | 4 um x 1 um | 4 um x 0.5 um | 2 | 2 | 40 uA | 373.57 |
 | cascode_mirror_n_w5_l0p5_x8_split | nfet, split | 5 um x 0.5 um | 5 um x 0.5 um | 1 | 8 | 0.2 mA | 435.32 |
 
-The first three nfet sizes are the gain stages' half-tails. The pfet size is the constant-g_m bias mirror, and the split nfet size is that cell's core, with its eight output fingers on the bias resistor.
+The first three nfet sizes cover two finger sizes of the gain stages' half-tails (5 um x 0.5 um and 5 um x 1 um), and the pfet size stands for the bias cell's pfet mirrors. The block draws its own mirrors at the ratios of its size table. The split nfet size is exactly the constant-g_m cell's core, with its eight output fingers on the bias resistor.
 
 ## MiM array
 
@@ -115,20 +115,20 @@ The `mirror` bench feeds each mirror its design reference current and holds OUT 
 
 The `mim` bench measures each half of a split array as a floating capacitor. An AC source drives its top plate while every other port is held at AC ground, and the current in the source on its bottom plate gives the top-to-bottom capacitance alone, so the plates' capacitance to the substrate does not enter. The figure is half A against half B. The bench also prints the capacitance of the unsplit arrays.
 
-All four benches run on the extracted netlists with wiring resistance (`parasitics = "rc"`), and their post scripts print the worst size. The figures below come from `signoff run signoff/primitives.toml` in the CI run on commit b945d44 recorded in `doc/ci_time.md`.
+All four benches run on the extracted netlists with wiring resistance (`parasitics = "rc"`), and their post scripts print the worst size. The first four columns come from `signoff run signoff/primitives.toml` in the CI run on commit b945d44 recorded in `doc/ci_time.md`, before the split mirror existed. The last column is the split mirror alone, from `signoff sim signoff/primitives.toml mirror --corner tt,tt_cold,tt_hot,ss_cold,ss_hot,ff_cold,ff_hot` on commit 3923cfa. In that run the other four mirror sizes read exactly as in CI.
 
-| corner | pair offset, worst size (uV) | res leg spread, worst size (%) | mirror ratio error, worst size (%) | MiM half error, worst size (%) |
-| --- | --- | --- | --- | --- |
-| tt | 0.00087 | 0.0081 | 0.039 | 4.0e-8 |
-| tt_cold | 0.00164 | 0.0082 | 0.044 | 4.0e-8 |
-| tt_hot | 0.00172 | 0.0078 | 0.059 | 4.0e-8 |
-| ss_cold | 0.00168 | 0.0073 | 0.047 | 4.5e-8 |
-| ss_hot | 0.00175 | 0.0069 | 0.046 | 4.5e-8 |
-| ff_cold | 0.00164 | 0.0095 | 0.043 | 3.5e-8 |
-| ff_hot | 0.00169 | 0.0089 | 0.076 | 3.5e-8 |
-| limit | 200 | 0.1 | 1 | 0.5 |
+| corner | pair offset, worst size (uV) | res leg spread, worst size (%) | mirror ratio error, worst size (%) | MiM half error, worst size (%) | cascode_mirror_n_w5_l0p5_x8_split ratio error (%) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.00087 | 0.0081 | 0.039 | 4.0e-8 | -0.037 |
+| tt_cold | 0.00164 | 0.0082 | 0.044 | 4.0e-8 | -0.056 |
+| tt_hot | 0.00172 | 0.0078 | 0.059 | 4.0e-8 | -0.0069 |
+| ss_cold | 0.00168 | 0.0073 | 0.047 | 4.5e-8 | -0.064 |
+| ss_hot | 0.00175 | 0.0069 | 0.046 | 4.5e-8 | -0.018 |
+| ff_cold | 0.00164 | 0.0095 | 0.043 | 3.5e-8 | -0.045 |
+| ff_hot | 0.00169 | 0.0089 | 0.076 | 3.5e-8 | +0.0079 |
+| limit | 200 | 0.1 | 1 | 0.5 | 1 |
 
-The pair reads at the solver's resolution because its wiring is symmetric. The source wiring drops 0.3 to 3 mV, but equally on both sides. The worst res array is the four-leg one. The worst mirror is cascode_mirror_n_w5_l0p5_x4, except at tt_cold and ss_cold, where the pfet mirror reads about -0.045 %. The MiM halves read alike to the solver's resolution, because the cell maps onto itself under the half turn.
+The pair reads at the solver's resolution because its wiring is symmetric. The source wiring drops 0.3 to 3 mV, but equally on both sides. The worst res array is the four-leg one. The worst mirror is cascode_mirror_n_w5_l0p5_x4, except at tt_cold and ss_cold, where the pfet mirror reads about -0.045 %. With the split mirror counted, the worst size at tt_cold, ss_cold and ff_cold becomes the split one, at -0.056, -0.064 and -0.045 %, and the worst over all corners stays 0.076 % (x4 at ff_hot). The MiM halves read alike to the solver's resolution, because the cell maps onto itself under the half turn.
 
 Each half of the split arrays reads about 4.6 % above its device value after extraction (3352.5 fF against 3203.6 fF for u14 at tt). The extra is top-to-bottom coupling of the plate wiring, mostly the metal4 top plate over the metal3 plate. It matters for sizing the amplifier, not for the ratio. The capacitances follow the kit's cap corners, from the same CI run:
 
@@ -161,7 +161,7 @@ The planted tests run at tt on the written netlists, where the kit's `.lib tt` a
 
 ## Mismatch
 
-Each size's mismatch over the kit's models is reported as the sigma at tt (stretch rows, no limit). CI takes 30 samples, which leave a sigma uncertain by about 13 %, so the table also gives 300 samples from `make mc300` on commit b945d44.
+Each size's mismatch over the kit's models is reported as the sigma at tt (stretch rows, no limit). CI takes 30 samples, which leave a sigma uncertain by about 13 %, so the table also gives 300 samples from `make mc300` on commit b945d44. The split mirror's row comes from `signoff sim signoff/primitives.toml mirror` on commit 3923cfa, with 30 samples and with `--corner tt --samples 300`. Its 30 samples use the same fixed seeds as CI, and both runs give the other four mirror rows exactly as the table has them.
 
 | cell | sigma, 30 samples (CI) | sigma, 300 samples |
 | --- | --- | --- |
@@ -176,10 +176,13 @@ Each size's mismatch over the kit's models is reported as the sigma at tt (stret
 | cascode_mirror_n_w5_l0p5_x4 | 1.78 % | 1.71 % |
 | cascode_mirror_n_w5_l1_x4 | 0.56 % | 0.64 % |
 | cascode_mirror_p_w4_l1_x2 | 1.44 % | 1.85 % |
+| cascode_mirror_n_w5_l0p5_x8_split | 2.54 % | 2.86 % |
 | mim_array_u14_r4_c4_split | 0.0091 % | 0.0156 % |
 | mim_array_u11_r4_c4_split | 0.0166 % | 0.0198 % |
 
 With 300 samples the pair sigma falls with the square root of the gate area (8.58 mV to 4.07 mV for four times the area), as it should. The 30-sample ratio of 2.9 was sampling noise. The 30-sample figure of mim_array_u14_r4_c4_split in CI, 0.0091 %, is 0.55 of the hand value of 0.0166 %, which a sample of 30 gives by chance only rarely. Its 300-sample figure and our own 30-sample runs with other seeds lie within 20 % of the hand value, so we take the CI figure as an unlucky draw, but the second calculation above was made on the written netlists and not on `signoff`'s samples.
+
+The split mirror has the largest sigma, because its reference is a single finger and its fingers run at 25 uA against 50 uA in the other 5 um x 0.5 um sizes. Scaled from cascode_mirror_n_w5_l0p5_x4 by the finger counts alone, sqrt(1/1 + 1/8) against sqrt(1/2 + 1/8), it would read 2.30 % with 300 samples. If the threshold term were all of the mismatch, the higher g_m / I_D at 25 uA (11.8 against 8.1 per V, from the hand-sizing run's finger curve at tt) would raise that to 3.3 %. The 2.86 % it reads lies between the two. This is a hand estimate, not a test.
 
 ## Crossing corners
 
