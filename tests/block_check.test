@@ -397,4 +397,45 @@ test block-psrr-real-tt {the nominal run reads solver noise, the planted run a r
     list [expr {$nominal > 150}] [expr {$planted > 20 && $planted < 150}]
 } -result {1 1}
 
+# The loop's leak at 100 MHz: the sense gates held to ground by 1 F in a
+# copy of the netlist take the loop out above its low corner and keep its
+# operating point. The drain capacitors must keep the leak's share of the
+# 100 MHz gain under 0.5 dB. The gain is largest at ss_hot, and so is the
+# leak, which goes as A r / (g_ms R_F).
+
+proc hold_gates {text} {
+    if {[string first "\n.ends la_loop" $text] < 0} {
+        error "the netlist has no la_loop"
+    }
+    return [string map [list "\n.ends la_loop" "\nCholdp GP 0 1\nCholdn GN 0 1\n.ends la_loop"] $text]
+}
+
+proc gain_at_100 {folder} {
+    if {[info commands ac_post::gain_db] eq ""} {
+        uplevel #0 [list source [file join $::root benches ac_post.tcl]]
+    }
+    set path [file join $folder ac_dm.txt]
+    return [ac_post::gain_db [ac_post::levels [ac_post::read_sweep $path 3] $path] $path]
+}
+
+test leak-hold {both sense gates get their capacitor inside la_loop} -body {
+    set held [hold_gates ".subckt la_loop OUTP OUTN\nxa GP GN x\n.ends la_loop\n"]
+    list [regexp -all {\nChold[pn] G[PN] 0 1(?=\n)} $held] [string match "*1\n.ends la_loop*" $held]
+} -result {2 1}
+
+test leak-hold-missing {a netlist without the loop fails} -body {
+    catch {hold_gates ".subckt la_stage1 A B\n.ends la_stage1\n"} message
+    set message
+} -result {the netlist has no la_loop}
+
+test block-loop-leak-ss_hot {the loop's leak moves the 100 MHz gain by under 0.5 dB} -body {
+    file mkdir [file join $work leak]
+    set held [file join $work leak held.spice]
+    write_file $held [hold_gates [sizing::read_text $block_check::netlist]]
+    set closed [gain_at_100 [block_check::run_ac ss_hot [file join $work leak closed] $block_check::netlist]]
+    set open [gain_at_100 [block_check::run_ac ss_hot [file join $work leak held] $held]]
+    puts "100 MHz gain at ss_hot: loop closed [format %.3f $closed] dB, sense gates held [format %.3f $open] dB"
+    expr {abs($closed - $open) < 0.5}
+} -result 1
+
 cleanupTests

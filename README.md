@@ -2,7 +2,7 @@
 
 hackle-cells is a set of SKY130 analog layout primitives for designers who need matched devices next to noisy digital logic, and a five-stage limiting amplifier (LA) built only from them, which follows the transimpedance amplifier of an optical receiver. Every primitive is drawn by a Magic Tcl generator that also writes the cell's SPICE netlist from the same parameters, so LVS compares two independent views. The cells are signed off on their extracted netlists at every corner of the specification.
 
-Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier is sized by hand so far: `sizing/hand_sizing.tcl` checks the lecture notes' equations against ngspice and prints the design's budget lines from the size table `layout/sizes/limiting_amp.tcl` (`doc/hand_sizing.md`). Its schematic and layout follow. Everything that is not built or not met yet is listed in `signoff/pending`.
+Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier was sized by hand first (`sizing/hand_sizing.tcl`, `doc/hand_sizing.md`), and its xschem schematic is drawn from the primitives at the sizes of `layout/sizes/limiting_amp.tcl` (`doc/limiting_amp.md`). The ac bench measures it at every corner and at 30 mismatch samples. Its layout follows. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -13,7 +13,7 @@ make          # every layout and netlist into build/
 make test     # the tcltest suite, then signoff run on both configurations
 ```
 
-`make -j2` builds cells in parallel, each in its own run folder under `build/run/`. CI runs `.ci/run`, which installs what a fresh machine may lack and then calls `make test`.
+`make -j2` builds cells in parallel, each in its own run folder under `build/run/`. It also draws every primitive cell that the amplifier's size table names and netlists the amplifier's schematic with xschem into `build/spice/limiting_amp.spice`. CI runs `.ci/run`, which installs what a fresh machine may lack and then calls `make test`.
 
 ## Tools
 
@@ -34,6 +34,7 @@ The kit is sky130A under `$PDK_ROOT`. `signoff` is required. It judges DRC, LVS,
 | folder | contents |
 | --- | --- |
 | `layout/` | one Magic Tcl generator per primitive, `common.tcl`, the finger-width table, the size lists and the amplifier's size table |
+| `schematic/` | xschem schematics and symbols of the amplifier, its xschemrc and the netlisting script |
 | `benches/` | ngspice decks and their Tcl post scripts |
 | `sizing/` | the finger-width sweep, and the hand sizing of the amplifier with its comparison decks |
 | `signoff/` | configurations, the limits copied from the locked specification, the pending list |
@@ -60,3 +61,15 @@ tclsh sizing/hand_sizing.tcl -report build/hand/report.md
 ```
 
 It takes under three minutes and exits non-zero only when a check cannot run. A hand value that disagrees with ngspice, or a line past its bound, is printed as a miss. The same comparisons run as tests in `make test`, and the misses that stand are listed in `tests/misses.txt`.
+
+## The amplifier's schematic
+
+Each instance of the schematic takes its primitive cell from the size table through `tcleval()`, so a patch of `layout/sizes/limiting_amp.tcl` moves the schematic and, later, the layout together. The stage sizes are passed down from each stage instance of the top schematic.
+
+```
+make build/spice/limiting_amp.spice     # draws the cells, runs xschem, appends the cells' netlists
+signoff sim signoff/limiting_amp.toml ac --corner tt
+```
+
+`schematic/netlist.tcl` fails when xschem reports an error, a symbol is missing, a `tcleval()` failed, a call has the wrong node count, or the block holds anything but subcircuit calls, so no ideal element can stay in it. `signoff/limiting_amp_crossings.toml` runs the ac bench at the crossing corners and at both ends of the input common mode, outside CI (`signoff run signoff/limiting_amp_crossings.toml --only spec`).
+
