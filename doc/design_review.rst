@@ -5,13 +5,14 @@ This table follows every finding of the plan's design review (R1 to R10), the
 cases of the second review of the plan (S1 to S3) and the findings of the
 review of the loop change (L1 to L7). Each row gives the case
 that fails, how serious it is, the fix, and the test or run that covers it.
-Most findings concern the limiting amplifier, which is not built yet. Their
-rows say so, and the part that will carry the test stands open in
-``signoff/pending`` until it exists.
+The limiting amplifier's schematic and its ac bench are built. Its layout
+and the offset, settling, ampm and eye benches are not, so a row whose test
+needs one of them says so, and that part stands open in ``signoff/pending``.
 
-The hand-sizing figures in the rows were made by ``tclsh
-sizing/hand_sizing.tcl`` at commit 7ac864b, and ``doc/hand_sizing.md`` gives
-them in full.
+The block's figures in the rows come from ``signoff run
+signoff/limiting_amp.toml`` in the CI run of 133a1cc on the schematic
+(``doc/limiting_amp.md``). The hand-sizing figures come from ``tclsh
+sizing/hand_sizing.tcl`` as ``doc/hand_sizing.md`` names it.
 
 Findings of the design review
 -----------------------------
@@ -39,7 +40,13 @@ Findings of the design review
        the outputs sit at 1.32 to 1.35 V, a listed miss
        (``cut-headroom-ss_hot``), because res_high_po reads about 18 % high
        there while the constant-g_m current stays near its tt value.
-       ``ac.tail_margin_mv`` is not built yet (``limiting_amp:spec:*``).
+       ``ac.tail_margin_mv`` is printed at every corner as a reported row:
+       at least 40.1 mV on the schematic (ss_cold, the feedback tail's
+       mirror). At the crossing of slow transistors with low resistance,
+       hot, it falls to 2.6 mV on the same tail's cascode, still positive
+       (``signoff/limiting_amp_crossings.toml``, outside CI). The stage-1
+       load was shortened to 1.95 um a segment, so every stage output now
+       stays at or above 1.35 V at ss_hot too (1.354 V in the cut).
    * - R2
      - With a fixed reference current the per-stage gain spreads 1.68 times
        between ss_cold and ff_hot, so a sweep gave 40.4 dB at ff_hot and
@@ -48,12 +55,13 @@ Findings of the design review
      - Tails come from a constant-g_m bias on a res_high_po resistor, stages
        are sized at ff_hot first with D at most 1.5, and the nominal tail
        total is about 3.5 mA.
-     - The hand-sizing five-stage cut with real tails, bias and loop at all
-       seven corners (``tests/hand_sizing.test``): at least 45.6 dB and
-       1156 MHz at schematic level, 5.12 mA at ff_hot. The gain spreads
-       1.9 dB over the corners. Not built yet: the settling bench's start-up
-       (``unbuilt:settling_bench``) and the rows on the block
-       (``limiting_amp:spec:gain``, ``bandwidth``, ``supply_current``).
+     - The gain, bandwidth and supply-current rows on the block's schematic
+       at all seven corners: at least 44.74 dB (ff_hot) and 1145 MHz
+       (ss_hot), at most 4.96 mA (ff_hot). The gain spreads 1.8 dB over the
+       corners. The rows stay open for the layout
+       (``limiting_amp:spec:gain``, ``bandwidth``, ``supply_current``). Not
+       built yet: the settling bench's start-up
+       (``unbuilt:settling_bench``).
    * - R3
      - The tabled stage 1 alone gave 341 uV of noise at ff_hot for a 0.72 GHz
        cascade. Split half-tails carried 46 % of the noise power and R_S 21 %.
@@ -64,7 +72,12 @@ Findings of the design review
        and ff_hot (``tests/hand_noise.test``): the total agrees within 2 %
        and every part's share within 15 %. Stage 1 gives at most 222 uVrms,
        flicker included, with D = 1.18 to 1.19 and the half-tails at 4 to
-       5 % of the noise power. The noise row on the block is not built yet
+       5 % of the noise power. The noise row on the block's schematic reads
+       at most 237 uVrms (ss_hot) at the seven corners, against 400, and
+       ``tests/block_check.test`` sets it beside the stage-1 line at tt
+       (200.0 against 177.0 uVrms, a power ratio of 1.28 inside its band of
+       0.9 to 1.5, which allows for the later stages and the feedback pair).
+       It stays open for the layout
        (``limiting_amp:spec:noise``).
    * - R4
      - A quarter tail width in stage 3, and one stage-1 load at 80 %, may
@@ -74,10 +87,13 @@ Findings of the design review
      - The locked pending list holds a row for each of ``tail_width_gain``,
        ``tail_width_swing`` and ``load_80_psrr``. The design is not weakened.
        The ac bench prints the loop's filtered differential voltage.
-     - The three ``[[fault]]`` entries of ``signoff/limiting_amp.toml``. Not
-       built yet (``unbuilt:fault_tail_width``, ``unbuilt:fault_load_80``).
-       The three ``limiting_amp:faults:*`` rows are left out of the project's
-       pending list until the entries exist, because ``signoff`` fails a row
+     - The ``[[fault]]`` entries of ``signoff/limiting_amp.toml``.
+       ``tail_width_gain`` runs in CI and is caught by ``spec:gain`` on the
+       schematic at all seven corners (37.9 to 39.5 dB against 40 dB). Not
+       built yet: ``tail_width_swing`` (``unbuilt:fault_tail_width``) and
+       ``load_80_psrr`` (``unbuilt:fault_load_80``). The
+       ``limiting_amp:faults:*`` rows are left out of the project's pending
+       list while nothing fails under them, because ``signoff`` fails a row
        under which nothing fails.
    * - R5
      - Magic 8.3.629 in batch mode exits 0 after an uncaught Tcl error, and
@@ -105,8 +121,9 @@ Findings of the design review
      - Five benches, a DC-only offset bench for mismatch, settling once per
        corner, a 10 ps step from the closed-loop operating point.
      - A whole CI run timed on two cores at the first landing of the
-       primitives, recorded in ``doc/ci_time.md``. Done for the primitives.
-       The run at the first landing of the block is not made yet.
+       primitives and again at the first landing of the block's schematic
+       and ac bench, recorded in ``doc/ci_time.md`` (799 s at 133a1cc). The
+       ampm, eye, offset and settling benches are not built yet.
    * - R7
      - If any local tap reaches VSS by its own metal, deleting the inner
        guard ring leaves the p-well on VSS and LVS stays clean.
@@ -180,10 +197,15 @@ where it will be built.
        of duty-cycle distortion. The eye and ampm benches run without
        mismatch and from the no-signal loop state, so they pass.
      - serious
-     - An eye case with 16.5 mV of planted input offset and the loop filter
-       preset to its steady state under running data. The loop gain, and the
-       filter RC with it, are sized from that case.
-     - Not built yet. The rule stands in the ``unbuilt:eye_bench`` row.
+     - The loop is now a Miller integrator: R_F into a sense pair of gain
+       A_s with C_F from each drain to its own gate, ahead of the feedback
+       pair, so the integrator's gain keeps the correction while the output
+       limits. An eye case with 16.5 mV of planted input offset and the loop
+       preset to its steady state under running data judges it.
+     - The integrator is built in the schematic (``schematic/la_loop.sch``),
+       and the ac bench runs with the loop closed at every corner. The eye
+       case is not built yet, and the rule stands in the
+       ``unbuilt:eye_bench`` row.
    * - S2
      - A start-up resistor that is too weak leaves the constant-g_m cell at
        zero current. Both outputs sit at 1.8 V, the output offset is 0 V
@@ -212,9 +234,9 @@ Review of the loop change
 
 The Miller-integrator loop that answers S1 changed the architecture, and the
 plan's design review ("Review of the loop change") lists seven more findings
-for it, worked there with a behavioural model and SKY130 device runs. The
-block is not built yet, so every row below stands open with the part that
-will carry its test.
+for it, worked there with a behavioural model and SKY130 device runs. Each
+row below names the test or run that covers it on the block's schematic, or
+the part that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -239,7 +261,8 @@ will carry its test.
        ``signoff sim`` run at ss_cold and ff_hot, and prints one stage-1 load
        from our own deck beside the value from ``signoff sim`` (1251.8 Ohm at
        ss_cold, 1016.1 Ohm at ff_hot, equal to the printed digit), and fails
-       above 1 %.
+       above 1 %. The ac bench's own decks in ``tests/block_check.test`` use
+       the same header.
    * - L2
      - The sense drains must sit near 1.2 to 1.28 V for the feedback pair
        and its tail, so with resistor loads A_s is at most 11.8 at ff_hot,
@@ -267,7 +290,11 @@ will carry its test.
      - moderate
      - About 2 pF of MiM from each sense drain to VSS.
      - The ac bench's bandwidth and peaking with the loop closed, at every
-       corner. Not built yet (``limiting_amp:spec:bandwidth``).
+       corner: at least 1145 MHz (ss_hot) and at most 0.32 dB of peaking
+       on the schematic. ``tests/block_check.test`` holds both sense gates
+       to ground in a copy of the netlist at ss_hot, where the gain is
+       largest, and the 100 MHz gain moves by 0.001 dB, against the 0.5 dB
+       target.
    * - L5
      - The low corner was sized from the tt loop gain. At low R and C, cold,
        with r up to 0.15 and A up to 250, it reaches 2 to 3.6 MHz, which
@@ -277,8 +304,9 @@ will carry its test.
        corner is highest.
      - The hand-sizing low-corner line at every corner, against the closed
        loop's own low corner (``tests/hand_loop.test``): at most 0.49 MHz
-       (ff_cold). The ac bench's ``low_corner_mhz`` is not built yet
-       (``limiting_amp:spec:gain``).
+       (ff_cold). The ac bench prints ``low_corner_mhz`` at every corner as a
+       reported row bounded at 1 MHz: at most 0.441 MHz (ff_cold) on the
+       schematic, and 0.437 MHz at the crossings.
    * - L6
      - The feedback pair's 70 uA drops 45 to 58 mV more across the stage-1
        loads, 11 % of the 0.4 V budget, and was missing from the headroom.
@@ -286,7 +314,8 @@ will carry its test.
      - The feedback current is counted in the stage-1 drop and gain lines.
      - The hand-sizing headroom and gain lines include the feedback pair
        (``sizing/budget.tcl``, and the cut with the loop closed). It adds 36
-       to 52 mV to the stage-1 drop.
+       to 52 mV to the stage-1 drop. The schematic carries it too, and the ac
+       bench reports the stage-1 output common mode at every corner.
    * - L7
      - The 80 % load fault's offset was doubled. It is 80 mV at the stage-1
        output and about 27 mV at the input, against a loop range of about

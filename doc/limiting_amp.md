@@ -1,0 +1,159 @@
+# Limiting amplifier
+
+The limiting amplifier is five capacitively degenerated nfet stages in cascade, a constant-g_m bias and a Miller-integrator offset loop, following the lecture notes "Limiting Amplifiers" ("Cascade Gain Stages", "Differential pair with capacitive degeneration"). Every device is one of our primitives at a size that its generator draws, and every size comes from `layout/sizes/limiting_amp.tcl`. This page describes the schematic as built and what the ac bench measures on it. The hand sizing behind the sizes is in `doc/hand_sizing.md`.
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| INP, INN | input | differential input, common mode 1.3 V to 1.5 V |
+| OUTP, OUTN | output | differential output, 200 fF per side |
+| VDD | supply | 1.8 V |
+| VSS | supply | ground of the isolated p-well, body of every nfet and res_high_po |
+| VSUB | supply | substrate, outside the deep n-well |
+
+VSUB has no device in the schematic. In the layout it will be the p+ ring outside the deep n-well, so that a missing deep n-well shorts it to VSS and fails LVS.
+
+## Schematic
+
+| file | contents |
+| --- | --- |
+| `schematic/limiting_amp.sch` | the top: bias, five stage instances, offset loop |
+| `schematic/la_stage.sch` | one gain stage, netlisted once for each stage instance |
+| `schematic/la_bias.sch` | the constant-g_m bias |
+| `schematic/la_loop.sch` | the offset loop |
+| `schematic/*.sym` | a symbol for each primitive, each subcircuit and the block |
+
+Each primitive instance carries a `cell` attribute, the name of the generated cell (for example `diff_pair_w2_l0p15_f16_split`). The bias and loop schematics take it with `tcleval([la_cells::cell bias - core])`, and each stage instance of the top schematic takes its five cells the same way and passes them down as `@pair`, `@load` and so on, with `schematic=la_stageN.sch` so that xschem writes one subcircuit per stage. `layout/sizes/limiting_amp_cells.tcl` maps every table entry to its generator and parameters. `make` draws every cell with its generator and netlists the schematic:
+
+```
+make build/spice/limiting_amp.spice
+```
+
+`schematic/netlist.tcl` runs xschem in batch mode, checks its log, and walks the hierarchy from the top. It fails on a failed `tcleval()`, a missing symbol, a call with the wrong node count, an unknown cell, or any line that is not a subcircuit call, so no ideal source, resistor or capacitor can reach the block's netlist. It then appends the generators' own netlists of the cells it uses. `tests/schematic.test` covers these checks and shows that a patch of one table entry moves only that entry's cell.
+
+### Gain stage
+
+An nfet pair with split sources (INP drives OUTN, so the stage does not invert), a res_high_po load per side, R_S as two res_high_po legs in parallel between the sources, C_S as one MiM array across them, and a cascoded nfet half-tail under each source. Both half-tails hang their reference stacks on the VBN line, with their cascodes on VCASN.
+
+| stage | pair (a side) | load | R_S | C_S | half-tail |
+| --- | --- | --- | --- | --- | --- |
+| 1 | 16 x 2 / 0.15 | 3 x 2.85 x 2.05 | 2 legs of 5.73 x 1.6 | 21 x 21 um | 28 fingers of 5 / 1 |
+| 2, 3 | 8 x 2 / 0.15 | 4 x 2.85 x 3.57 | 2 legs of 2.85 x 4.2 | 15 x 15 um | 12 fingers of 5 / 0.5 |
+| 4 | 12 x 2 / 0.15 | 3 x 2.85 x 2.5 | 2 legs of 2.85 x 2.3 | 21 x 21 um | 26 fingers of 4 / 0.5 |
+| 5 | 24 x 2 / 0.15 | 2 x 5.73 x 4.1 | 2 legs of 5.73 x 3 | 2 x 2 of 14 um | 42 fingers of 5 / 0.5 |
+
+Sizes are in um, and a load is segments x width x length. Each stage's output common mode and gain at 100 MHz, as the ac bench reports them with the loop closed:
+
+| stage | output CM at tt (V) | gain at tt (dB) | output CM at ss_cold (V) | gain at ss_cold (dB) | output CM at ff_hot (V) | gain at ff_hot (dB) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 1.424 | 9.89 | 1.465 | 10.38 | 1.342 | 9.36 |
+| 2 | 1.439 | 9.32 | 1.519 | 9.22 | 1.317 | 9.23 |
+| 3 | 1.439 | 9.29 | 1.519 | 9.16 | 1.317 | 9.26 |
+| 4 | 1.450 | 8.75 | 1.532 | 8.58 | 1.322 | 8.80 |
+| 5 | 1.450 | 8.10 | 1.527 | 8.02 | 1.332 | 8.10 |
+
+These come from the run logs of the CI run named under "Results". The stage-1 output carries the feedback pair's current as well. The outputs sit lowest at ff_hot, where the constant-g_m current is highest, and the plan's 1.35 V floor applies at the slow corners, where every output is at or above 1.35 V (1.354 V at ss_hot, stage 2, in the hand-sizing cut).
+
+### Bias
+
+The tails' reference stacks and the core mirror's own reference stack, all on VBN, are the diode side of the constant-g_m cell. The core is a cascoded nfet mirror whose eight output fingers have their sources brought out apart onto R_B (two legs of 2 x 2.85 x 3.2 um in series, about 2.2 kOhm). They run at about a quarter of the diode side's density, so g_m R_B, and with it every stage's g_m R_D, holds over process and temperature. Their current feeds the reference stacks of two pfet mirrors on VBP. The main one (2 to 24 fingers) feeds the VBN line at eight times the core current, and the other (1 to 3 fingers) feeds the VCASN stack at the core current.
+
+VCASN and VCASP each come from a mirror whose cascode gate is tied to its input, which makes a diode standing on a device in triode. The VCASN stack's output draws the VCASP stack's current, so both lines need only the one feed. A start-up resistor of 16 x 0.35 x 50 um (about 0.9 MOhm) keeps VBN off zero, and a 2 x 2 MiM array of 20 um units decouples VBN. The cell also has a state with no current, so the ac bench starts its operating point from the running state with a `.nodeset`, and the settling bench must show the start-up.
+
+### Offset loop
+
+Each output of stage 5 drives R_F (two legs of 16 x 0.35 x 50 um in series, about 1.6 MOhm) into one gate of the sense pair (32 x 4 / 1 um a side), whose res_high_po loads (3 x 1.41 x 40 um) sit on VDD. C_F (half of a split 2 x 4 MiM array of 24 um units, about 4.7 pF) runs from each sense drain back to its own gate, so each side is a Miller integrator. A second split array (16 um units, about 2.1 pF a side) holds each sense drain to VSS, which shorts the high-frequency leak through R_F. The sense drains drive the feedback pair (2 x 1 / 0.15 um a side), whose drains sum into the stage-1 loads. Both loop tails are cascoded nfet mirrors on the VBN line.
+
+## The ac bench
+
+`benches/ac.sp` drives the block from a 1.4 V common mode with 200 fF on each output, as every bench does, and runs in one deck: the operating point, the differential response from 1 kHz to 10 GHz, the same sweep with 1 V of AC on VDD alone, the input admittance at 625 MHz with INN at AC ground, and `.noise` from 1 kHz to 2 GHz. The sweeps go to files in the run folder, and `benches/ac_post.tcl` reads them.
+
+| figure | how it is taken |
+| --- | --- |
+| `gain_db` | 20 log of the differential gain at 100 MHz, loop closed |
+| `bw_mhz` | first frequency above 100 MHz that is 3 dB below the 100 MHz gain |
+| `peaking_db` | largest gain above 100 MHz over the 100 MHz gain |
+| `low_corner_mhz` | highest frequency below 100 MHz that is 3 dB below the 100 MHz gain |
+| `noise_uvrms` | output noise integrated from 1 kHz to 2 GHz, over the 100 MHz gain |
+| `psrr_db` | least 20 log(A_dm / A_dd) from 1 kHz to 100 MHz, with `psrr_mhz` where it falls |
+| `idd_ma` | DC current from VDD |
+| `cin_ff` | Im(Y) / omega at INP at 625 MHz |
+| `tail_margin_mv` | least V_DS - V_DSAT of the first finger of every tail mirror and cascode device |
+| `loop_vdiff_mv` | differential voltage of the sense drains, the integrator's output |
+
+The post script integrates the noise spectrum itself and fails the run when its integral and ngspice's own total differ by more than 3 %. The noise sweep's last point is 1.995 GHz, the last point of its 50-a-decade grid below 2 GHz. A run without mismatch is exactly symmetric, so A_dd there is solver noise (about 1e-11) and `psrr_db` reads about 240 dB. The PSRR that matters is the mismatch row.
+
+The tail margins are read from device parameters (`@m...[vdsat]`), which name the schematic's devices. The extracted netlist renumbers devices, so the layout issue must read them another way.
+
+## Results
+
+The rows below come from `signoff run signoff/limiting_amp.toml` in the CI run of commit 133a1cc (`CI=true bash .ci/run` on a fresh clone, two cores), on the schematic at every corner. `signoff` judges the rows on the schematic while the block has no layout, so each binding row stays open in `signoff/pending` for the layout.
+
+| figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain (dB) | 45.35 | 45.12 | 45.78 | 45.36 | 46.51 | 44.92 | 44.74 | at least 40 |
+| bandwidth (MHz) | 1258 | 1256 | 1226 | 1172 | 1145 | 1356 | 1325 | at least 800 |
+| peaking (dB) | 0.01 | 0.00 | 0.03 | 0.22 | 0.32 | 0.00 | 0.00 | reported |
+| low corner (MHz) | 0.339 | 0.346 | 0.336 | 0.283 | 0.281 | 0.441 | 0.402 | at most 1 (design) |
+| noise (uVrms) | 200.0 | 181.2 | 228.4 | 185.9 | 236.8 | 175.9 | 220.1 | at most 400 |
+| supply current (mA) | 3.39 | 2.85 | 4.09 | 2.45 | 3.51 | 3.44 | 4.96 | at most 6 |
+| input capacitance (fF) | 38.7 | 39.4 | 38.3 | 39.1 | 38.0 | 39.9 | 38.7 | at most 50 (stretch) |
+| least tail margin (mV) | 55.5 | 41.6 | 74.2 | 40.1 | 69.7 | 44.7 | 60.5 | reported |
+| PSRR without mismatch (dB) | 243 | 240 | 233 | 249 | 246 | 230 | 244 | at least 30 |
+
+Every binding row of the ac bench is met at every corner, and the schematic meets the targets it was drawn for (44 dB, 1.1 GHz, peaking under 1 dB, noise under 330 uVrms, supply current under 5 mA at ff_hot). The least tail margin belongs to the feedback pair's tail mirror at six corners and to its cascode at ff_hot. The sense drains sit within 3e-9 mV of each other at every corner without mismatch, so no corner rails the loop.
+
+Over the 30 mismatch samples at tt the least PSRR is 58.38 dB (sample 13) and the largest 85.24 dB, against the 30 dB row. The plan's targets put PSRR at 36 dB or more.
+
+### Crossings
+
+`signoff run signoff/limiting_amp_crossings.toml --only spec` ran the same bench outside CI at commit 133a1cc, at ss with low resistance and capacitance, ff with high, ss_cold, ff_hot and tt, each with the input common mode at 1.3, 1.4 and 1.5 V. Every figure stays within its limit.
+
+| figure | worst | where |
+| --- | --- | --- |
+| gain | 44.61 dB | ff_hot, 1.5 V |
+| bandwidth | 1163 MHz | ff with high R and C, hot, 1.3 V |
+| noise | 234.4 uVrms | ff with high R and C, hot, 1.5 V |
+| supply current | 5.07 mA | ss with low R and C, hot, 1.5 V |
+| low corner | 0.437 MHz | ss with low R and C, cold, 1.3 V |
+| least tail margin | 2.6 mV | ss with low R and C, hot, 1.5 V |
+
+The thin tail margin at ss with low resistance, hot, is the feedback tail's cascode. There the constant-g_m current is high while the loads are low, the stage outputs sit near 1.31 V, and the cascodes under the next stages' sources are squeezed while their mirror devices keep about 90 mV. The gain and bandwidth hold there, so it is listed and not mended.
+
+## Second calculations
+
+`tests/block_check.test` sets each kind of ac figure once beside a hand value, on its own runs of the ac deck (`sizing/block_check.tcl`, the same header as `signoff`'s runs). Each tolerance is tight enough to catch a factor of two or a swapped sign.
+
+These figures come from `tclsh tests/block_check.test` at commit 81f0f96.
+
+| comparison | hand | ngspice | tolerance | result |
+| --- | --- | --- | --- | --- |
+| gain, sum of the hand stage gains g_m (R_D parallel r_out) / D, tt | 46.38 dB | 45.35 dB | 3 dB | pass |
+| the same, ff_hot | 46.61 dB | 44.75 dB | 3 dB | pass |
+| bandwidth, cascade of single poles R C from the operating point, tt | 739 MHz | 1258 MHz | 25 % | miss (listed) |
+| bandwidth, the same poles with each stage's degeneration zero and pole, tt | 1354 MHz | 1258 MHz | 25 % | pass |
+| noise, stage-1 line on the block's own response, tt | 177.0 uVrms | 200.0 uVrms | power ratio 0.9 to 1.5 | pass (1.28) |
+| PSRR, one stage-1 load leg 1 % low, 1 MHz | 94.2 dB | 89.9 dB | 3 dB | miss (listed) |
+| PSRR, the same, 100 MHz | 72.3 dB | 86.7 dB | 3 dB | miss (listed) |
+| cin_ff, pair gate capacitances with source bootstrapping and Miller factor, tt | 38.69 fF | 38.72 fF | 20 % | pass |
+
+The test integrates the stage-1 line over the block's own response, and its ngspice figure (200.0 uVrms) equals the bench's at tt. The noise band allows for the feedback pair, which the plan puts at 12 to 18 % of stage 1's power, and for the later stages.
+
+The same test holds both sense gates to ground in a copy of the netlist at ss_hot, where the gain is largest, which takes the loop and its high-frequency leak out while keeping the operating point. The 100 MHz gain moves by 0.001 dB (46.508 against 46.507 dB), against the 0.5 dB that the plan allows the leak, so the drain capacitors do their job.
+
+The single-pole cascade of "Cascade Gain Stages" reads far low, because each stage's degeneration zero lifts its response near its own pole. With each stage's zero and pole added, the same poles land within 8 %. The planted PSRR case misses both ways. The hand line takes the planted leg as the only path from VDD to the differential output, while VCASN moves about 0.12 V per volt on VDD at 100 MHz and modulates every tail, and the loop's DC correction rebalances the two stage-1 drops. A line that holds needs the feedback pair's correction current in it.
+
+## Faults
+
+| entry | patch | must fail | result |
+| --- | --- | --- | --- |
+| `tail_width_gain` | stage-three half-tails cut from 12 to 3 output fingers | spec:gain | caught at all seven corners, 37.92 (ff_hot) to 39.55 dB against 40 dB |
+
+The plan expected the quarter tail to cost 2 to 4 dB. In the cut at tt it costs 6.7 dB. With a quarter of the current the stage-3 pair's g_m falls to 0.34 of its value (2.27 to 0.78 mS), and with D at 1.39 the degeneration gives little of that back, because D itself only falls to about 1.14. The other faults of the plan need the ampm bench, the offset bench or the layout, and are listed in `signoff/pending`.
+
+## Open items
+
+- The tail margins are thinnest at ss_hot with low resistance (a crossing, outside CI), where the stage outputs sit near 1.31 V and the cascodes are squeezed. This is the headroom miss of `doc/hand_sizing.md` at ss_hot, at a harder corner.
+- VCASN has no decoupling. At 100 MHz it is the largest path from VDD into the tails. The PSRR row is met with a wide margin, so it is left as it is.
+- Swing, the offset and settling benches, the eye and ampm benches, the remaining faults and the layout are open in `signoff/pending`.
