@@ -6,9 +6,9 @@ The limiting amplifier is five capacitively degenerated nfet stages, a constant-
 tclsh sizing/hand_sizing.tcl -report build/hand/report.md
 ```
 
-The script runs its decks in sequence, one thread each, and took 2 min 54 s on this machine at commit 741af49. A run of the cut is done once a corner and shared by the lines that need it. Every deck that runs a corner loads the files of the header of a `run.sp` that `signoff` writes (`sizing::header`), because the kit's `.lib ss` and `ff` keep nominal resistance and capacitance. `tests/hand_sizing.test` compares those include lines with a fresh `signoff sim` run, and one stage-1 load reads the same from both (1251.8 Ohm at ss_cold, 1016.1 Ohm at ff_hot, which the script's own resistor deck also reads). The same comparisons and lines run as `tests/hand_*.test` in `make test`.
+The script runs its decks in sequence, one thread each, and took 2 min 47 s on this machine at commit 12c2ec6. A run of the cut is done once a corner and shared by the lines that need it. Every deck that runs a corner loads the files of the header of a `run.sp` that `signoff` writes (`sizing::header`), because the kit's `.lib ss` and `ff` keep nominal resistance and capacitance. `tests/hand_sizing.test` compares those include lines with a fresh `signoff sim` run, and one stage-1 load must read the same from both within 1 %. The test prints 1214.1 Ohm at ss_cold and 985.0 Ohm at ff_hot for it from both (CI run of 133a1cc). The same comparisons and lines run as `tests/hand_*.test` in `make test`.
 
-Unless a line says otherwise, every figure below was made by that command at commit 741af49.
+Unless a line says otherwise, every figure below was made by that command at commit 12c2ec6, whose size table is that of 81f0f96.
 
 The decks see what the schematic will see. Every finger is its own instance with no junction areas, as in the primitives' netlists. The schematic targets of 44 dB and 1.1 GHz at every corner leave room for what the layout adds. As a rough estimate of that, one line repeats the cut with each finger's drain and source as an unshared 0.29 um diffusion.
 
@@ -18,13 +18,13 @@ Each stage is an nfet pair with split sources, a res_high_po load per side, R_S 
 
 | stage | pair fingers | half-tail (uA) | R_D (Ohm) | R_S (Ohm) | D | C_S (fF) | gain by hand | gain in the cut | bandwidth in the cut (MHz) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 16 x 2 / 0.15 | 310 | 1130 | 81.7 | 1.19 | 895 | 3.31 | 3.19 | 5544 |
-| 2 | 8 x 2 / 0.15 | 167 | 2199 | 310.8 | 1.39 | 459 | 2.98 | 2.93 | 4013 |
+| 1 | 16 x 2 / 0.15 | 310 | 1096 | 81.7 | 1.19 | 895 | 3.22 | 3.12 | 5736 |
+| 2 | 8 x 2 / 0.15 | 167 | 2199 | 310.8 | 1.39 | 459 | 2.98 | 2.92 | 4017 |
 | 3 | 8 x 2 / 0.15 | 167 | 2199 | 310.8 | 1.39 | 459 | 2.98 | 2.91 | 2626 |
 | 4 | 12 x 2 / 0.15 | 277 | 1284 | 202.6 | 1.41 | 895 | 2.79 | 2.74 | 2718 |
 | 5 | 24 x 2 / 0.15 | 584 | 610 | 121.3 | 1.51 | 1602 | 2.60 | 2.54 | 2299 |
 
-Each load drops about 0.36 V at tt, so every output sits near 1.4 V, the next stage's input. In stage 1 the feedback pair adds its 73 uA, and 41 mV more drop, which the stage-1 load leaves room for. The stages are tapered toward the 200 fF output. The last stage, driving that load, is the slowest at 2.3 GHz, and stage 3, driving the wider stage 4, comes next at 2.6 GHz.
+Each load drops about 0.36 V at tt, so every output sits near 1.4 V, the next stage's input. In stage 1 the feedback pair adds its 73 uA and 40 mV more drop, which the stage-1 load leaves room for. The stages are tapered toward the 200 fF output. The last stage, driving that load, is the slowest at 2.3 GHz, and stage 3, driving the wider stage 4, comes next at 2.6 GHz.
 
 C_S was set from the cut, not from the notes' rule R_S C_S = R_D C_L. Stepping each stage's MiM unit in the cut at ss_cold and ff_hot, the bandwidth rose until the zero sat about 1.5 times below the rule's value, which is where the peaking above 100 MHz reaches 0.2 to 0.3 dB at the slow corners. The degeneration comparison below shows the same factor on one stage.
 
@@ -38,13 +38,13 @@ VCASN and VCASP each come from a mirror whose cascode gate is tied to its input,
 
 | corner | core current (uA) | against tt | supply current (mA) | gain (dB) | bandwidth (MHz) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 30.25 | 1.00 | 3.39 | 45.56 | 1254 |
-| tt_cold | 25.39 | 0.84 | 2.85 | 45.32 | 1252 |
-| tt_hot | 36.59 | 1.21 | 4.09 | 45.99 | 1222 |
-| ss_cold | 21.80 | 0.72 | 2.45 | 45.58 | 1169 |
-| ss_hot | 31.37 | 1.04 | 3.51 | 46.73 | 1142 |
-| ff_cold | 30.68 | 1.01 | 3.44 | 45.13 | 1352 |
-| ff_hot | 44.37 | 1.47 | 4.96 | 44.95 | 1322 |
+| tt | 30.25 | 1.00 | 3.39 | 45.35 | 1258 |
+| tt_cold | 25.39 | 0.84 | 2.85 | 45.12 | 1256 |
+| tt_hot | 36.59 | 1.21 | 4.09 | 45.78 | 1226 |
+| ss_cold | 21.80 | 0.72 | 2.45 | 45.36 | 1172 |
+| ss_hot | 31.37 | 1.04 | 3.51 | 46.51 | 1145 |
+| ff_cold | 30.68 | 1.01 | 3.44 | 44.92 | 1356 |
+| ff_hot | 44.37 | 1.47 | 4.96 | 44.74 | 1326 |
 
 The current rises 1.47 times from tt to ff_hot, as the plan expected, and the gain spreads only 1.8 dB over all seven corners. With a fixed current the plan's first sweep spread the gain 1.68 times per stage.
 
@@ -118,14 +118,16 @@ On its own loads the pair shifts by about 0.6 of the model. Its current also fol
 
 | corner | least output common mode (V) | least tail V_DS - V_DSAT (mV) | result |
 | --- | --- | --- | --- |
-| tt | 1.412 (stage 1) | 65.4 | pass |
-| ss_cold | 1.455 (stage 1) | 47.2 | pass |
-| ss_hot | 1.341 (stage 1) | 78.2 | miss: under 1.35 V |
+| tt | 1.424 (stage 1) | 65.4 | pass |
+| ss_cold | 1.465 (stage 1) | 47.2 | pass |
+| ss_hot | 1.354 (stage 2) | 78.2 | pass |
 | ff_hot | 1.317 (stage 2) | 90.5 | pass |
 
-Every tail keeps at least 47 mV at every corner. The plan holds every stage output at or above 1.35 V at ss_cold and ss_hot. At ss_hot stage 1 sits at 1.341 V and stages 2 to 5 at 1.35 to 1.37 V, because res_high_po reads about 18 % high there while the constant-g_m current stays near its tt value, and stage 1 also carries half the feedback tail. By hand, holding 1.35 V would take about 2 % off the stage-1 load, under 0.2 dB of gain. The size table has not taken that step, so the miss is listed. The tails, which the rule protects, keep 78 mV there.
+Every tail keeps at least 47 mV at every corner. The plan holds every stage output at or above 1.35 V at ss_cold and ss_hot. The tight corner is ss_hot, because res_high_po reads about 19 % high there while the constant-g_m current stays near its tt value, and stage 1 also carries half the feedback tail. The stage-1 load segments are therefore 1.95 um long. At ss_hot stage 1 then sits at 1.355 V and stages 2 to 5 at 1.354 to 1.366 V, so the least output is 1.354 V (stage 2), 4 mV above the bound. The tails keep 78 mV there.
 
-Hand and cut agree on every stage's drop within 5 % and on its source voltage within 10 % at all seven corners, for example 392 mV by hand against 388 mV for stage 1 at tt, where the hand drop counts half the feedback tail.
+With 2.05 um segments (run at commit 741af49) stage 1 sat at 1.341 V at ss_hot. The shorter segments take 3 % off the stage-1 R_D (1096 against 1130 Ohm at tt) and about 2 % off its gain in the cut (3.12 against 3.19 at tt). The block loses 0.20 to 0.22 dB at every corner, so the least gain is 44.74 dB at ff_hot, against 44.95 dB before.
+
+Hand and cut agree on every stage's drop within 5 % and on its source voltage within 10 % at all seven corners, for example 380 mV by hand against 376 mV for stage 1 at tt, where the hand drop counts half the feedback tail.
 
 ### Five-stage cut (R2)
 
@@ -133,14 +135,14 @@ The cut is the whole block at transistor level with the loop closed, 200 fF on e
 
 | line | value | corner | bound | result |
 | --- | --- | --- | --- | --- |
-| least gain | 44.95 dB | ff_hot | at least 44 dB | pass |
-| gain at ff_cold | 45.13 dB | ff_cold | at least 44 dB | pass |
-| least bandwidth | 1142 MHz | ss_hot | at least 1100 MHz | pass |
-| bandwidth at ss_cold | 1169 MHz | ss_cold | at least 1100 MHz | pass |
-| largest peaking above 100 MHz | 0.31 dB | ss_hot | reported | |
-| bandwidth with unshared junctions | 1026 MHz | ss_cold | reported | |
+| least gain | 44.74 dB | ff_hot | at least 44 dB | pass |
+| gain at ff_cold | 44.92 dB | ff_cold | at least 44 dB | pass |
+| least bandwidth | 1145 MHz | ss_hot | at least 1100 MHz | pass |
+| bandwidth at ss_cold | 1172 MHz | ss_cold | at least 1100 MHz | pass |
+| largest peaking above 100 MHz | 0.32 dB | ss_hot | reported | |
+| bandwidth with unshared junctions | 1030 MHz | ss_cold | reported | |
 
-The hand gain, the product of the five stage gains, reads 0.6 to 1.9 dB above the cut (46.82 against 44.95 dB at ff_hot, 5 % allowed). The cascade of single poles at each stage's own -3 dB point reads low where the stages peak, 1019 against 1169 MHz at ss_cold and 986 against 1142 MHz at ss_hot, a miss at both. A stage whose degeneration zero sits near its drain pole stays flatter below its -3 dB point than a single pole, so the single-pole formula is conservative here.
+The hand gain, the product of the five stage gains, reads 0.6 to 1.9 dB above the cut (46.61 against 44.74 dB at ff_hot, 5 % allowed). The cascade of single poles at each stage's own -3 dB point reads low where the stages peak, 1021 against 1172 MHz at ss_cold and 988 against 1145 MHz at ss_hot, a miss at both. A stage whose degeneration zero sits near its drain pole stays flatter below its -3 dB point than a single pole, so the single-pole formula is conservative here.
 
 ### Supply current
 
@@ -157,13 +159,13 @@ The hand line takes g_m, g_mb, g_ds and γ from ngspice and sums the pair, the l
 
 | quantity | tt | ss_cold | ff_hot | tolerance | result |
 | --- | --- | --- | --- | --- | --- |
-| white input density, hand / ngspice (1e-17 V^2/Hz) | 1.359 / 1.380 | 1.059 / 1.072 | 1.779 / 1.812 | 10 % | pass |
-| pair share | 0.656 / 0.661 | 0.628 / 0.634 | 0.681 / 0.685 | 15 % | pass |
-| loads share | 0.167 / 0.167 | 0.173 / 0.174 | 0.159 / 0.159 | 15 % | pass |
-| R_S share | 0.135 / 0.132 | 0.151 / 0.149 | 0.121 / 0.119 | 15 % | pass |
-| half-tails share | 0.042 / 0.040 | 0.047 / 0.044 | 0.040 / 0.037 | 15 % | pass |
+| white input density, hand / ngspice (1e-17 V^2/Hz) | 1.362 / 1.384 | 1.062 / 1.076 | 1.783 / 1.815 | 10 % | pass |
+| pair share | 0.652 / 0.657 | 0.624 / 0.630 | 0.677 / 0.681 | 15 % | pass |
+| loads share | 0.171 / 0.172 | 0.178 / 0.178 | 0.163 / 0.164 | 15 % | pass |
+| R_S share | 0.134 / 0.132 | 0.151 / 0.148 | 0.121 / 0.118 | 15 % | pass |
+| half-tails share | 0.042 / 0.040 | 0.047 / 0.044 | 0.039 / 0.037 | 15 % | pass |
 
-D = 1 + g_m R_S / 2 of stage 1 is 1.17 to 1.19. Over the cut's bandwidth times π/2, stage 1 gives at most 192 uVrms of white noise, and 222 uVrms with its flicker from 1 kHz (ff_hot). The half-tails carry 4 to 5 % of the noise power and R_S 12 to 15 %. These leave out the later stages and the feedback pair, and the flicker part reads high because the loop removes what lies below about 1 MHz.
+D = 1 + g_m R_S / 2 of stage 1 is 1.17 to 1.19. Over the cut's bandwidth times π/2, stage 1 gives at most 193 uVrms of white noise, and 223 uVrms with its flicker from 1 kHz (ff_hot). The half-tails carry 4 to 5 % of the noise power and R_S 12 to 15 %. These leave out the later stages and the feedback pair, and the flicker part reads high because the loop removes what lies below about 1 MHz.
 
 ### Offset loop (R10, L2, L5, L6)
 
@@ -178,23 +180,22 @@ The hand line takes its small-signal values from the loop deck's operating point
 | line | worst | corner | bound | result |
 | --- | --- | --- | --- | --- |
 | r = g_mf / G_m1 | 0.106 to 0.115 | ss_hot, ss_cold | 0.05 to 0.15 | pass |
-| loop gain A A_s r | 133.8 (least) | ss_cold | at least 14 | pass |
-| f_low | 0.47 MHz | ff_cold | at most 1 MHz | pass |
+| loop gain A A_s r | 130.6 (least) | ss_cold | at least 14 | pass |
+| f_low | 0.46 MHz | ff_cold | at most 1 MHz | pass |
 | least V_DS - V_DSAT in the loop | 40.1 mV | ss_cold | at least 0 | pass |
-| extra stage-1 drop | 36 to 50 mV | ss_cold, ff_hot | reported | |
-| loop range at the input | 17.1 to 25.2 mV | ss_cold, ff_hot | against 27 mV of the 80 % load fault | reported |
-| gain peak at 2.2 to 4.0 MHz | 0.68 to 0.91 dB | ff_hot, ss_cold | reported | |
+| extra stage-1 drop | 35 to 48 mV | ss_cold, ff_hot | reported | |
+| loop range at the input | 17.05 to 25.13 mV | ss_cold, ff_hot | against 27 mV of the 80 % load fault | reported |
+| gain peak at 2.1 to 4.0 MHz | 0.67 to 0.89 dB | ff_hot, ss_cold | reported | |
 | RHP zero g_ms / (2π C_F) | 6.2 to 13.1 MHz | ss_cold, ff_hot | reported | |
 
-R_F C_F (1 + A_s) is 63 us at tt, under the plan's 80 us, because the loop gain is lower than the plan's worst case (A up to 250, r up to 0.15). The low corner, which is what the rule protects, stays at 0.47 MHz or below. The loop's range is short of the 27 mV that the 80 % load fault puts at the input, so a nominal part should rail the loop on that fault. The gain peak comes from the loop's excess delay (about 83° of phase margin at ss_cold, by the hand line's delay) and is for the eye bench to judge.
+R_F C_F (1 + A_s) is 63 us at tt, under the plan's 80 us, because the loop gain is lower than the plan's worst case (A up to 250, r up to 0.15). The low corner, which is what the rule protects, stays at 0.46 MHz or below. The loop's range is short of the 27 mV that the 80 % load fault puts at the input, so a nominal part should rail the loop on that fault. The gain peak comes from the loop's excess delay (83.5° of phase margin at ss_cold, by the hand line's delay) and is for the eye bench to judge.
 
 ## Misses
 
 | row | figure | why |
 | --- | --- | --- |
-| headroom at ss_hot | 1.341 V (stage 1) against 1.35 V | see the headroom line |
-| cascade of single poles at the stages' -3 dB points | 1019 against 1169 MHz at ss_cold, 986 against 1142 MHz at ss_hot | the stages' degeneration zeros |
+| cascade of single poles at the stages' -3 dB points | 1021 against 1172 MHz at ss_cold, 988 against 1145 MHz at ss_hot | the stages' degeneration zeros |
 | bandwidth gain of the degeneration rule | 1.15 to 1.18 against 1.31 to 1.32 | cause not found |
 | AM/PM shift of the tied pair on its loads | 0.59 to 0.63 of the model | the pair's drain voltage, left out of the model |
 
-Each stands as a failing test in `tests/misses.txt`, except the cascade line at ss_hot, because the suite sets hand against cut only at tt, ss_cold and ff_hot. The slide's small-V_m form of the AM/PM shift is a miss by design, and its test expects the miss.
+Each stands as a failing test in `tests/misses.txt`, except the cascade line at ss_hot, because the suite sets hand against cut only at tt, ss_cold and ff_hot. The slide's small-V_m form of the AM/PM shift is a miss by design, and its test expects the miss. The block entries in that list (single-pole bandwidth and planted PSRR) come from the ac bench's second calculations and are described in "Limiting amplifier".
