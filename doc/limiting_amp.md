@@ -125,7 +125,7 @@ The thin tail margin at ss with low resistance, hot, is the feedback tail's casc
 
 `tests/block_check.test` sets each kind of ac figure once beside a hand value, on its own runs of the ac deck (`sizing/block_check.tcl`, the same header as `signoff`'s runs). Each tolerance is tight enough to catch a factor of two or a swapped sign.
 
-These figures come from `tclsh tests/block_check.test` at commit 81f0f96.
+These figures come from `tclsh tests/block_check.test` run on the size table of commit 81f0f96, and the leak case below from the same test at d9d578c.
 
 | comparison | hand | ngspice | tolerance | result |
 | --- | --- | --- | --- | --- |
