@@ -14,16 +14,6 @@ namespace eval la_netlist {
 }
 source [file join $la_netlist::root layout sizes limiting_amp_cells.tcl]
 
-proc la_netlist::read_text {path} {
-    if {![file readable $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # xschem in its own folder, with HOME there too, because it keeps a cache
 # under ~/.xschem
 proc la_netlist::xschem {schematic folder} {
@@ -37,7 +27,7 @@ proc la_netlist::xschem {schematic folder} {
     if {$status} {
         error "xschem failed on $schematic: $message"
     }
-    foreach line [split [la_netlist::read_text $log] \n] {
+    foreach line [split [sizing::read_text $log] \n] {
         if {[regexp -nocase {^\s*(error|warning)} $line]} {
             error "xschem reports on $schematic: $line"
         }
@@ -46,7 +36,7 @@ proc la_netlist::xschem {schematic folder} {
     if {![file exists $path] || [file size $path] == 0} {
         error "xschem wrote no netlist for $schematic"
     }
-    set text [la_netlist::read_text $path]
+    set text [sizing::read_text $path]
     la_netlist::missing $text
     return $text
 }
@@ -175,7 +165,7 @@ proc la_netlist::write {output} {
     set texts [dict create]
     foreach entry [la_cells::all] {
         set cell [lindex $entry 0]
-        set text [la_netlist::read_text [file join $spice $cell.spice]]
+        set text [sizing::read_text [file join $spice $cell.spice]]
         set blocks [la_netlist::subckts $text]
         if {[dict keys $blocks] ne [list $cell]} {
             error "$cell.spice defines [dict keys $blocks], not $cell alone"

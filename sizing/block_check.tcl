@@ -257,23 +257,11 @@ proc block_check::plant {text cell leg length} {
 
 # sweeps written by wrdata
 
-# Rows of a frequency and one real or one complex value, rising in frequency
+# Rows of a frequency and one real or one complex value, read by the post
+# script's own reader
 proc block_check::read_sweep {path columns} {
-    set rows {}
-    set last -1
-    foreach line [split [string trim [sizing::read_text $path]] \n] {
-        if {[llength $line] != $columns} {
-            error "$path: '$line' has not $columns columns"
-        }
-        foreach value $line {
-            sizing::number "$path value" $value
-        }
-        if {[lindex $line 0] <= $last} {
-            error "$path: the frequency does not rise at '$line'"
-        }
-        set last [lindex $line 0]
-        lappend rows $line
-    }
+    block_check::load_post
+    set rows [ac_post::read_sweep $path $columns]
     if {[llength $rows] < 10} {
         error "$path holds [llength $rows] rows"
     }
@@ -557,12 +545,16 @@ proc block_check::compare_band {name hand simulated band} {
 
 # runs
 
-# The ac figures of the bench at a corner, on a netlist
-proc block_check::figures {corner folder netlist} {
+proc block_check::load_post {} {
     variable root
     if {[info commands ::ac_post::figures] eq ""} {
         uplevel #0 [list source [file join $root benches ac_post.tcl]]
     }
+}
+
+# The ac figures of the bench at a corner, on a netlist
+proc block_check::figures {corner folder netlist} {
+    block_check::load_post
     return [ac_post::figures [block_check::run_ac $corner $folder $netlist]]
 }
 

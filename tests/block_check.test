@@ -159,7 +159,7 @@ test sweep-columns {a line with the wrong column count fails} -body {
     set path [file join $work columns.txt]
     write_file $path [join [lmap row [sweep {list 2.0 0.0}] {join $row " "}] \n]
     block_check::read_sweep $path 2
-} -returnCodes error -match glob -result {*has not 2 columns}
+} -returnCodes error -match glob -result {*3 columns where 2 were expected}
 
 test sweep-order {a frequency that does not rise fails} -body {
     set path [file join $work order.txt]
@@ -411,11 +411,8 @@ proc hold_gates {text} {
 }
 
 proc gain_at_100 {folder} {
-    if {[info commands ac_post::gain_db] eq ""} {
-        uplevel #0 [list source [file join $::root benches ac_post.tcl]]
-    }
     set path [file join $folder ac_dm.txt]
-    return [ac_post::gain_db [ac_post::levels [ac_post::read_sweep $path 3] $path] $path]
+    return [ac_post::gain_db [ac_post::levels [block_check::read_sweep $path 3] $path] $path]
 }
 
 test leak-hold {both sense gates get their capacitor inside la_loop} -body {

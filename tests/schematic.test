@@ -53,21 +53,20 @@ test cells-1.6 {a stage that the table lacks is refused} -body {
 
 test cells-1.7 {an entry without a generator parameter is refused} -body {
     set path [write_file [file join $work no_ratio.tcl] [string map {{ref 3 ratio 14} {ref 3}} \
-        [la_netlist::read_text [file join $root layout sizes limiting_amp.tcl]]]]
-    la_cells::load $path
-    set message [failure {la_cells::cell stage 5 tail}]
+        [sizing::read_text [file join $root layout sizes limiting_amp.tcl]]]]
+    set message [failure {la_cells::load $path}]
     la_cells::load
     set message
-} -result {stage 5 tail has no ratio for cascode_mirror}
+} -result {stage 5 tail has no ratio}
 
 test cells-1.8 {a missing size table is refused} -body {
-    string match "cannot read the size table *" [failure {la_cells::load [file join $work nothing.tcl]}]
+    string match "no size table at *nothing.tcl" [failure {la_cells::load [file join $work nothing.tcl]}]
 } -cleanup {la_cells::load} -result 1
 
 # A patch of the table moves only the cell of the entry it touches, which
 # is how the tail-width fault reaches the schematic.
 test cells-2.1 {a quarter of stage three's tail moves its cell alone} -body {
-    set text [la_netlist::read_text [file join $root layout sizes limiting_amp.tcl]]
+    set text [sizing::read_text [file join $root layout sizes limiting_amp.tcl]]
     set patched [regsub {(\n\s+3 \{.*?tail \{w 5 l 0\.5 ref 1 ratio )12} $text {\13}]
     set path [write_file [file join $work quarter.tcl] $patched]
     set before [lmap stage {2 3} {la_cells::cell stage $stage tail}]
@@ -148,7 +147,7 @@ test netlist-1.9 {a missing symbol is refused} -body {
 set built [file join $root build spice limiting_amp.spice]
 
 test built-1.1 {the block netlist holds the top, its hierarchy and every cell once} -body {
-    set blocks [la_netlist::subckts [la_netlist::read_text $built]]
+    set blocks [la_netlist::subckts [sizing::read_text $built]]
     set cells [lmap cell [la_cells::all] {lindex $cell 0}]
     set missing [lmap cell $cells {expr {[dict exists $blocks $cell] ? [continue] : $cell}}]
     list [lindex [dict get $blocks limiting_amp] 0] \
@@ -156,7 +155,7 @@ test built-1.1 {the block netlist holds the top, its hierarchy and every cell on
 } -result {{INP INN OUTP OUTN VDD VSS VSUB} {la_bias la_loop la_stage1 la_stage2 la_stage3 la_stage4 la_stage5} {}}
 
 test built-1.2 {every stage calls the cells of its own table entries} -body {
-    set blocks [la_netlist::subckts [la_netlist::read_text $built]]
+    set blocks [la_netlist::subckts [sizing::read_text $built]]
     set wrong {}
     foreach stage {1 2 3 4 5} {
         foreach line [lindex [dict get $blocks la_stage$stage] 1] {
@@ -171,7 +170,7 @@ test built-1.2 {every stage calls the cells of its own table entries} -body {
 
 test built-1.3 {no element in the block or its cells is ideal} -body {
     set ideal {}
-    foreach line [split [la_netlist::read_text $built] \n] {
+    foreach line [split [sizing::read_text $built] \n] {
         set line [string trim $line]
         if {$line eq "" || [string match {[*.]*} $line]} {
             continue

@@ -7,6 +7,14 @@
 namespace eval la_cells {
     variable here [file dirname [file normalize [info script]]]
     variable table ""
+}
+
+# the hand-sizing decks' reader of the size table, which checks its keys
+foreach file {spice.tcl netlist.tcl} {
+    source [file join $la_cells::here .. .. sizing $file]
+}
+
+namespace eval la_cells {
 
     # which generator draws each entry, and the parameters the table leaves out
     variable parts {
@@ -53,20 +61,7 @@ proc la_cells::load {{path ""}} {
     if {$path eq ""} {
         set path [file join $here limiting_amp.tcl]
     }
-    namespace eval ::limiting_amp {}
-    foreach name {stages bias loop} {
-        unset -nocomplain ::limiting_amp::$name
-    }
-    if {[catch {uplevel #0 [list source $path]} message]} {
-        error "cannot read the size table $path: $message"
-    }
-    set table [dict create]
-    foreach name {stages bias loop} {
-        if {![info exists ::limiting_amp::$name]} {
-            error "$path sets no limiting_amp::$name"
-        }
-        dict set table $name [set ::limiting_amp::$name]
-    }
+    set table [sizing::table $path]
     return $table
 }
 
