@@ -15,7 +15,8 @@ A whole `.ci/run` is timed on two cores at each landing that changes what CI run
 | the same with one run of the cut a corner, last code commit of the landing | 49af011 | 346 s | 432 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | the amplifier's schematic and ac bench, first run | 3923cfa | 698 s | 1011 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | the same with the stage-1 load at 1.95 um | 133a1cc | 798 s | 1141 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
-| the same with the loop-leak test, last code commit of the landing | f289382 | 754 s | 1092 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
+| the same with the loop-leak test | f289382 | 754 s | 1092 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
+| one reader of the size table and of the sweep files, last code commit of the landing | 3ed0df8 | 767 s | 1090 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 
 In the run on 16b032c the tcltest suite took 19 s and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults were the largest parts. In the run on bb9d48c the 24 primitive cells were built first, and the tcltest suite then took 103 s, because the mirror and mim second calculations run 30 mismatch samples each and the mirror check runs five corners. In `signoff run signoff/primitives.toml` the spec rows took 76 s and the five planted faults 35 s. The budget is 60 minutes on two cores.
 
