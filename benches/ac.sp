@@ -17,10 +17,6 @@ Xdut inp inn outp outn vdd 0 0 limiting_amp
 Cloadp outp 0 200f
 Cloadn outn 0 200f
 
-* The constant-gm cell also has a state with no current, and its cascode
-* lines starved. The operating point starts from the running state.
-.nodeset v(xdut.vbn)=0.71 v(xdut.vcasn)=0.93 v(xdut.vcasp)=0.41
-
 .control
 op
 let idd_ma = -i(vdd) * 1e3

@@ -274,40 +274,6 @@ proc ac_post::cin_ff {rows where} {
 
 # run.log
 
-proc ac_post::log_errors {text where} {
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        if {[string match Error* [string trim $line]]} {
-            error "$where, line $row: ngspice says '[string trim $line]'"
-        }
-    }
-}
-
-# the one "NAME VALUE" line of a name
-proc ac_post::log_value {text name where} {
-    set value {}
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set line [string trim $line]
-        if {![regexp "^$name\\M" $line]} {
-            continue
-        }
-        if {![regexp "^$name\\s+(\\S+)\$" $line -> number]} {
-            error "$where, line $row: cannot read '$line'"
-        }
-        if {$value ne ""} {
-            error "$where, line $row: $name is printed twice"
-        }
-        set value [bench_post::value $number "$where, line $row, $name"]
-    }
-    if {$value eq ""} {
-        error "$where: no $name line"
-    }
-    return $value
-}
-
 # every "margin NAME VALUE" line as a list of {NAME volts}
 proc ac_post::margins {text where} {
     variable margin_count
@@ -357,7 +323,7 @@ proc ac_post::figures {folder} {
 
     set log_path [file join $folder run.log]
     set log [bench_post::read_file $log_path]
-    ac_post::log_errors $log $log_path
+    bench_post::log_errors $log $log_path
 
     set dm_path [file join $folder ac_dm.txt]
     set dm [ac_post::read_sweep $dm_path 3]
@@ -373,7 +339,7 @@ proc ac_post::figures {folder} {
     set noise [ac_post::read_sweep $noise_path 2]
     ac_post::check_sweep $noise $noise_path $noise_end_hz
     set power [ac_post::noise_power $noise]
-    ac_post::noise_check $power [ac_post::log_value $log onoise_total_v $log_path] $noise_path
+    ac_post::noise_check $power [bench_post::log_value $log onoise_total_v $log_path] $noise_path
     dict set figures noise_uvrms [ac_post::input_noise_uv $power $gain]
 
     set dd_path [file join $folder ac_dd.txt]

@@ -37,6 +37,42 @@ proc bench_post::read_file {path} {
     return $text
 }
 
+# run.log
+
+proc bench_post::log_errors {text where} {
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        if {[string match Error* [string trim $line]]} {
+            error "$where, line $row: ngspice says '[string trim $line]'"
+        }
+    }
+}
+
+# the one "NAME VALUE" or "NAME = VALUE" line of a name
+proc bench_post::log_value {text name where} {
+    set value {}
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        set line [string trim $line]
+        if {![regexp "^$name\\M" $line]} {
+            continue
+        }
+        if {![regexp "^${name}(?:\\s*=\\s*|\\s+)(\\S+)\$" $line -> number]} {
+            error "$where, line $row: cannot read '$line'"
+        }
+        if {$value ne ""} {
+            error "$where, line $row: $name is printed twice"
+        }
+        set value [bench_post::value $number "$where, line $row, $name"]
+    }
+    if {$value eq ""} {
+        error "$where: no $name line"
+    }
+    return $value
+}
+
 # Reads every "PREFIXSIZE = value" line of a log into a dict of prefix, then
 # size, to value. Each prefix must be printed once for every size, and a line
 # that starts with a prefix but cannot be read fails.

@@ -6,6 +6,7 @@ S {}
 E {}
 T {Constant-gm bias: the stage and loop tails hang their reference stacks on VBN} -700 -500 0 0 0.4 0.4 {}
 T {xcore and the tails form the cell with R_B (xrb); xpm feeds VBN, xpf feeds the VCASN stack, whose output draws the VCASP stack.} -700 -470 0 0 0.3 0.3 {}
+T {Start-up: xstart keeps VBN off zero. With VCASN low, xkload pulls KICK up and the second device of xkick lifts VCASN; once the bias runs, the first device holds KICK near VSS.} -700 -440 0 0 0.3 0.3 {}
 C {iopin.sym} -700 -400 0 0 {name=p_vdd lab=VDD}
 C {iopin.sym} -700 -370 0 0 {name=p_vss lab=VSS}
 C {iopin.sym} -700 -330 0 0 {name=p_vbn lab=VBN}
@@ -58,3 +59,17 @@ C {mim_array.sym} 800 250 0 0 {name=xdec cell="tcleval([la_cells::cell bias - de
 C {lab_pin.sym} 710 240 0 0 {name=l37 lab=VBN}
 C {lab_pin.sym} 890 240 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 710 260 0 0 {name=l39 lab=VSS}
+C {diff_pair_split.sym} 0 500 0 0 {name=xkick cell="tcleval([la_cells::cell bias - kick])"}
+C {lab_pin.sym} -90 470 0 0 {name=l40 lab=VCASN}
+C {lab_pin.sym} -90 490 0 0 {name=l41 lab=KICK}
+C {lab_pin.sym} -90 510 0 0 {name=l42 lab=VSS}
+C {lab_pin.sym} 90 470 0 1 {name=l43 lab=KICK}
+C {lab_pin.sym} 90 490 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 90 510 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 90 530 0 1 {name=l46 lab=VCASN}
+C {res_array.sym} 400 500 0 0 {name=xkload cell="tcleval([la_cells::cell bias - kick_load])"}
+C {lab_pin.sym} 310 480 0 0 {name=l47 lab=VDD}
+C {lab_pin.sym} 490 480 0 1 {name=l48 lab=KICK_MID}
+C {lab_pin.sym} 310 500 0 0 {name=l49 lab=KICK_MID}
+C {lab_pin.sym} 490 500 0 1 {name=l50 lab=KICK}
+C {lab_pin.sym} 310 520 0 0 {name=l51 lab=VSS}

@@ -9,9 +9,6 @@ Vinn inn cm dc 0 ac 0.5 180
 Xcut inp inn outp outn vdd 0 la_amp
 Cloadp outp 0 200f
 Cloadn outn 0 200f
-* The constant-gm cell also has a low state, with its cascode lines starved.
-* The operating point starts from the running state.
-.nodeset v(xcut.vbn)=0.8 v(xcut.vcasn)=1.05 v(xcut.vcasp)=0.5 v(xcut.xbias.vbp)=0.7
 
 .control
 op

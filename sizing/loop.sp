@@ -28,10 +28,6 @@ Xcf cf_a 0 la_probe_cf
 Vcd cd_a 0 dc {{cm}} ac 1
 Xcd cd_a 0 la_probe_cd
 
-* The constant-gm cell also has a low state, with its cascode lines starved.
-* The operating point starts from the running state.
-.nodeset v(xamp.vbn)=0.8 v(xamp.vcasn)=1.05 v(xamp.vcasp)=0.5 v(xamp.xbias.vbp)=0.7
-
 .control
 op
 let idd_ma = -i(vdd) * 1e3

@@ -16,7 +16,7 @@ namespace eval sizing {
         rs {w l segments legs}
         cs {unit rows columns}
         tail {w l ref ratio cw cl}
-        bias {core resistor mirror feed vcasn vcasp startup decoupling}
+        bias {core resistor mirror feed vcasn vcasp startup decoupling kick kick_load}
         loop {rf cf sense sense_load sense_tail drain_cap feedback feedback_tail}
     }
 }
@@ -182,7 +182,8 @@ proc sizing::stage {index stage} {
 # output fingers sit on R_B and feed the pfet mirrors' reference on VBP.
 # VCASN and VCASP each come from a mirror whose cascode is tied to its
 # input, a diode over a device in triode. The start-up resistor keeps VBN
-# off zero when everything is off.
+# off zero when everything is off, and the kick lifts VCASN until the bias
+# runs.
 proc sizing::bias {bias} {
     set text ".subckt la_bias VDD VSS VBN VCASN VCASP\n"
     dict with bias {}
@@ -198,6 +199,12 @@ proc sizing::bias {bias} {
 
     append text [sizing::res_series start VDD VBN VSS $startup]
     append text [sizing::mim dec VBN VSS $decoupling]
+
+    # start-up kick into VCASN, off once the bias runs
+    set size [list [dict get $kick w] [dict get $kick l] [dict get $kick fingers]]
+    append text [sizing::fet ks nfet KICK VCASN VSS VSS {*}$size]
+    append text [sizing::fet kd nfet VDD KICK VCASN VSS {*}$size]
+    append text [sizing::res_series kick VDD KICK VSS $kick_load]
     append text ".ends la_bias\n"
     return $text
 }

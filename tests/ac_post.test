@@ -485,23 +485,23 @@ test ac_post-7.8 "a margin line with no value" -body {
 } -returnCodes error -result "run.log, line 17: cannot read 'margin xs4.xt1.mo'"
 
 test ac_post-7.9 "onoise_total_v" -body {
-    ac_post::log_value [log_text 3.76939e-02] onoise_total_v run.log
+    bench_post::log_value [log_text 3.76939e-02] onoise_total_v run.log
 } -result 0.0376939
 
 test ac_post-7.10 "no onoise_total_v line" -body {
-    ac_post::log_value [string map {onoise_total_v onoise} [log_text 1e-3]] onoise_total_v run.log
+    bench_post::log_value [string map {onoise_total_v onoise} [log_text 1e-3]] onoise_total_v run.log
 } -returnCodes error -result "run.log: no onoise_total_v line"
 
 test ac_post-7.11 "onoise_total_v twice" -body {
-    ac_post::log_value "[log_text 1e-3]onoise_total_v 1e-3\n" onoise_total_v run.log
+    bench_post::log_value "[log_text 1e-3]onoise_total_v 1e-3\n" onoise_total_v run.log
 } -returnCodes error -result "run.log, line 32: onoise_total_v is printed twice"
 
 test ac_post-7.12 "onoise_total_v is nan" -body {
-    ac_post::log_value [log_text nan] onoise_total_v run.log
+    bench_post::log_value [log_text nan] onoise_total_v run.log
 } -returnCodes error -result "run.log, line 30, onoise_total_v: 'nan' is not a number"
 
 test ac_post-7.13 "an error from ngspice" -body {
-    ac_post::log_errors "[log_text 1e-3]Error: no such vector onoise_spectrum\n" run.log
+    bench_post::log_errors "[log_text 1e-3]Error: no such vector onoise_spectrum\n" run.log
 } -returnCodes error -result "run.log, line 32: ngspice says 'Error: no such vector onoise_spectrum'"
 
 # sweep files

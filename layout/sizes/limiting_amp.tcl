@@ -62,6 +62,13 @@ namespace eval limiting_amp {
     #   vcasp      cascode_mirror pfet, likewise, output on IN    w l ref ratio cw cl
     #   startup    res_array, legs in series, VDD to VBN          w l segments legs
     #   decoupling mim_array, VBN line to VSS                      unit rows columns
+    #   kick       diff_pair, sources apart: device 1 senses VCASN w l fingers
+    #              and pulls KICK low, device 2 from VDD into VCASN
+    #              with its gate on KICK
+    #   kick_load  res_array, legs in series, VDD to KICK          w l segments legs
+    # With the cell off, VCASN is low, so KICK rises and device 2 lifts
+    # VCASN until the cascodes conduct. Once the bias runs, the sense device
+    # holds KICK near VSS and device 2 is off with its gate below its source.
     variable bias {
         core       {w 5 l 0.5 ref 1 ratio 8 cw 5 cl 0.5}
         resistor   {w 2.85 l 3.2 segments 2 legs 2}
@@ -71,6 +78,8 @@ namespace eval limiting_amp {
         vcasp      {w 6 l 1 ref 1 ratio 1 cw 6 cl 1}
         startup    {w 0.35 l 50 segments 8 legs 2}
         decoupling {unit 20 rows 2 columns 2}
+        kick       {w 1 l 1 fingers 2}
+        kick_load  {w 0.35 l 50 segments 8 legs 2}
     }
 
     # Offset loop, sized by sizing/loop.tcl. Every part is a primitive, each

@@ -34,6 +34,8 @@ namespace eval la_cells {
             vcasp         {cascode_mirror {type pfet dummies 1 source shared}}
             startup       {res_array {}}
             decoupling    {mim_array {split none}}
+            kick          {diff_pair {dummies 1 source split}}
+            kick_load     {res_array {}}
         }
         loop {
             rf            {res_array {}}
