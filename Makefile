@@ -42,6 +42,14 @@ $(BUILD)/gds/%.gds: layout/$$(GEN_$$*).tcl layout/common.tcl layout/finger_width
 	    && test -s $(CURDIR)/$@ && test -s $(CURDIR)/$(BUILD)/spice/$*.spice \
 	    || { tail -n 20 magic.log; echo "$*: the generator failed or wrote no GDS and netlist" >&2; exit 1; }
 
+# The library's cells whose names begin with the stem, so a fault build
+# redraws only what its patch touches (make lib-guard_ring_dnw). The filter
+# pattern's % is held in a variable because make would replace a bare one
+# in the prerequisites with the stem.
+percent := %
+lib-%: $$(addprefix $(BUILD)/gds/,$$(addsuffix .gds,$$(filter $$*_$$(percent),$$(PRIMITIVES))))
+	@test -n "$^" || { echo "no cell of the library begins with $*_" >&2; exit 1; }
+
 # Every step runs, so one failure does not hide the others' results.
 test: all
 	@status=0; \

@@ -312,7 +312,6 @@ proc cascode_mirror::draw {design} {
     hc::port_label B m1 $x0 [expr {$y - 0.2}] [expr {$x0 + $ring_width}] [expr {$y + 0.2}]
 
     save $cell
-    hc::drc_check $cell
 }
 
 hc::generate cascode_mirror

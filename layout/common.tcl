@@ -185,34 +185,6 @@ proc hc::new_cell {name} {
     magic::box values 0 0 0 0
 }
 
-# Magic's own full DRC on the saved cell, so a drawing slip fails here
-# rather than at signoff. The cell is read back from disk afterwards because
-# a full check leaves it writing GDS without RPM, and devices such as
-# the resistors would then read back as generic layers.
-proc hc::drc_check {cell} {
-    set style [drc list style]
-    drc style drc(full)
-    drc on
-    select top cell
-    drc check
-    drc catchup
-    set count [drc list count total]
-
-    # The reasons are read under the full style, because rules that only it
-    # holds (the latch-up rules) have no text under the default one.
-    set why {}
-    foreach {message boxes} [drc listall why] {
-        lappend why "$message at [lrange $boxes 0 1]"
-    }
-    drc off
-    drc style $style
-    select clear
-    flush $cell
-    if {$count > 0} {
-        error "$cell has $count Magic DRC errors: [join $why {; }]"
-    }
-}
-
 # output
 
 proc hc::write_gds {cell dir} {

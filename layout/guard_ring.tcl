@@ -244,7 +244,6 @@ proc guard_ring::draw {design} {
     }
 
     save $cell
-    hc::drc_check $cell
 }
 
 # One transistor in the middle of the ring, with no tap ring of its own

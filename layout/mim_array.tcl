@@ -296,7 +296,6 @@ proc mim_array::draw {design} {
     hc::port_label B m1 0 [expr {$top / 2.0 - 0.2}] $ring_width [expr {$top / 2.0 + 0.2}]
 
     save $cell
-    hc::drc_check $cell
 }
 
 # How far each track must run: the farthest stub edge along it, in the

@@ -271,7 +271,6 @@ proc res_array::draw {design} {
     hc::port_label B m1 0 [expr {$top / 2.0 - 0.2}] $ring_width [expr {$top / 2.0 + 0.2}]
 
     save $cell
-    hc::drc_check $cell
 }
 
 # One m1 stub from a bar's head to its track, with the via onto the track.

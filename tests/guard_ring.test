@@ -125,10 +125,7 @@ proc without_tap {kind device ring_width} {
         source @GENERATOR@
         set guard_ring::latchup_reach 1000
         hc::run no_tap {
-            set design [guard_ring::parameters @WORDS@]
-            if {![catch {guard_ring::draw $design}]} {
-                error "drawn with no DRC error"
-            }
+            guard_ring::draw [guard_ring::parameters @WORDS@]
             drc style drc(full)
             drc on
             select top cell
@@ -295,5 +292,22 @@ foreach {index name} {1 inner_ring_deleted 2 enclosure_deep_nwell_deleted} {
         list $status [regexp {FAILED|fuzz|reversed} $output]
     } -result {0 0}
 }
+
+# The generators leave DRC to signoff, so a deleted inner ring must still
+# give a cell for signoff's drc to judge.
+test guard_ring-5.3 {with the inner ring deleted the 20 um enclosure is still written} -body {
+    set copy [file join $root build guard_ring_runs no_inner_ring]
+    file delete -force $copy
+    file mkdir [file join $copy layout] [file join $copy run]
+    foreach name {guard_ring common finger_widths} {
+        file copy [file join $root layout $name.tcl] [file join $copy layout]
+    }
+    exec patch -p1 --batch -d $copy -i [file join $root tests faults inner_ring_deleted.patch]
+    lassign [magic_script [file join $copy run] [file join $copy layout guard_ring.tcl] \
+        kit sky130A {*}$ring out $copy] status output
+    set gds [file join $copy gds gr.gds]
+    list $status [expr {[file exists $gds] && [file size $gds] > 0}] \
+        [regexp -line {^\.subckt gr D G S VDD VSS VSUB$} [spice_of $copy gr]]
+} -result {0 1 1}
 
 cleanupTests

@@ -105,7 +105,7 @@ Every signed-off size holds one small device whose body is the ring, so LVS show
 
 The generator also draws every kind without a device. `signoff`'s analog LVS refuses a schematic with no device, so those variants are not among the signed-off sizes, and `tests/guard_ring.test` matches them with `signoff extract` instead.
 
-Three planted faults of `signoff/primitives.toml` check the enclosure. `inner_ring_deleted` removes the inner ring's diffusion, contacts and metal, and LVS of guard_ring_dnw_w40_h40_nfet must fail, because its local tap then reaches no VSS. `inner_ring_deleted_drc` applies the same patch to guard_ring_dnw_w20_h20_nfet, which has no local tap, and the generator's own Magic check must refuse the cell under LU.2.1. `enclosure_deep_nwell_deleted` removes the deep n-well, and LVS must find VSS and VSUB shorted. The block gets its own entries when it is laid out.
+Three planted faults of `signoff/primitives.toml` check the enclosure. `inner_ring_deleted` removes the inner ring's diffusion, contacts and metal, and LVS of guard_ring_dnw_w40_h40_nfet must fail, because its local tap then reaches no VSS. `inner_ring_deleted_drc` applies the same patch, and signoff's DRC of guard_ring_dnw_w20_h20_nfet must fail under LU.2.1, because that size has no local tap. The generators run no DRC of their own and write the cell even then, since DRC is judged by `signoff` alone. `enclosure_deep_nwell_deleted` removes the deep n-well, and LVS must find VSS and VSUB shorted. The block gets its own entries when it is laid out.
 
 ## Matching benches
 
