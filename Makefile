@@ -2,6 +2,10 @@ KIT ?= sky130A
 MAGIC ?= magic
 BUILD := build
 
+# The generated include below brings a rule of its own, which would
+# otherwise become the default goal.
+.DEFAULT_GOAL := all
+
 include layout/sizes/primitives.mk
 
 # The amplifier's cells come from its size table, so a change there redraws

@@ -13,7 +13,7 @@ make          # every layout and netlist into build/
 make test     # the tcltest suite, then signoff run on both configurations
 ```
 
-`make -j2` builds cells in parallel, each in its own run folder under `build/run/`. It also draws every primitive cell that the amplifier's size table names and netlists the amplifier's schematic with xschem into `build/spice/limiting_amp.spice`. CI runs `.ci/run`, which installs what a fresh machine may lack and then calls `make test`.
+`make -j2` builds cells in parallel, each in its own run folder under `build/run/`. It also draws every primitive cell that the amplifier's size table names and netlists the amplifier's schematic with xschem into `build/spice/limiting_amp.spice`. CI runs `.ci/run`, which installs what a fresh machine may lack and then runs the two commands above. Between them, `tclsh tests/built.tcl` must find the amplifier's netlist and a GDS for every cell of `signoff/primitives.toml` and of the amplifier's size table, or CI fails.
 
 ## Tools
 
