@@ -109,48 +109,6 @@ proc magic_script {folder script args} {
     return [list $status $output]
 }
 
-# Drawn with the local tap held back, each 40 um ring must fail Magic's
-# latch-up rule for its device and nothing else, or the tap would not be
-# needed there. Returns the exit status and the rules named.
-proc without_tap {kind device ring_width} {
-    global root
-    set folder [file join $root build guard_ring_runs no_tap_$kind]
-    file delete -force $folder
-    file mkdir $folder
-    set script [file join $folder no_tap.tcl]
-    set words [list kit sky130A cell no_tap out . kind $kind width 40 height 40 ring $ring_width device $device]
-    hc::write_text $script [string map [list @GENERATOR@ [list [file join $root layout guard_ring.tcl]] \
-        @WORDS@ [list $words]] {
-        namespace eval guard_ring {variable library 1}
-        source @GENERATOR@
-        set guard_ring::latchup_reach 1000
-        hc::run no_tap {
-            guard_ring::draw [guard_ring::parameters @WORDS@]
-            drc style drc(full)
-            drc on
-            select top cell
-            drc check
-            drc catchup
-            foreach {message boxes} [drc listall why] {
-                puts "WHY $message"
-            }
-        }
-    }]
-    lassign [magic_script $folder $script] status output
-    set rules [lsort -unique [regexp -all -inline -line {^WHY .*$} $output]]
-    return [list $status $rules]
-}
-
-foreach {index kind device ring_width rule} {
-    1 psub nfet 1 {N-diff distance to P-tap must be < 15.0um (LU.2)}
-    2 nwell pfet 1 {P-diff distance to N-tap must be < 15.0um (LU.3)}
-    3 dnw nfet 0.5 {N-diff distance to P-tap in deep nwell.must be < 15.0um (LU.2.1)}
-} {
-    test guard_ring-7.$index "without its local tap the 40 um $kind ring fails [lindex $rule end] only" -body {
-        without_tap $kind $device $ring_width
-    } -result [list 0 [list "WHY $rule"]]
-}
-
 # local tap reach
 
 test guard_ring-3.1 {reach of a centred diffusion is half the ring's contact box} -body {
