@@ -2,16 +2,20 @@ Design review
 =============
 
 This table follows every finding of the plan's design review (R1 to R10), the
-cases of the second review of the plan (S1 to S3) and the findings of the
-review of the loop change (L1 to L7). Each row gives the case
-that fails, how serious it is, the fix, and the test or run that covers it.
-The limiting amplifier's schematic and its ac bench are built. Its layout
-and the offset, settling, ampm and eye benches are not, so a row whose test
-needs one of them says so, and that part stands open in ``signoff/pending``.
+cases of the second review of the plan (S1 to S3), the findings of the
+review of the loop change (L1 to L7), of the review of the layout and
+start-up plan (P1 to P9) and of the review of the parasitics change (Q1 to
+Q7), and two faults found by running the landed work as a new user would
+(W1 and W2). Each row gives the case that fails, how serious it is, the fix,
+and the test or run that covers it. The limiting amplifier's schematic, its
+ac bench and its startup bench are built. Its layout and the offset,
+settling, ampm and eye benches are not, so a row whose test needs one of
+them says so, and that part stands open in ``signoff/pending``.
 
-The block's figures in the rows come from ``signoff run
-signoff/limiting_amp.toml`` in the CI run of 133a1cc on the schematic
-(``doc/limiting_amp.md``). The hand-sizing figures come from ``tclsh
+The block's figures in the R, S and L rows come from ``signoff run
+signoff/limiting_amp.toml`` in the CI run of 133a1cc on the schematic, and
+those of the P and W rows from the runs that ``doc/limiting_amp.md`` names
+under "Start-up". The hand-sizing figures come from ``tclsh
 sizing/hand_sizing.tcl`` as ``doc/hand_sizing.md`` names it.
 
 Findings of the design review
@@ -135,9 +139,10 @@ Findings of the design review
        metal only. The ``inner_ring_deleted`` fault of
        ``signoff/primitives.toml`` removes the inner ring and must fail LVS of
        the enclosure whose nfet needs a local tap, and
-       ``inner_ring_deleted_drc`` must make the generator refuse the
-       enclosure without one under LU.2.1. Both are caught in CI, and the
-       clean enclosures pass Magic's full DRC. The block's
+       ``inner_ring_deleted_drc`` must fail ``signoff``'s DRC of the
+       enclosure without one (LU.2.1). The generators run no DRC of their
+       own (P4). Both faults are caught, and the clean enclosures pass
+       ``signoff``'s DRC. The block's
        ``guard_ring_deleted`` fault is not built yet
        (``unbuilt:fault_guard_ring``).
    * - R8
@@ -216,7 +221,11 @@ where it will be built.
      - At the end of the ramp the supply current must match the
        operating-point value within a few per cent, or the bench fails. A
        10 mV input offset gives settling a non-zero final value.
-     - Not built yet. The rule stands in the ``unbuilt:settling_bench`` row.
+     - The current rule is built in the startup bench, whose gating
+       ``startup`` row holds the supply current 40 us after ramps of 1 us and
+       100 us at 0.95 of the operating point or more at every corner (W1).
+       The settling bench with its 10 mV input offset is not built yet, and
+       its rules stand in the ``unbuilt:settling_bench`` row.
    * - S3
      - With the feedback pair's drains swapped the loop is positive, and its
        balanced state is still a DC solution. There +10 mV of input offset
@@ -324,3 +333,234 @@ the part that will carry it.
      - The numbers are corrected, and the range is recorded against 27 mV.
      - The ``load_80_psrr`` fault with ``ac.loop_vdiff_mv`` printed. Not
        built yet (``unbuilt:fault_load_80``).
+
+Review of the layout and start-up plan
+--------------------------------------
+
+The plan's layout section and its second start-up path were reviewed once
+more ("Review of the layout and start-up plan (P1 to P9)" of the plan's
+design review). P3 to P5 are repairs of landed work and are built here. The
+rest belong to the parasitics work, the re-sizing of the stage table and the
+block's layout, and each row names the part that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - P1
+     - The plan's wiring budget of 30 fF per inner output and 50 fF per
+       block output, added to the schematic, gave 629 MHz at ss_hot and 647
+       to 739 MHz elsewhere. 30 fF on O2 alone cost about 200 MHz.
+     - serious
+     - The budget is 8 fF per inner output, 15 fF per block output and 10 fF
+       per input, counted as a differential signal sees it, and the stage
+       table is re-balanced where the drawn nets exceed it.
+     - Open. The forecast with the wiring budget on the junction and parts
+       views belongs to the parasitics work, the re-balanced table to the
+       re-sizing that follows it, and the per-net check of the drawn wiring
+       to the layout (``unbuilt:limiting_amp_layout``).
+   * - P2
+     - The built half-tail mirrors are 27 to 74 um wide, so two side by side
+       per stage make a row at least 491 um wide and a block of about
+       65,000 um2 against the 40,000 um2 row.
+     - serious
+     - An interleaved two-output tail mirror folded into two or more rows,
+       stages about 40 um wide, cells under an array with pins on metal2, and
+       a placement estimate in hand sizing before the block is drawn.
+     - Open. The folded mirror, the placement estimate and
+       ``limiting_amp.area_um2`` come with the layout
+       (``unbuilt:limiting_amp_layout``).
+   * - P3
+     - An operating point without ``.nodeset`` lands in the running state at
+       all seven corners, even from a ``.nodeset`` at the dead state, while a
+       1 us supply ramp leaves the bias dead. A bench that only drops its
+       ``.nodeset`` shows nothing.
+     - serious
+     - The startup bench ramps VDD in 1 us and 100 us with no ``.nodeset``
+       and is judged by a gating row. No deck holds a ``.nodeset``.
+     - ``benches/startup.sp`` and the ``startup`` row, met on the schematic
+       at all seven corners (least 0.9998, tt_cold). The crossings and both
+       common-mode ends give at least 0.9997. The ``startup_removed`` fault
+       must fail the row. ``tests/startup_post.test`` fails on a
+       ``.nodeset`` or ``.ic`` in any deck of the benches or the hand
+       sizing.
+   * - P4
+     - ``guard_ring_dnw_w20_h20_nfet`` with its inner ring deleted gave two
+       LU.2.1 errors in the generator's own DRC step, which refused to write
+       the cell, so the fault ended as a failed build, which ``signoff``
+       counts as no catch.
+     - serious
+     - No generator runs a DRC, and each primitive fault rebuilds only the
+       library's cells that its patch touches (``make lib-diff_pair``,
+       ``make lib-guard_ring_dnw``). Local taps within 15 um of every
+       n-diffusion are a rule of the block's layout.
+     - ``inner_ring_deleted_drc`` fails ``drc:guard_ring_dnw_w20_h20_nfet``
+       (LU.2.1), ``dummy_spacing`` fails drc and the two LVS faults fail
+       lvs, in ``signoff run signoff/primitives.toml --only faults``.
+       ``tests/guard_ring.test`` shows that the patched enclosure is still
+       written. The block's taps come with its layout.
+   * - P5
+     - A second start-up resistor into VCASN that stays on lifted VCASN by
+       about 5 mV and put the feedback tail's cascode in triode at ss with
+       low R and C, 125 C and 1.5 V of common mode (+2.3 to -1.8 mV).
+     - moderate
+     - The start-up switches itself off. A sense device on VCASN pulls the
+       kick node to VSS once the bias runs, so the kick device sits with its
+       gate about 0.9 V below its source.
+     - The ac bench at the crossings with and without the kick: the least
+       tail margin is 2.587 mV in both at that crossing, and every margin
+       agrees within 0.1 uV (``doc/limiting_amp.md``, "Start-up").
+   * - P6
+     - The constant-g_m current rises as R_B falls, so ss with low R and C
+       at 125 C draws 5.07 mA against 4.96 mA at ff_hot.
+     - moderate
+     - The 6 mA row is also checked at that crossing.
+     - ``signoff/limiting_amp_crossings.toml``, outside CI: at most
+       5.075 mA (ss with low R and C, hot, 1.5 V), with the kick's 2 uA.
+   * - P7
+     - The plan's CI table summed the benches only, while the recorded run
+       of the primitives and the ac bench took 693 s, mostly the tcltest
+       suite.
+     - minor
+     - The table counts builds, tests and the library's run, and
+       ``doc/ci_time.md`` is renewed at every landing.
+     - ``doc/ci_time.md`` records this landing's run on two cores.
+   * - P8
+     - The kit's fet subcircuits default ad, as, pd and ps to 0 and our
+       netlists give none, so the schematic has no junctions. With every
+       primitive replaced by its extraction the bandwidth fell to 443 MHz at
+       ss_hot (435 MHz with R and C) against 1,145 MHz.
+     - serious
+     - Junction areas in every netlist, the parts view in CI, a signal path
+       drawn for speed and a re-balanced stage table.
+     - Open. Junction areas and the parts view belong to the parasitics
+       work, the re-balanced table to the re-sizing that follows it.
+   * - P9
+     - An RC netlist simulates about 45 times slower than the schematic (66 s
+       with KLU for one operating point and a 301-point sweep), which the CI
+       budget did not count.
+     - serious
+     - KLU except for noise, sweeps only as dense as their figures need,
+       PSRR-only mismatch samples, and each RC bench timed before it lands.
+     - Open, for the parasitics work. ``doc/ci_time.md`` will carry each
+       bench's time on the RC parts view.
+
+Review of the parasitics change
+-------------------------------
+
+P8 and P9 changed the plan again, and one more review ("Review of the
+parasitics change (Q1 to Q7)" of the plan's design review) worked cases
+through the change. None of its fixes is built yet. Each row names the work
+that will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - Q1
+     - With no wiring in any primitive the parts view gave 998 MHz at ss_hot,
+       and 847 MHz with the wiring budget, so 1,000 MHz on the parts view is
+       out of reach with this stage table. The stages' own gain-bandwidth
+       products are 11.3, 8.7, 6.0, 6.0 and 4.75 GHz.
+     - serious
+     - Two-step sizing: the junction view with the budget to 1,100 MHz at
+       ss_hot first, then the pair and load redrawn until the parts view with
+       the budget reaches 880 MHz.
+     - Open, for the re-sizing of the stage table. The junction view's and
+       the parts view's ac rows at every corner will judge it.
+   * - Q2
+     - 8 fF on each inner output all to ground gave 847 MHz, and the same as
+       4 fF to ground and 4 fF from P to N gave 792 MHz.
+     - serious
+     - The budget is the capacitance to ground plus twice the P-N
+       capacitance plus gain-weighted coupling to other stages' nets.
+     - Open, for the parasitics work's forecast with the wiring budget, and
+       later the per-net table of the extracted stage cells.
+   * - Q3
+     - ngspice 45 stops ``.noise`` under ``.options klu`` ("Noise simulation
+       is not (yet) supported"), so the noise row would have no figure.
+     - serious
+     - The noise analysis runs in a deck of its own without KLU at 10 points
+       per decade.
+     - Open, for the parasitics work. Today the ac bench runs ``.noise``
+       without KLU on the schematic.
+   * - Q4
+     - With measured RC times the ac, mismatch, eye and ampm lines alone
+       need about 207 core-minutes against 120.
+     - serious
+     - The plan's cuts in order, the reduced RC netlist of our own last,
+       and every RC bench timed before it lands.
+     - Open, for the parasitics work (``doc/ci_time.md``).
+   * - Q5
+     - With junctions the schematic gives 998 MHz at ss_hot, under the first
+       schematic's own 1.1 GHz target.
+     - minor
+     - The targets come from the junction and parts views.
+     - Open, for the re-sizing of the stage table.
+   * - Q6
+     - ``mim_array_u15_r1_c1`` as C_S puts 14.0 fF of bottom plate on one
+       source and 4.7 fF on the other.
+     - moderate
+     - Each C_S is two capacitors in anti-parallel.
+     - Open, for the re-sizing of the stage table. The PSRR rows on the
+       parts view will judge it.
+   * - Q7
+     - A cross-coupled capacitor C_n adds about 0.65 C_n and its plate
+       parasitics to the output it ties to, and gave 1.0 dB of peaking at
+       0.4 fF per um at ss_hot.
+     - minor
+     - A design that uses neutralisation checks the peaking at every corner.
+     - Open, and only if the re-sizing uses neutralisation. The ac bench
+       prints ``peaking_db`` at every corner.
+
+Found on the landed work
+------------------------
+
+Both were found on a fresh clone of main at 27c3ac6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - W1
+     - The block's netlist with the bench's drive and VDD and the input
+       common mode ramped from 0 V in 1 us and in 100 us stayed at 3 nA to
+       1.3 uA from VDD at all seven corners, against 2.45 to 4.96 mA at the
+       operating point, with VBN at 1.71 to 1.79 V and VCASN near 0.2 V. The
+       start-up resistor feeds VBN only, and every nfet cascode stays off
+       while VCASN is starved. The ac bench's ``.nodeset`` hid it.
+     - serious
+     - A kick into VCASN from the primitives (``xkick``, a 2 x 1 / 1 um pair
+       with its sources apart, and ``xkload``, the start-up resistor's
+       array), which turns itself off once the bias runs. The ac bench and
+       the hand-sizing decks lost their ``.nodeset``.
+     - The gating ``startup`` row at all seven corners, the
+       ``startup_removed`` fault (``spec:startup``), the crossings run, and
+       ``tests/startup_check.test``, which sets the bench's figure beside an
+       own ramp deck on the running block and on a copy without the kick.
+   * - W2
+     - ``make`` on a fresh clone printed ``'build/limiting_amp_cells.mk' is
+       up to date.`` and built nothing, because the generated include's rule
+       was the Makefile's first target. CI called ``make -j2 test``, which
+       builds everything as a dependency, so it stayed green.
+     - moderate
+     - ``all`` is the default goal, and ``.ci/run`` runs ``make`` and then
+       ``make test`` as the README gives them.
+     - ``.ci/run`` fails after ``make`` unless the amplifier's netlist and
+       the GDS of every cell of both configurations exist
+       (``tests/built.tcl``, with ``tests/built.test``).

@@ -2,7 +2,7 @@
 
 hackle-cells is a set of SKY130 analog layout primitives for designers who need matched devices next to noisy digital logic, and a five-stage limiting amplifier (LA) built only from them, which follows the transimpedance amplifier of an optical receiver. Every primitive is drawn by a Magic Tcl generator that also writes the cell's SPICE netlist from the same parameters, so LVS compares two independent views. The cells are signed off on their extracted netlists at every corner of the specification.
 
-Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier was sized by hand first (`sizing/hand_sizing.tcl`, `doc/hand_sizing.md`), and its xschem schematic is drawn from the primitives at the sizes of `layout/sizes/limiting_amp.tcl` (`doc/limiting_amp.md`). The ac bench measures it at every corner and at 30 mismatch samples. Its layout follows. Everything that is not built or not met yet is listed in `signoff/pending`.
+Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier was sized by hand first (`sizing/hand_sizing.tcl`, `doc/hand_sizing.md`), and its xschem schematic is drawn from the primitives at the sizes of `layout/sizes/limiting_amp.tcl` (`doc/limiting_amp.md`). The ac bench measures it at every corner and at 30 mismatch samples, and the startup bench ramps its supply at every corner and checks that it reaches its operating point. Its layout follows. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Getting started
 

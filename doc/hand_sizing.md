@@ -34,7 +34,7 @@ The constant-g_m cell is built from primitives only. Its core is the split-sourc
 
 The diode side of the cell is everything on VBN: the core mirror's own reference stack and every tail's reference stack. At tt each core output finger carries 3.8 uA, against about 14 uA in a 5 um x 0.5 um reference finger on VBN. At about a quarter of the diode side's density, g_m R_B, and with it every stage's g_m R_D, holds over process and temperature. The segment length of R_B sets the level, and 3.2 um puts 30 uA in the core at tt.
 
-VCASN and VCASP each come from a mirror whose cascode gate is tied to its input, a diode over a device in triode. The VCASN stack's output draws the VCASP stack's current, so the one feed serves both lines. A start-up resistor of two legs of 8 x 0.35 x 50 um in series (0.81 MOhm at tt) keeps VBN off zero. The cell also has a low state with its cascode lines starved, so the cut starts its operating point from the running state, and the settling bench must show the start-up.
+VCASN and VCASP each come from a mirror whose cascode gate is tied to its input, a diode over a device in triode. The VCASN stack's output draws the VCASP stack's current, so the one feed serves both lines. A start-up resistor of two legs of 8 x 0.35 x 50 um in series (0.81 MOhm at tt) keeps VBN off zero. The cell also has a low state with its cascode lines starved, which a kick into VCASN leaves and then turns itself off ("Start-up" in `doc/limiting_amp.md`). The hand-sizing netlists carry the kick too. The decks hold no `.nodeset`, and their operating points find the running state by themselves.
 
 | corner | core current (uA) | against tt | supply current (mA) | gain (dB) | bandwidth (MHz) |
 | --- | --- | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # Limiting amplifier
 
-The limiting amplifier is five capacitively degenerated nfet stages in cascade, a constant-g_m bias and a Miller-integrator offset loop, following the lecture notes "Limiting Amplifiers" ("Cascade Gain Stages", "Differential pair with capacitive degeneration"). Every device is one of our primitives at a size that its generator draws, and every size comes from `layout/sizes/limiting_amp.tcl`. This page describes the schematic as built and what the ac bench measures on it. The hand sizing behind the sizes is in `doc/hand_sizing.md`.
+The limiting amplifier is five capacitively degenerated nfet stages in cascade, a constant-g_m bias and a Miller-integrator offset loop, following the lecture notes "Limiting Amplifiers" ("Cascade Gain Stages", "Differential pair with capacitive degeneration"). Every device is one of our primitives at a size that its generator draws, and every size comes from `layout/sizes/limiting_amp.tcl`. This page describes the schematic as built and what the ac and startup benches measure on it. The hand sizing behind the sizes is in `doc/hand_sizing.md`.
 
 ## Ports
 
@@ -59,7 +59,39 @@ These come from the run logs of the CI run named under "Results". The stage-1 ou
 
 The tails' reference stacks and the core mirror's own reference stack, all on VBN, are the diode side of the constant-g_m cell. The core is a cascoded nfet mirror whose eight output fingers have their sources brought out apart onto R_B (two legs of 2 x 2.85 x 3.2 um in series, about 2.2 kOhm). They run at about a quarter of the diode side's density, so g_m R_B, and with it every stage's g_m R_D, holds over process and temperature. Their current feeds the reference stacks of two pfet mirrors on VBP. The main one (2 to 24 fingers) feeds the VBN line at eight times the core current, and the other (1 to 3 fingers) feeds the VCASN stack at the core current.
 
-VCASN and VCASP each come from a mirror whose cascode gate is tied to its input, which makes a diode standing on a device in triode. The VCASN stack's output draws the VCASP stack's current, so both lines need only the one feed. A start-up resistor of 16 x 0.35 x 50 um (about 0.9 MOhm) keeps VBN off zero, and a 2 x 2 MiM array of 20 um units decouples VBN. The cell also has a state with no current, so the ac bench starts its operating point from the running state with a `.nodeset`, and the settling bench must show the start-up.
+VCASN and VCASP each come from a mirror whose cascode gate is tied to its input, which makes a diode standing on a device in triode. The VCASN stack's output draws the VCASP stack's current, so both lines need only the one feed. A start-up resistor of 16 x 0.35 x 50 um (about 0.8 MOhm at tt) keeps VBN off zero, and a 2 x 2 MiM array of 20 um units decouples VBN.
+
+### Start-up
+
+The cell has a second state, with no current, in which VBN sits near VDD on the start-up resistor while VCASN is starved near 0.2 V. Every nfet cascode then stays off, so the core mirror cannot pull VBP down and the pfet side never feeds VCASN. The resistor into VBN cannot leave this state by itself. After a supply ramp the block stayed there at every corner (3 nA to 1.3 uA from VDD), while an operating point without `.nodeset` finds the running state anyway, so only a ramp shows the fault.
+
+The kick lifts VCASN out of it and then turns itself off.
+
+| instance | cell | wiring |
+| --- | --- | --- |
+| `xkick` device 1 (sense) | `diff_pair_w1_l1_f2_split`, 2 x 1 / 1 um a side | gate VCASN, drain KICK, source VSS |
+| `xkick` device 2 (kick) | the same pair's other side | gate KICK, drain VDD, source VCASN |
+| `xkload` | `res_array_w0p35_l50_s8_k2`, the start-up resistor's array | VDD to KICK, both legs in series |
+
+With the cell dead, VCASN is below the sense device's threshold, so `xkload` pulls KICK to VDD and the kick device drives VCASN up as a source follower until the cascodes conduct. The core then pulls VBP down, the pfet mirrors feed VBN and VCASN, and the cell runs. Once VCASN reaches its running value (0.87 to 1.04 V) the sense device holds KICK at 13 to 18 mV, and the kick device sits with its gate about 0.9 V below its source, so it adds nothing to the VCASN line and cannot move a tail margin. What the start-up costs when the cell runs is the pull-up current, which flows from VDD through the sense device to VSS and touches no bias line.
+
+These figures come from operating points of the block's netlist at commit 4d3fcd0 with the corner header of `signoff`'s `run.sp` (the kick device's current read from `@m...[id]`). The 1.3 V and 1.5 V ends of the common mode give the same figures within 0.1 %.
+
+| corner | VCASN (V) | KICK (mV) | pull-up and sense current (uA) | kick device current |
+| --- | --- | --- | --- | --- |
+| tt | 0.928 | 15.2 | 2.20 | under 1 fA |
+| tt_cold | 0.910 | 14.4 | 2.26 | under 1 fA |
+| tt_hot | 0.965 | 15.8 | 2.07 | under 1 fA |
+| ss_cold | 0.914 | 15.1 | 2.06 | under 1 fA |
+| ss_hot | 0.959 | 16.2 | 1.88 | under 1 fA |
+| ff_cold | 0.911 | 14.0 | 2.57 | under 1 fA |
+| ff_hot | 0.981 | 15.5 | 2.35 | under 1 fA |
+| ss, low R and C, cold | 0.959 | 16.7 | 2.74 | under 1 fA |
+| ss, low R and C, hot | 1.041 | 18.0 | 2.51 | under 1 fA |
+| ff, high R and C, cold | 0.869 | 12.6 | 1.92 | under 1 fA |
+| ff, high R and C, hot | 0.905 | 13.9 | 1.76 | under 1 fA |
+
+The supply current at tt rises from 3.3899 to 3.3921 mA with the kick, which is the pull-up's 2.2 uA.
 
 ### Offset loop
 
@@ -86,9 +118,51 @@ The post script integrates the noise spectrum itself and fails the run when its 
 
 The tail margins are read from device parameters (`@m...[vdsat]`), which name the schematic's devices. The extracted netlist renumbers devices, so the layout issue must read them another way.
 
+The ac bench carries no `.nodeset`. Its operating point finds the running state by itself, and the figures at tt are the same with and without one, because the kick leaves the running state alone. The runs behind this table are `signoff sim signoff/limiting_amp.toml ac --corner tt` at 27c3ac6 (with the `.nodeset`, without the kick) and `signoff run signoff/limiting_amp.toml` at c83fa35 (without the `.nodeset`, with the kick).
+
+| figure at tt | with `.nodeset`, no kick | without `.nodeset`, with kick |
+| --- | --- | --- |
+| gain (dB) | 45.349 | 45.349 |
+| bandwidth (MHz) | 1257.8 | 1257.8 |
+| peaking (dB) | 0.012 | 0.012 |
+| low corner (MHz) | 0.339 | 0.339 |
+| noise (uVrms) | 199.95 | 199.95 |
+| supply current (mA) | 3.3899 | 3.3921 |
+| input capacitance (fF) | 38.720 | 38.718 |
+| least tail margin (mV) | 55.542 | 55.542 |
+| PSRR without mismatch (dB) | 242.9 | 239.4 |
+
+PSRR without mismatch is the solver's floor in both, as noted above.
+
+## The startup bench
+
+`benches/startup.sp` drives the block as the ac bench does, with VDD and the input common mode both rising from 0 V together. It takes the operating point at 1.8 V first, then ramps the supplies in 1 us, and after `alterparam` and `reset` in 100 us, with no `.nodeset`. Each transient reads the supply current and VDD 40 us after the end of its ramp, and `benches/startup_post.tcl` prints the ratios.
+
+| figure | how it is taken |
+| --- | --- |
+| `current_ratio` | the smaller of the two ratios below, held at 0.95 or more by the gating `startup` row |
+| `ratio_1us` | supply current 40 us after the 1 us ramp over the operating-point current |
+| `ratio_100us` | the same after the 100 us ramp |
+
+The post script fails the run when VDD is more than 1 mV off its final value at either reading, when the operating point draws no current, or when a value is missing, repeated or garbled. The 1 us transient runs at a 20 ns step and the 100 us one at 1 us, and the adaptive step takes the fast edges of the start-up itself.
+
+| corner | operating point (mA) | after 1 us ramp (mA) | after 100 us ramp (mA) | `current_ratio` |
+| --- | --- | --- | --- | --- |
+| tt | 3.3921 | 3.3927 | 3.3922 | 1.0000 |
+| tt_cold | 2.8557 | 2.8552 | 2.8557 | 0.9998 |
+| tt_hot | 4.0945 | 4.1356 | 4.0945 | 1.0000 |
+| ss_cold | 2.4537 | 2.4535 | 2.4545 | 0.9999 |
+| ss_hot | 3.5130 | 3.5136 | 3.5130 | 1.0000 |
+| ff_cold | 3.4460 | 3.4464 | 3.4457 | 0.9999 |
+| ff_hot | 4.9595 | 4.9595 | 4.9595 | 1.0000 |
+
+These come from `signoff run signoff/limiting_amp.toml` at c83fa35, on the schematic. The block reaches its operating point at every corner after both ramps. At tt_hot the current 40 us after the fast ramp is still 1 % high, because the offset loop has not finished settling there.
+
+The `startup_removed` fault takes the kick out of the schematic, and the same run catches it at all seven corners, with ratios from 9.8e-7 (ff_cold) to 2.6e-4.
+
 ## Results
 
-The rows below come from `signoff run signoff/limiting_amp.toml` in the CI run of commit 133a1cc (`CI=true bash .ci/run` on a fresh clone, two cores), on the schematic at every corner. `signoff` judges the rows on the schematic while the block has no layout, so each binding row stays open in `signoff/pending` for the layout.
+The rows below come from `signoff run signoff/limiting_amp.toml` in the CI run of commit 133a1cc (`CI=true bash .ci/run` on a fresh clone, two cores), on the schematic at every corner. `signoff` judges the rows on the schematic while the block has no layout, so each binding row stays open in `signoff/pending` for the layout. The run at c83fa35, with the kick and without the `.nodeset`, gives the same figures to the digits shown, except the supply current, which rises by 2 uA at every corner, and PSRR without mismatch, which is the solver's floor in both.
 
 | figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -104,20 +178,37 @@ The rows below come from `signoff run signoff/limiting_amp.toml` in the CI run o
 
 Every binding row of the ac bench is met at every corner, and the schematic meets the targets it was drawn for (44 dB, 1.1 GHz, peaking under 1 dB, noise under 330 uVrms, supply current under 5 mA at ff_hot). The least tail margin belongs to the feedback pair's tail mirror at six corners and to its cascode at ff_hot. The sense drains sit within 3e-9 mV of each other at every corner without mismatch, so no corner rails the loop.
 
-Over the 30 mismatch samples at tt the least PSRR is 58.38 dB (sample 13) and the largest 85.24 dB, against the 30 dB row. The plan's targets put PSRR at 36 dB or more.
+Over the 30 mismatch samples at tt the least PSRR is 58.38 dB (sample 13) and the largest 85.24 dB, against the 30 dB row. The plan's targets put PSRR at 36 dB or more. With the kick in the schematic each seed falls on different devices, and the run at c83fa35 gives 54.95 dB (sample 12) to 76.29 dB.
 
 ### Crossings
 
-`signoff run signoff/limiting_amp_crossings.toml --only spec` ran the same bench outside CI at commit 133a1cc, at ss with low resistance and capacitance, ff with high, ss_cold, ff_hot and tt, each with the input common mode at 1.3, 1.4 and 1.5 V. Every figure stays within its limit.
+`signoff run signoff/limiting_amp_crossings.toml --only spec` ran the ac bench outside CI at commit 133a1cc, and the ac and startup benches at 4d3fcd0, at ss with low resistance and capacitance, ff with high, ss_cold, ff_hot and tt, each with the input common mode at 1.3, 1.4 and 1.5 V. Every figure stays within its limit, and the figures of the ac bench at 4d3fcd0 are those of 133a1cc to the digits shown, with 2 uA more supply current. The table gives the run at 4d3fcd0.
 
 | figure | worst | where |
 | --- | --- | --- |
+| startup | 0.9997 | ss with low R and C, cold, 1.4 V |
 | gain | 44.61 dB | ff_hot, 1.5 V |
 | bandwidth | 1163 MHz | ff with high R and C, hot, 1.3 V |
 | noise | 234.4 uVrms | ff with high R and C, hot, 1.5 V |
-| supply current | 5.07 mA | ss with low R and C, hot, 1.5 V |
+| supply current | 5.075 mA | ss with low R and C, hot, 1.5 V |
 | low corner | 0.437 MHz | ss with low R and C, cold, 1.3 V |
-| least tail margin | 2.6 mV | ss with low R and C, hot, 1.5 V |
+| least tail margin | 2.587 mV | ss with low R and C, hot, 1.5 V |
+
+The start-up holds at every crossing and at both ends of the common mode, so nothing failed there.
+
+The kick must not lower any tail margin, because a start-up path that stays on lifted VCASN by about 5 mV and put the feedback tail's cascode in triode at ss with low R and C, hot, at 1.5 V. The same crossings run of the ac bench on a copy with the `startup_removed` patch applied (without the kick) gives every least tail margin within 0.1 uV of the run with it.
+
+| corner | least tail margin at 1.3 V (mV) | at 1.4 V | at 1.5 V | without the kick, at 1.5 V |
+| --- | --- | --- | --- | --- |
+| tt | 55.542 | 55.542 | 55.542 | 55.542 |
+| ss_cold | 40.095 | 40.095 | 40.095 | 40.095 |
+| ff_hot | 60.470 | 60.457 | 60.449 | 60.449 |
+| ss, low R and C, cold | 50.185 | 50.184 | 50.184 | 50.184 |
+| ss, low R and C, hot | 2.619 | 2.596 | 2.587 | 2.587 |
+| ff, high R and C, cold | 35.700 | 35.699 | 35.699 | 35.699 |
+| ff, high R and C, hot | 63.394 | 63.394 | 63.393 | 63.393 |
+
+At the seven corners of the specification the least margins without the kick (`signoff sim signoff/limiting_amp.toml ac --samples 0` on the same copy) equal those with it to the digits of the Results table.
 
 The thin tail margin at ss with low resistance, hot, is the feedback tail's cascode. There the constant-g_m current is high while the loads are low, the stage outputs sit near 1.31 V, and the cascodes under the next stages' sources are squeezed while their mirror devices keep about 90 mV. The gain and bandwidth hold there, so it is listed and not mended.
 
@@ -142,6 +233,8 @@ The test integrates the stage-1 line over the block's own response, and its ngsp
 
 The same test holds both sense gates to ground in a copy of the netlist at ss_hot, where the gain is largest, which takes the loop and its high-frequency leak out while keeping the operating point. The 100 MHz gain moves by 0.001 dB (46.508 against 46.507 dB), against the 0.5 dB that the plan allows the leak, so the drain capacitors do their job.
 
+`tests/startup_check.test` sets the startup figure beside a second simulation (`sizing/startup_check.tcl`). Its own deck ramps the supplies in 1 us at half the bench's step, takes the operating point from a one-point DC sweep and averages the current over the last microsecond. It runs on the block and on a copy of its netlist without the kick. The two readings of the running block must agree within 1 %, and the dead copy must read below 0.05 in both, so a factor of two or a dead cell read as running is caught. At tt at c83fa35 the running block reads 1.00019 by the bench and 1.00000 by the own deck, and the dead copy 1.71e-5 and 1.73e-5.
+
 The single-pole cascade of "Cascade Gain Stages" reads far low, because each stage's degeneration zero lifts its response near its own pole. With each stage's zero and pole added, the same poles land within 8 %. The planted PSRR case misses both ways. The hand line takes the planted leg as the only path from VDD to the differential output, while VCASN moves about 0.12 V per volt on VDD at 100 MHz and modulates every tail, and the loop's DC correction rebalances the two stage-1 drops. A line that holds needs the feedback pair's correction current in it.
 
 ## Faults
@@ -149,6 +242,7 @@ The single-pole cascade of "Cascade Gain Stages" reads far low, because each sta
 | entry | patch | must fail | result |
 | --- | --- | --- | --- |
 | `tail_width_gain` | stage-three half-tails cut from 12 to 3 output fingers | spec:gain | caught at all seven corners, 37.92 (ff_hot) to 39.55 dB against 40 dB |
+| `startup_removed` | the bias cell's kick and its pull-up removed | spec:startup | caught at all seven corners, ratios from 9.8e-7 (ff_cold) to 2.6e-4 against 0.95 |
 
 The plan expected the quarter tail to cost 2 to 4 dB. In the cut at tt it costs 6.7 dB. With a quarter of the current the stage-3 pair's g_m falls to 0.34 of its value (2.27 to 0.78 mS), and with D at 1.39 the degeneration gives little of that back, because D itself only falls to about 1.14. The other faults of the plan need the ampm bench, the offset bench or the layout, and are listed in `signoff/pending`.
 
@@ -156,4 +250,5 @@ The plan expected the quarter tail to cost 2 to 4 dB. In the cut at tt it costs 
 
 - The tail margins are thinnest at ss_hot with low resistance (a crossing, outside CI), where the stage outputs sit near 1.31 V and the cascodes are squeezed. This is the headroom miss of `doc/hand_sizing.md` at ss_hot, at a harder corner.
 - VCASN has no decoupling. At 100 MHz it is the largest path from VDD into the tails. The PSRR row is met with a wide margin, so it is left as it is.
+- The startup row is met on the schematic and stays open in `signoff/pending` for the layout.
 - Swing, the offset and settling benches, the eye and ampm benches, the remaining faults and the layout are open in `signoff/pending`.
