@@ -104,10 +104,15 @@ proc block_check::bench_parts {{path ""}} {
         body [join [lrange $lines 1 end] \n]]
 }
 
-# The bench as signoff runs it, on a netlist of our choice
-proc block_check::ac_deck {corner netlist} {
-    set parts [block_check::bench_parts]
+# A bench deck as signoff runs it, on a netlist of our choice
+proc block_check::bench_deck {path corner netlist} {
+    set parts [block_check::bench_parts $path]
     return "[dict get $parts title]\n[sizing::header $corner].include [file normalize $netlist]\n[dict get $parts body]"
+}
+
+proc block_check::ac_deck {corner netlist} {
+    variable bench
+    return [block_check::bench_deck $bench $corner $netlist]
 }
 
 proc block_check::run_ac {corner folder netlist} {

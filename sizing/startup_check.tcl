@@ -20,11 +20,9 @@ foreach part {spice netlist block_check} {
     source [file join $startup_check::root sizing $part.tcl]
 }
 
-# The bench as signoff runs it, on a netlist of our choice
 proc startup_check::bench_deck {corner netlist} {
     variable bench
-    set parts [block_check::bench_parts $bench]
-    return "[dict get $parts title]\n[sizing::header $corner].include [file normalize $netlist]\n[dict get $parts body]"
+    return [block_check::bench_deck $bench $corner $netlist]
 }
 
 # One 1 us ramp at half the bench's step. The operating point comes from a
