@@ -17,7 +17,10 @@ A whole `.ci/run` is timed on two cores at each landing that changes what CI run
 | the same with the stage-1 load at 1.95 um | 133a1cc | 798 s | 1141 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | the same with the loop-leak test | f289382 | 754 s | 1092 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | one reader of the size table and of the sweep files, last code commit of the landing | 3ed0df8 | 767 s | 1090 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
+| bias start-up, startup bench, generators without DRC, `make` then `make test`, last code commit of the landing | aa167d9 | 1033 s | 1516 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 
 In the run on 16b032c the tcltest suite took 19 s and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults were the largest parts. In the run on bb9d48c the 24 primitive cells were built first, and the tcltest suite then took 103 s, because the mirror and mim second calculations run 30 mismatch samples each and the mirror check runs five corners. In `signoff run signoff/primitives.toml` the spec rows took 76 s and the five planted faults 35 s. The budget is 60 minutes on two cores.
 
 With the amplifier's schematic (run on 133a1cc) the 35 primitive cells of the amplifier are drawn as well, and the tcltest suite takes about 5 minutes of it, of which `tests/block_check.test` runs the ac deck on the block five times. `signoff run signoff/limiting_amp.toml` runs the ac bench at seven corners and 30 mismatch samples (174 s of its spec check) and the `tail_width_gain` fault at seven corners (54 s).
+
+From aa167d9 on, `.ci/run` runs `make` and `make test` as the README gives them, so the cells are drawn one at a time, which took about 30 s of the run. The tcltest suite took 448 s, of which `tests/startup_check.test` runs the startup bench and its own ramp deck on the block and on a copy without the kick. `signoff run signoff/primitives.toml` took about 215 s. In `signoff run signoff/limiting_amp.toml` the spec check took 314 s, with the startup bench at seven corners beside the ac bench's seven corners and 30 mismatch samples, and the two faults (`tail_width_gain` and `startup_removed`, each at seven corners) took 121 s.
