@@ -16,7 +16,7 @@ namespace eval startup_check {
     variable kick {xkick xkload}
 }
 
-foreach part {spice netlist block_check} {
+foreach part {spice block_check} {
     source [file join $startup_check::root sizing $part.tcl]
 }
 
