@@ -17,7 +17,8 @@ A whole `.ci/run` is timed on two cores at each landing that changes what CI run
 | the same with the stage-1 load at 1.95 um | 133a1cc | 798 s | 1141 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | the same with the loop-leak test | f289382 | 754 s | 1092 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | one reader of the size table and of the sweep files, last code commit of the landing | 3ed0df8 | 767 s | 1090 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
-| bias start-up, startup bench, generators without DRC, `make` then `make test`, last code commit of the landing | aa167d9 | 1033 s | 1516 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
+| bias start-up, startup bench, generators without DRC, `make` then `make test` | aa167d9 | 1033 s | 1516 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
+| the same with the second calculation's sources trimmed, last code commit of the landing | a752edd | 784 s | 1114 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 
 In the run on 16b032c the tcltest suite took 19 s and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults were the largest parts. In the run on bb9d48c the 24 primitive cells were built first, and the tcltest suite then took 103 s, because the mirror and mim second calculations run 30 mismatch samples each and the mirror check runs five corners. In `signoff run signoff/primitives.toml` the spec rows took 76 s and the five planted faults 35 s. The budget is 60 minutes on two cores.
 
