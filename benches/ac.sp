@@ -1,11 +1,13 @@
 ac: small-signal bench of the limiting amplifier
 
 * Operating point, the differential response with the offset loop closed,
-* the response to an AC source on VDD alone, the input admittance and the
-* output noise, in one run. The sweeps go to files in the run folder, and
-* benches/ac_post.tcl turns them into the ac figures.
+* the same with the wiring budget between primitives added, the response
+* to an AC source on VDD alone and the input admittance. The output noise
+* runs in benches/ac_noise.sp, because ngspice 45 has no noise analysis
+* under KLU. benches/ac_run.tcl runs both decks and benches/ac_post.tcl
+* turns the sweeps into the ac figures.
 
-.options num_threads=1
+.options num_threads=1 klu
 
 .param vcm = 1.4
 
@@ -16,6 +18,24 @@ Vinn inn cm dc 0 ac 0.5 180
 Xdut inp inn outp outn vdd 0 0 limiting_amp
 Cloadp outp 0 200f
 Cloadn outn 0 200f
+
+* Wiring budget between primitives, zero until its own sweep. Each inner
+* output gets 8 fF as a differential signal sees it, 4 fF to ground on
+* each side and 2 fF from P to N, and each block output 15 fF.
+Cwire1p xdut.o1p 0 0
+Cwire1n xdut.o1n 0 0
+Cwire1d xdut.o1p xdut.o1n 0
+Cwire2p xdut.o2p 0 0
+Cwire2n xdut.o2n 0 0
+Cwire2d xdut.o2p xdut.o2n 0
+Cwire3p xdut.o3p 0 0
+Cwire3n xdut.o3n 0 0
+Cwire3d xdut.o3p xdut.o3n 0
+Cwire4p xdut.o4p 0 0
+Cwire4n xdut.o4n 0 0
+Cwire4d xdut.o4p xdut.o4n 0
+Cwire5p outp 0 0
+Cwire5n outn 0 0
 
 .control
 op
@@ -36,58 +56,8 @@ echo "out_cm_4 = $&out_cm_4"
 let out_cm_5 = (v(outp) + v(outn)) / 2
 echo "out_cm_5 = $&out_cm_5"
 
-* V_DS - V_DSAT of the first finger of every tail mirror and cascode
-let margin = v(xdut.xs1.xt1.inner_out) - @m.xdut.xs1.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs1.xt1.mo $&margin"
-let margin = v(xdut.xs1.s1) - v(xdut.xs1.xt1.inner_out) - @m.xdut.xs1.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs1.xt1.co $&margin"
-let margin = v(xdut.xs1.xt2.inner_out) - @m.xdut.xs1.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs1.xt2.mo $&margin"
-let margin = v(xdut.xs1.s2) - v(xdut.xs1.xt2.inner_out) - @m.xdut.xs1.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs1.xt2.co $&margin"
-let margin = v(xdut.xs2.xt1.inner_out) - @m.xdut.xs2.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs2.xt1.mo $&margin"
-let margin = v(xdut.xs2.s1) - v(xdut.xs2.xt1.inner_out) - @m.xdut.xs2.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs2.xt1.co $&margin"
-let margin = v(xdut.xs2.xt2.inner_out) - @m.xdut.xs2.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs2.xt2.mo $&margin"
-let margin = v(xdut.xs2.s2) - v(xdut.xs2.xt2.inner_out) - @m.xdut.xs2.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs2.xt2.co $&margin"
-let margin = v(xdut.xs3.xt1.inner_out) - @m.xdut.xs3.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs3.xt1.mo $&margin"
-let margin = v(xdut.xs3.s1) - v(xdut.xs3.xt1.inner_out) - @m.xdut.xs3.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs3.xt1.co $&margin"
-let margin = v(xdut.xs3.xt2.inner_out) - @m.xdut.xs3.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs3.xt2.mo $&margin"
-let margin = v(xdut.xs3.s2) - v(xdut.xs3.xt2.inner_out) - @m.xdut.xs3.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs3.xt2.co $&margin"
-let margin = v(xdut.xs4.xt1.inner_out) - @m.xdut.xs4.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs4.xt1.mo $&margin"
-let margin = v(xdut.xs4.s1) - v(xdut.xs4.xt1.inner_out) - @m.xdut.xs4.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs4.xt1.co $&margin"
-let margin = v(xdut.xs4.xt2.inner_out) - @m.xdut.xs4.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs4.xt2.mo $&margin"
-let margin = v(xdut.xs4.s2) - v(xdut.xs4.xt2.inner_out) - @m.xdut.xs4.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs4.xt2.co $&margin"
-let margin = v(xdut.xs5.xt1.inner_out) - @m.xdut.xs5.xt1.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs5.xt1.mo $&margin"
-let margin = v(xdut.xs5.s1) - v(xdut.xs5.xt1.inner_out) - @m.xdut.xs5.xt1.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs5.xt1.co $&margin"
-let margin = v(xdut.xs5.xt2.inner_out) - @m.xdut.xs5.xt2.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs5.xt2.mo $&margin"
-let margin = v(xdut.xs5.s2) - v(xdut.xs5.xt2.inner_out) - @m.xdut.xs5.xt2.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xs5.xt2.co $&margin"
-let margin = v(xdut.xloop.xstail.inner_out) - @m.xdut.xloop.xstail.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xloop.xstail.mo $&margin"
-let margin = v(xdut.xloop.ss) - v(xdut.xloop.xstail.inner_out) - @m.xdut.xloop.xstail.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xloop.xstail.co $&margin"
-let margin = v(xdut.xloop.xftail.inner_out) - @m.xdut.xloop.xftail.xmo1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xloop.xftail.mo $&margin"
-let margin = v(xdut.xloop.fs) - v(xdut.xloop.xftail.inner_out) - @m.xdut.xloop.xftail.xco1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "margin xloop.xftail.co $&margin"
-
 * differential input
-ac dec 50 1e3 1e10
+ac dec 20 1e3 1e10
 let out = v(outp) - v(outn)
 wrdata ac_dm.txt out
 
@@ -103,11 +73,11 @@ meas ac stage_db_4 find stage at=100e6
 let stage = db(v(outp) - v(outn)) - db(v(xdut.o4p) - v(xdut.o4n))
 meas ac stage_db_5 find stage at=100e6
 
-* AC source on VDD alone
+* AC source on VDD alone, over the PSRR band
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vdd[acmag] = 1
-ac dec 50 1e3 1e10
+ac dec 20 1e3 1e8
 let out = v(outp) - v(outn)
 wrdata ac_dd.txt out
 
@@ -118,10 +88,22 @@ ac lin 1 625e6 625e6
 let admittance = -i(vinp)
 wrdata ac_cin.txt admittance
 
-* output noise, integrated by ngspice and as a spectrum
-noise v(outp, outn) vinp dec 50 1e3 2e9
-echo "onoise_total_v $&onoise_total"
-setplot previous
-wrdata ac_noise.txt onoise_spectrum
+* differential input with the wiring budget, from 100 MHz up
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+foreach side p n
+  alter cwire1$side = 4f
+  alter cwire2$side = 4f
+  alter cwire3$side = 4f
+  alter cwire4$side = 4f
+  alter cwire5$side = 15f
+end
+alter cwire1d = 2f
+alter cwire2d = 2f
+alter cwire3d = 2f
+alter cwire4d = 2f
+ac dec 20 1e8 1e10
+let out = v(outp) - v(outn)
+wrdata ac_dm_budget.txt out
 .endc
 .end

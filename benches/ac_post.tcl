@@ -1,4 +1,4 @@
-# Post script of the ac bench: gain, bandwidth, noise, PSRR, input capacitance and tail margin
+# Figures of the ac bench from its sweeps: gain, bandwidth with and without the wiring budget, noise, PSRR and input capacitance
 
 source [file join [file dirname [file normalize [info script]]] post_common.tcl]
 
@@ -7,14 +7,26 @@ namespace eval ac_post {
     variable start_hz 1e3
     variable noise_hz 2e9
     variable cin_hz 625e6
-    variable margin_count 24
     variable least_points 10
     variable noise_tolerance 0.03
     variable cin_tolerance 0.001
 
-    # The noise sweep (dec 50 from 1 kHz to 2 GHz) stops at its last grid
+    # Least sweep density that each figure is read at. Against dec 50 sweeps
+    # these moved the figures by well under their tolerances (see the ac bench
+    # notes in the block's design notes).
+    variable bandwidth_per_decade 20
+    variable psrr_per_decade 20
+    variable noise_per_decade 10
+
+    # The noise sweep (dec 10 from 1 kHz to 2 GHz) stops at its last grid
     # point below 2 GHz, so that point is all a run can be asked to reach.
-    variable noise_end_hz [expr {1e3 * 10 ** (315 / 50.0)}]
+    variable noise_end_hz [expr {1e3 * 10 ** (63 / 10.0)}]
+
+    # the sweeps a run folder must hold, by the kind of run
+    variable sweeps {
+        corner {ac_dm.txt ac_dm_budget.txt ac_dd.txt ac_cin.txt ac_noise.txt}
+        sample {ac_dm.txt ac_dd.txt}
+    }
 
     # frequencies this close, relative, are the same point
     variable same 1e-6
@@ -52,20 +64,40 @@ proc ac_post::read_sweep {path columns} {
     return [ac_post::parse_sweep [bench_post::read_file $path] $path $columns]
 }
 
-proc ac_post::check_sweep {rows where end_hz} {
+proc ac_post::check_sweep {rows where end_hz {begin_hz ""}} {
     variable start_hz
     variable least_points
     variable same
+    if {$begin_hz eq ""} {
+        set begin_hz $start_hz
+    }
     if {[llength $rows] < $least_points} {
         error "$where: [llength $rows] points, fewer than $least_points"
     }
     set first [lindex $rows 0 0]
-    if {$first > $start_hz * (1 + $same)} {
-        error "$where: the sweep starts at $first Hz, above $start_hz Hz"
+    if {$first > $begin_hz * (1 + $same)} {
+        error "$where: the sweep starts at $first Hz, above $begin_hz Hz"
     }
     set last [lindex $rows end 0]
     if {$last < $end_hz * (1 - $same)} {
         error "$where: the sweep ends at $last Hz, below $end_hz Hz"
+    }
+}
+
+# No step between neighbouring points from low to high wider than a
+# sweep of the given points per decade takes.
+proc ac_post::check_density {rows where low high per_decade} {
+    variable same
+    set widest [expr {10 ** (1.0 / $per_decade) * (1 + $same)}]
+    set previous ""
+    foreach row $rows {
+        set frequency [lindex $row 0]
+        if {$previous ne "" && $frequency > $low * (1 + $same) && $previous < $high * (1 - $same)} {
+            if {$frequency / $previous > $widest} {
+                error "$where: a step from $previous Hz to $frequency Hz, wider than $per_decade points a decade"
+            }
+        }
+        set previous $frequency
     }
 }
 
@@ -169,29 +201,42 @@ proc ac_post::peaking_db {points reference} {
 
 # PSRR
 
-# Least 20 log(|A_dm| / |A_dd|) from 1 kHz to 100 MHz, as {dB Hz}. A point
-# where A_dd is exactly zero is skipped. A symmetric run leaves only solver
-# noise in A_dd, so figures near 250 dB are normal.
+# points of a sweep from 1 kHz to 100 MHz
+proc ac_post::band {rows} {
+    variable start_hz
+    variable gain_hz
+    variable same
+    return [lmap row $rows {
+        set frequency [lindex $row 0]
+        if {$frequency < $start_hz * (1 - $same) || $frequency > $gain_hz * (1 + $same)} continue
+        set row
+    }]
+}
+
+# Least 20 log(|A_dm| / |A_dd|) from 1 kHz to 100 MHz, as {dB Hz}. Both
+# sweeps must hold the same points in that band. A point where A_dd is
+# exactly zero is skipped. A symmetric run leaves only solver noise in
+# A_dd, so figures near 250 dB are normal.
 proc ac_post::psrr {dm dd where_dm where_dd} {
     variable start_hz
     variable gain_hz
     variable same
+    set dm [ac_post::band $dm]
+    set dd [ac_post::band $dd]
     if {[llength $dm] != [llength $dd]} {
-        error "$where_dd: [llength $dd] points against [llength $dm] in $where_dm"
+        error "$where_dd: [llength $dd] points from $start_hz Hz to $gain_hz Hz against [llength $dm] in $where_dm"
+    }
+    if {[llength $dd] == 0} {
+        error "$where_dd: no point from $start_hz Hz to $gain_hz Hz"
     }
 
     set least {}
-    set band 0
     foreach dm_row $dm dd_row $dd {
         lassign $dm_row frequency dm_real dm_imaginary
         lassign $dd_row dd_frequency dd_real dd_imaginary
         if {abs($frequency - $dd_frequency) > $same * $frequency} {
             error "$where_dd: point at $dd_frequency Hz where $where_dm has $frequency Hz"
         }
-        if {$frequency < $start_hz * (1 - $same) || $frequency > $gain_hz * (1 + $same)} {
-            continue
-        }
-        incr band
         set supply [expr {hypot($dd_real, $dd_imaginary)}]
         if {$supply == 0} {
             continue
@@ -206,9 +251,6 @@ proc ac_post::psrr {dm dd where_dm where_dd} {
         }
     }
 
-    if {$band == 0} {
-        error "$where_dd: no point from $start_hz Hz to $gain_hz Hz"
-    }
     if {$least eq ""} {
         error "$where_dd: the supply response is exactly zero at every point from $start_hz Hz to $gain_hz Hz"
     }
@@ -217,7 +259,10 @@ proc ac_post::psrr {dm dd where_dm where_dd} {
 
 # noise
 
-# output noise power in V^2, trapezoids in linear frequency from 1 kHz to 2 GHz
+# Output noise power in V^2 from 1 kHz to 2 GHz. Between two points the
+# power density is taken as a power of frequency, as ngspice integrates it,
+# which holds a dec 10 sweep close to a dense one. A segment with a zero
+# end falls back to a trapezoid.
 proc ac_post::noise_power {rows} {
     variable start_hz
     variable noise_hz
@@ -231,11 +276,24 @@ proc ac_post::noise_power {rows} {
         }
         if {$previous ne ""} {
             lassign $previous below below_density
-            set power [expr {$power + 0.5 * ($below_density ** 2 + $density ** 2) * ($frequency - $below)}]
+            set power [expr {$power + [ac_post::segment $below [expr {$below_density ** 2}] \
+                $frequency [expr {$density ** 2}]]}]
         }
         set previous $row
     }
     return $power
+}
+
+proc ac_post::segment {low low_density high high_density} {
+    if {$low_density <= 0 || $high_density <= 0} {
+        return [expr {0.5 * ($low_density + $high_density) * ($high - $low)}]
+    }
+    set span [expr {log($high / $low)}]
+    set slope [expr {log($high_density / $low_density) / $span}]
+    if {abs($slope + 1) < 1e-9} {
+        return [expr {$low_density * $low * $span}]
+    }
+    return [expr {$low_density * $low / ($slope + 1) * (($high / $low) ** ($slope + 1) - 1)}]
 }
 
 # Our integral against ngspice's onoise_total, in V rms.
@@ -272,62 +330,47 @@ proc ac_post::cin_ff {rows where} {
     return [expr {1e15 * $imaginary / (2 * acos(-1) * $frequency)}]
 }
 
-# run.log
-
-# every "margin NAME VALUE" line as a list of {NAME volts}
-proc ac_post::margins {text where} {
-    variable margin_count
-    set margins {}
-    set names {}
-    set row 0
-    foreach line [split $text \n] {
-        incr row
-        set line [string trim $line]
-        if {![regexp {^margin\M} $line]} {
-            continue
-        }
-        if {![regexp {^margin\s+(\S+)\s+(\S+)$} $line -> name number]} {
-            error "$where, line $row: cannot read '$line'"
-        }
-        if {$name in $names} {
-            error "$where, line $row: margin of $name is printed twice"
-        }
-        lappend names $name
-        lappend margins [list $name [bench_post::value $number "$where, line $row, margin $name"]]
-    }
-    if {[llength $margins] != $margin_count} {
-        error "$where: [llength $margins] margin lines where $margin_count were expected"
-    }
-    return $margins
-}
-
-# least margin as {NAME volts}, the first one on a tie
-proc ac_post::least_margin {margins} {
-    if {[llength $margins] == 0} {
-        error "no margins to pick from"
-    }
-    set least [lindex $margins 0]
-    foreach margin $margins {
-        if {[lindex $margin 1] < [lindex $least 1]} {
-            set least $margin
-        }
-    }
-    return $least
-}
-
 # the run folder
 
-proc ac_post::figures {folder} {
+# A run at a corner, or at a mismatch sample, from SIGNOFF_SEED: empty at a
+# corner, a positive whole number at a sample.
+proc ac_post::kind {seed} {
+    if {$seed eq ""} {
+        return corner
+    }
+    if {[string is digit -strict $seed] && $seed > 0} {
+        return sample
+    }
+    error "SIGNOFF_SEED is '$seed', neither empty nor a sample number"
+}
+
+proc ac_post::figures {folder kind} {
     variable gain_hz
     variable noise_end_hz
-
-    set log_path [file join $folder run.log]
-    set log [bench_post::read_file $log_path]
-    bench_post::log_errors $log $log_path
+    variable bandwidth_per_decade
+    variable psrr_per_decade
+    variable noise_per_decade
+    variable sweeps
+    if {![dict exists $sweeps $kind]} {
+        error "no run of kind '$kind'"
+    }
 
     set dm_path [file join $folder ac_dm.txt]
     set dm [ac_post::read_sweep $dm_path 3]
     ac_post::check_sweep $dm $dm_path $gain_hz
+    set dd_path [file join $folder ac_dd.txt]
+    set dd [ac_post::read_sweep $dd_path 3]
+    ac_post::check_sweep $dd $dd_path $gain_hz
+    ac_post::check_density $dd $dd_path 0 $gain_hz $psrr_per_decade
+    ac_post::check_density $dm $dm_path 0 $gain_hz $psrr_per_decade
+    lassign [ac_post::psrr $dm $dd $dm_path $dd_path] psrr psrr_hz
+    dict set figures psrr_db $psrr
+    dict set figures psrr_mhz [expr {$psrr_hz / 1e6}]
+    if {$kind eq "sample"} {
+        return $figures
+    }
+
+    ac_post::check_density $dm $dm_path 0 Inf $bandwidth_per_decade
     set points [ac_post::levels $dm $dm_path]
     set gain [ac_post::gain_db $points $dm_path]
     dict set figures gain_db $gain
@@ -335,39 +378,40 @@ proc ac_post::figures {folder} {
     dict set figures peaking_db [ac_post::peaking_db $points $gain]
     dict set figures low_corner_mhz [expr {[ac_post::low_corner_hz $points $gain $dm_path] / 1e6}]
 
+    set budget_path [file join $folder ac_dm_budget.txt]
+    set budget [ac_post::read_sweep $budget_path 3]
+    ac_post::check_sweep $budget $budget_path [expr {10 * $gain_hz}] $gain_hz
+    ac_post::check_density $budget $budget_path 0 Inf $bandwidth_per_decade
+    set budget_points [ac_post::levels $budget $budget_path]
+    set budget_gain [ac_post::gain_db $budget_points $budget_path]
+    dict set figures gain_budget_db $budget_gain
+    dict set figures bw_budget_mhz [expr {[ac_post::bandwidth_hz $budget_points $budget_gain $budget_path] / 1e6}]
+    dict set figures peaking_budget_db [ac_post::peaking_db $budget_points $budget_gain]
+
+    set log_path [file join $folder ac_noise.log]
+    set log [bench_post::read_file $log_path]
     set noise_path [file join $folder ac_noise.txt]
     set noise [ac_post::read_sweep $noise_path 2]
     ac_post::check_sweep $noise $noise_path $noise_end_hz
+    ac_post::check_density $noise $noise_path 0 Inf $noise_per_decade
     set power [ac_post::noise_power $noise]
     ac_post::noise_check $power [bench_post::log_value $log onoise_total_v $log_path] $noise_path
     dict set figures noise_uvrms [ac_post::input_noise_uv $power $gain]
 
-    set dd_path [file join $folder ac_dd.txt]
-    set dd [ac_post::read_sweep $dd_path 3]
-    ac_post::check_sweep $dd $dd_path $gain_hz
-    lassign [ac_post::psrr $dm $dd $dm_path $dd_path] psrr psrr_hz
-    dict set figures psrr_db $psrr
-    dict set figures psrr_mhz [expr {$psrr_hz / 1e6}]
-
     set cin_path [file join $folder ac_cin.txt]
     dict set figures cin_ff [ac_post::cin_ff [ac_post::read_sweep $cin_path 3] $cin_path]
-
-    lassign [ac_post::least_margin [ac_post::margins $log $log_path]] device margin
-    dict set figures tail_margin_mv [expr {1e3 * $margin}]
-    dict set figures tail_margin_device $device
     return $figures
 }
 
-# The deck prints idd_ma and loop_vdiff_mv itself, and a second line under
-# either name would replace its value, so they stay out of this list.
+# The decks print idd_ma and loop_vdiff_mv themselves, and a second line
+# under either name would replace its value, so they stay out of this list.
 proc ac_post::report {figures} {
     set lines {}
-    foreach name {gain_db bw_mhz peaking_db low_corner_mhz noise_uvrms psrr_db psrr_mhz cin_ff tail_margin_mv} {
-        lappend lines "$name = [dict get $figures $name]"
+    foreach name {gain_db bw_mhz peaking_db low_corner_mhz gain_budget_db bw_budget_mhz peaking_budget_db
+            noise_uvrms psrr_db psrr_mhz cin_ff} {
+        if {[dict exists $figures $name]} {
+            lappend lines "$name = [dict get $figures $name]"
+        }
     }
     return [join $lines \n]
-}
-
-bench_post::main [info script] ac_post {
-    puts [ac_post::report [ac_post::figures $::env(SIGNOFF_DIR)]]
 }

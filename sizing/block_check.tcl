@@ -110,18 +110,21 @@ proc block_check::bench_deck {path corner netlist} {
     return "[dict get $parts title]\n[sizing::header $corner].include [file normalize $netlist]\n[dict get $parts body]"
 }
 
-proc block_check::ac_deck {corner netlist} {
-    variable bench
-    return [block_check::bench_deck $bench $corner $netlist]
+# the corner's header as signoff writes it, in the run folder
+proc block_check::header_file {corner folder} {
+    set path [file join $folder header.spice]
+    file mkdir $folder
+    set channel [open $path w]
+    puts -nonewline $channel [sizing::header $corner]
+    close $channel
+    return $path
 }
 
+# The ac bench's decks of a corner, run as signoff runs them
 proc block_check::run_ac {corner folder netlist} {
+    block_check::load_post
     set folder [file normalize $folder]
-    file mkdir $folder
-    foreach old [glob -nocomplain -directory $folder ac_*.txt] {
-        file delete $old
-    }
-    sizing::run $folder run [block_check::ac_deck $corner $netlist]
+    ac_run::run $folder [block_check::header_file $corner $folder] $netlist corner
     return $folder
 }
 
@@ -552,15 +555,14 @@ proc block_check::compare_band {name hand simulated band} {
 
 proc block_check::load_post {} {
     variable root
-    if {[info commands ::ac_post::figures] eq ""} {
-        uplevel #0 [list source [file join $root benches ac_post.tcl]]
+    if {[info commands ::ac_run::run] eq ""} {
+        uplevel #0 [list source [file join $root benches ac_run.tcl]]
     }
 }
 
 # The ac figures of the bench at a corner, on a netlist
 proc block_check::figures {corner folder netlist} {
-    block_check::load_post
-    return [ac_post::figures [block_check::run_ac $corner $folder $netlist]]
+    return [ac_post::figures [block_check::run_ac $corner $folder $netlist] corner]
 }
 
 proc block_check::hand_stages {table corner folder} {

@@ -9,11 +9,11 @@ set three_db [expr {10 ** 0.3}]
 
 # synthetic responses
 
-# the bench's dec 50 grid from 1 kHz, up to a stop frequency
-proc grid {stop} {
+# a log grid from a start frequency, dec 50 unless told, up to a stop frequency
+proc grid {stop {per_decade 50} {start 1e3}} {
     set frequencies {}
-    for {set k 0} {1e3 * 10 ** ($k / 50.0) <= $stop * (1 + 1e-9)} {incr k} {
-        lappend frequencies [expr {1e3 * 10 ** ($k / 50.0)}]
+    for {set k 0} {$start * 10 ** ($k / double($per_decade)) <= $stop * (1 + 1e-9)} {incr k} {
+        lappend frequencies [expr {$start * 10 ** ($k / double($per_decade))}]
     }
     return $frequencies
 }
@@ -82,8 +82,8 @@ proc corners {low high} {
     return [list [expr {sqrt((-$b - $root) / (2 * $a))}] [expr {sqrt((-$b + $root) / (2 * $a))}]]
 }
 
-proc rows_of {shape arguments {stop 1e10}} {
-    return [lmap f [grid $stop] {list $f {*}[$shape {*}$arguments $f]}]
+proc rows_of {shape arguments {stop 1e10} {per_decade 50} {start 1e3}} {
+    return [lmap f [grid $stop $per_decade $start] {list $f {*}[$shape {*}$arguments $f]}]
 }
 
 proc points_of {shape arguments} {
@@ -106,54 +106,36 @@ proc near {value expected tolerance} {
 
 # a run folder
 
-set margin_names {}
-foreach stage {1 2 3 4 5} {
-    foreach tail {1 2} {
-        foreach device {mo co} {
-            lappend margin_names xs$stage.xt$tail.$device
-        }
-    }
-}
-lappend margin_names xloop.xstail.mo xloop.xstail.co xloop.xftail.mo xloop.xftail.co
-
-proc margin_lines {values} {
-    return [lmap name $::margin_names value $values {string cat "margin $name " $value}]
-}
-
-proc log_text {total {margins {}}} {
-    if {$margins eq ""} {
-        set margins [lrepeat 24 0.2]
-        lset margins 9 0.0512
-        lset margins 22 0.09
-    }
+proc log_text {total} {
     return [join [list \
-        "Circuit: * run at tt, 1.8 v, 27 c" \
-        "No. of Data Rows : 1" \
-        "idd_ma = 3.38985" \
-        "loop_vdiff_mv = 4.47642E-10" \
-        {*}[margin_lines $margins] \
-        "No. of Data Rows : 316" \
+        "Circuit: ac_noise: output noise of the limiting amplifier" \
+        "No. of Data Rows : 64" \
         "onoise_total_v $total" \
         "Note: Simulation executed from .control section"] \n]\n
 }
 
-# Band-pass of 45 dB at 100 MHz, flat 20 nV/rtHz output noise, a supply
-# path 60 dB under the signal and 40 fF at the input.
+# Band-pass of 45 dB at 100 MHz on the bench's dec 20 grid, the same with
+# the wiring budget at 900 MHz, flat 20 nV/rtHz output noise on dec 10, a
+# supply path 60 dB under the signal and 40 fF at the input.
 set run_low 300e3
 set run_high 1.2e9
 set run_a0 [a0_for 45 $run_low $run_high]
+set run_budget_high 0.9e9
+set run_budget_a0 [a0_for 44.9 $run_low $run_budget_high]
 set noise_end [lindex [grid 2e9] end]
 set run_power [expr {20e-9 ** 2 * ($noise_end - 1e3)}]
 
 proc write_run {dir {replace {}}} {
     file mkdir $dir
-    set dm [rows_of bandpass [list $::run_a0 $::run_low $::run_high]]
+    set dm [rows_of bandpass [list $::run_a0 $::run_low $::run_high] 1e10 20]
+    set band [rows_of bandpass [list $::run_a0 $::run_low $::run_high] 1e8 20]
     set files [dict create \
-        run.log [log_text [expr {sqrt($::run_power)}]] \
+        ac_noise.log [log_text [expr {sqrt($::run_power)}]] \
         ac_dm.txt [sweep_text $dm] \
-        ac_dd.txt [sweep_text [lmap row $dm {lassign $row f re im; list $f [expr {$re / 1e3}] [expr {$im / 1e3}]}]] \
+        ac_dm_budget.txt [sweep_text [rows_of bandpass [list $::run_budget_a0 $::run_low $::run_budget_high] 1e10 20 1e8]] \
+        ac_dd.txt [sweep_text [lmap row $band {lassign $row f re im; list $f [expr {$re / 1e3}] [expr {$im / 1e3}]}]] \
         ac_cin.txt [sweep_text [list [list 625e6 -1e-6 [expr {2 * $::pi * 625e6 * 40e-15}]]]] \
-        ac_noise.txt [sweep_text [lmap f [grid 2e9] {list $f 20e-9}]]]
+        ac_noise.txt [sweep_text [lmap f [grid 2e9 10] {list $f 20e-9}]]]
     dict for {name text} [dict merge $files $replace] {
         set path [file join $dir $name]
         file delete -force $path
@@ -170,19 +152,12 @@ proc run_folder {{replace {}}} {
     return [write_run [file join [temporaryDirectory] ac_post_run] $replace]
 }
 
-# Run the script as signoff does, in the project root with SIGNOFF_DIR set.
-proc run_post {dir} {
-    set saved [pwd]
-    cd $::root
-    set ::env(SIGNOFF_DIR) $dir
-    set status 0
-    if {[catch {exec tclsh benches/ac_post.tcl} output options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : "stderr only"}]
+# the figures of a run folder, or the error that they stop at
+proc run_figures {dir {kind corner}} {
+    if {[catch {ac_post::report [ac_post::figures $dir $kind]} output]} {
+        return [list 1 $output]
     }
-    unset ::env(SIGNOFF_DIR)
-    cd $saved
-    return [list $status $output]
+    return [list 0 $output]
 }
 
 # gain
@@ -364,8 +339,18 @@ test ac_post-4.8 "the supply sweep on another grid" -body {
 } -returnCodes error -result "ac_dd.txt: point at 1.1e6 Hz where ac_dm.txt has 1000000.0 Hz"
 
 test ac_post-4.9 "the supply sweep shorter than the signal sweep" -body {
-    ac_post::psrr $flat [lrange [supply_rows $flat {40 40 40 40 40 40 40 40 40 40}] 0 8] ac_dm.txt ac_dd.txt
-} -returnCodes error -result "ac_dd.txt: 9 points against 10 in ac_dm.txt"
+    ac_post::psrr $flat [lrange [supply_rows $flat {40 40 40 40 40 40 40 40 40 40}] 0 5] ac_dm.txt ac_dd.txt
+} -returnCodes error -result "ac_dd.txt: 6 points from 1e3 Hz to 100e6 Hz against 7 in ac_dm.txt"
+
+test ac_post-4.10 "a supply sweep that stops at 100 MHz pairs with a longer signal sweep" -body {
+    set dd [supply_rows [lrange $flat 0 6] {40 39 38 37 36 35 34}]
+    lassign [ac_post::psrr $flat $dd dm dd] db frequency
+    list [format %.6f $db] $frequency
+} -result {34.000000 100000000.0}
+
+test ac_post-4.11 "the signal sweep shorter than the supply sweep" -body {
+    ac_post::psrr [lrange $flat 0 5] [supply_rows $flat {40 40 40 40 40 40 40 40 40 40}] ac_dm.txt ac_dd.txt
+} -returnCodes error -result "ac_dd.txt: 7 points from 1e3 Hz to 100e6 Hz against 6 in ac_dm.txt"
 
 # noise
 
@@ -391,6 +376,28 @@ test ac_post-5.4 "points beyond 1 kHz to 2 GHz are left out" -body {
     set rows [lmap f {100 500 1e3 1e6 2e9 4e9} {list $f 1.0}]
     ac_post::noise_power $rows
 } -result [expr {2e9 - 1e3}]
+
+# ngspice integrates each segment as a power of frequency, so dec 10 is
+# exact for power laws and close for a pole.
+test ac_post-5.11 "1/f on the dec 10 grid against K ln(f2/f1)" -body {
+    set rows [lmap f [grid 2e9 10] {list $f [expr {sqrt(1e-12 / $f)}]}]
+    near [ac_post::noise_power $rows] [expr {1e-12 * log($noise_end / 1e3)}] 1e-9
+} -result ok
+
+test ac_post-5.12 "1/f^2 on the dec 10 grid against K (1/f1 - 1/f2)" -body {
+    set rows [lmap f [grid 2e9 10] {list $f [expr {sqrt(1.0 / $f ** 2)}]}]
+    near [ac_post::noise_power $rows] [expr {1.0 / 1e3 - 1.0 / $noise_end}] 1e-9
+} -result ok
+
+test ac_post-5.13 "a single pole at 1 GHz on dec 10 within 0.5 % of its closed form" -body {
+    set pole 1e9
+    set rows [lmap f [grid 2e9 10] {list $f [expr {1e-8 / sqrt(1 + ($f / $pole) ** 2)}]}]
+    near [ac_post::noise_power $rows] [expr {1e-16 * $pole * (atan($noise_end / $pole) - atan(1e3 / $pole))}] 5e-3
+} -result ok
+
+test ac_post-5.14 "a segment with a zero end is a trapezoid" -body {
+    ac_post::noise_power {{1e3 0.0} {2e3 1.0} {3e3 1.0}}
+} -result 1500.0
 
 test ac_post-5.5 "our integral 2 % above ngspice's passes" -body {
     ac_post::noise_check 1.0404e-6 1e-3 ac_noise.txt
@@ -445,64 +452,25 @@ test ac_post-6.5 "two rows" -body {
 
 # run.log
 
-test ac_post-7.1 "least margin first" -body {
-    set values [lrepeat 24 0.2]
-    lset values 0 0.0401
-    ac_post::least_margin [ac_post::margins [log_text 1e-3 $values] run.log]
-} -result {xs1.xt1.mo 0.0401}
-
-test ac_post-7.2 "least margin last" -body {
-    set values [lrepeat 24 0.2]
-    lset values 23 0.0401
-    ac_post::least_margin [ac_post::margins [log_text 1e-3 $values] run.log]
-} -result {xloop.xftail.co 0.0401}
-
-test ac_post-7.3 "a negative margin wins" -body {
-    set values [lrepeat 24 0.2]
-    lset values 5 -0.01
-    lset values 6 0.001
-    ac_post::least_margin [ac_post::margins [log_text 1e-3 $values] run.log]
-} -result {xs2.xt1.co -0.01}
-
-test ac_post-7.4 "23 margin lines" -body {
-    ac_post::margins [join [lreplace [split [log_text 1e-3] \n] 10 10] \n] run.log
-} -returnCodes error -result "run.log: 23 margin lines where 24 were expected"
-
-test ac_post-7.5 "25 margin lines" -body {
-    ac_post::margins "[log_text 1e-3]margin xloop.xbias.mo 0.1\n" run.log
-} -returnCodes error -result "run.log: 25 margin lines where 24 were expected"
-
-test ac_post-7.6 "a margin printed twice" -body {
-    ac_post::margins "[log_text 1e-3]margin xs3.xt2.co 0.1\n" run.log
-} -returnCodes error -result "run.log, line 32: margin of xs3.xt2.co is printed twice"
-
-test ac_post-7.7 "a margin that ngspice could not evaluate" -body {
-    ac_post::margins [string map {"margin xs4.xt1.mo 0.2" "margin xs4.xt1.mo \$&margin"} [log_text 1e-3]] run.log
-} -returnCodes error -result "run.log, line 17, margin xs4.xt1.mo: '\$&margin' is not a number"
-
-test ac_post-7.8 "a margin line with no value" -body {
-    ac_post::margins [string map {"margin xs4.xt1.mo 0.2" "margin xs4.xt1.mo"} [log_text 1e-3]] run.log
-} -returnCodes error -result "run.log, line 17: cannot read 'margin xs4.xt1.mo'"
-
 test ac_post-7.9 "onoise_total_v" -body {
-    bench_post::log_value [log_text 3.76939e-02] onoise_total_v run.log
+    bench_post::log_value [log_text 3.76939e-02] onoise_total_v ac_noise.log
 } -result 0.0376939
 
 test ac_post-7.10 "no onoise_total_v line" -body {
-    bench_post::log_value [string map {onoise_total_v onoise} [log_text 1e-3]] onoise_total_v run.log
-} -returnCodes error -result "run.log: no onoise_total_v line"
+    bench_post::log_value [string map {onoise_total_v onoise} [log_text 1e-3]] onoise_total_v ac_noise.log
+} -returnCodes error -result "ac_noise.log: no onoise_total_v line"
 
 test ac_post-7.11 "onoise_total_v twice" -body {
-    bench_post::log_value "[log_text 1e-3]onoise_total_v 1e-3\n" onoise_total_v run.log
-} -returnCodes error -result "run.log, line 32: onoise_total_v is printed twice"
+    bench_post::log_value "[log_text 1e-3]onoise_total_v 1e-3\n" onoise_total_v ac_noise.log
+} -returnCodes error -result "ac_noise.log, line 5: onoise_total_v is printed twice"
 
 test ac_post-7.12 "onoise_total_v is nan" -body {
-    bench_post::log_value [log_text nan] onoise_total_v run.log
-} -returnCodes error -result "run.log, line 30, onoise_total_v: 'nan' is not a number"
+    bench_post::log_value [log_text nan] onoise_total_v ac_noise.log
+} -returnCodes error -result "ac_noise.log, line 3, onoise_total_v: 'nan' is not a number"
 
 test ac_post-7.13 "an error from ngspice" -body {
-    bench_post::log_errors "[log_text 1e-3]Error: no such vector onoise_spectrum\n" run.log
-} -returnCodes error -result "run.log, line 32: ngspice says 'Error: no such vector onoise_spectrum'"
+    bench_post::log_errors "[log_text 1e-3]Error: no such vector onoise_spectrum\n" ac_noise.log
+} -returnCodes error -result "ac_noise.log, line 5: ngspice says 'Error: no such vector onoise_spectrum'"
 
 # sweep files
 
@@ -550,41 +518,103 @@ test ac_post-8.11 "no output at a point" -body {
     ac_post::levels {{1e3 1.0 0.0} {2e3 0.0 0.0}} ac_dm.txt
 } -returnCodes error -result "ac_dm.txt: no output at 2e3 Hz"
 
+# sweep density
+
+test ac_post-8.12 "a step just wider than dec 20 fails" -body {
+    set step [expr {10 ** (1 / 20.0) * 1.001}]
+    ac_post::check_density [list {1e8 1 0} [list [expr {1e8 * $step}] 1 0]] ac_dm.txt 0 Inf 20
+} -returnCodes error -match glob -result "ac_dm.txt: a step from 1e8 Hz to 112314047.* Hz, wider than 20 points a decade"
+
+test ac_post-8.13 "a step of exactly dec 20 passes" -body {
+    ac_post::check_density [lmap f [grid 1e10 20] {list $f 1 0}] ac_dm.txt 0 Inf 20
+} -result {}
+
+test ac_post-8.14 "a wide step outside the checked band passes" -body {
+    ac_post::check_density {{1e3 1 0} {1e4 1 0} {1.1e4 1 0}} ac_dd.txt 1e4 1e8 20
+} -result {}
+
+test ac_post-8.15 "a noise sweep at dec 5 fails the noise density" -body {
+    ac_post::check_density [lmap f [grid 2e9 5] {list $f 1e-8}] ac_noise.txt 0 Inf $ac_post::noise_per_decade
+} -returnCodes error -match glob -result "ac_noise.txt: a step from 1000.0 Hz to 1584.89* Hz, wider than 10 points a decade"
+
+# the kind of run
+
+test ac_post-9.5 "an empty seed is a corner" -body {
+    ac_post::kind ""
+} -result corner
+
+test ac_post-9.6 "a sample number is a sample" -body {
+    ac_post::kind 17
+} -result sample
+
+foreach {case seed} {7 0 8 -3 9 x1 10 1.5} {
+    test ac_post-9.$case "seed '$seed' is refused" -body {
+        ac_post::kind $seed
+    } -returnCodes error -result "SIGNOFF_SEED is '$seed', neither empty nor a sample number"
+}
+
 # the run folder
 
+# On the dec 20 grid a single pole's crossings read up to 0.2 % off.
 test ac_post-9.1 "figures of a synthetic run" -body {
-    set figures [ac_post::figures [run_folder]]
+    set figures [ac_post::figures [run_folder] corner]
     lassign [corners $run_low $run_high] low high
+    lassign [corners $run_low $run_budget_high] -> budget_high
     list [format %.6f [dict get $figures gain_db]] \
-        [near [dict get $figures bw_mhz] [expr {$high / 1e6}] 5e-4] \
+        [near [dict get $figures bw_mhz] [expr {$high / 1e6}] 2e-3] \
         [dict get $figures peaking_db] \
-        [near [dict get $figures low_corner_mhz] [expr {$low / 1e6}] 5e-4] \
+        [near [dict get $figures low_corner_mhz] [expr {$low / 1e6}] 2e-3] \
+        [format %.6f [dict get $figures gain_budget_db]] \
+        [near [dict get $figures bw_budget_mhz] [expr {$budget_high / 1e6}] 2e-3] \
         [near [dict get $figures noise_uvrms] [expr {1e6 * sqrt($run_power) / 10 ** 2.25}] 1e-9] \
         [format %.6f [dict get $figures psrr_db]] \
-        [format %.6f [dict get $figures cin_ff]] \
-        [format %.6f [dict get $figures tail_margin_mv]] [dict get $figures tail_margin_device]
-} -result {45.000000 ok 0.0 ok ok 60.000000 40.000000 51.200000 xs3.xt1.co}
+        [format %.6f [dict get $figures cin_ff]]
+} -result {45.000000 ok 0.0 ok 44.900000 ok ok 60.000000 40.000000}
 
-test ac_post-9.2 "the script prints every figure once, and none of the deck's" -body {
-    lassign [run_post [run_folder]] status output
+test ac_post-9.2 "the report gives every figure once, and none of the decks'" -body {
+    lassign [run_figures [run_folder]] status output
     list $status [lmap line [split $output \n] {lindex $line 0}] [regexp -line {^(idd_ma|loop_vdiff_mv) } $output]
-} -result {0 {gain_db bw_mhz peaking_db low_corner_mhz noise_uvrms psrr_db psrr_mhz cin_ff tail_margin_mv} 0}
+} -result {0 {gain_db bw_mhz peaking_db low_corner_mhz gain_budget_db bw_budget_mhz peaking_budget_db noise_uvrms psrr_db psrr_mhz cin_ff} 0}
 
 test ac_post-9.3 "every line reads as a number" -body {
-    lassign [run_post [run_folder]] status output
+    lassign [run_figures [run_folder]] status output
     lmap line [split $output \n] {regexp {^\w+ = [-+0-9.eE]+$} $line}
-} -result {1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test ac_post-9.4 "a sample reads the PSRR sweeps alone" -body {
+    set dir [run_folder [list ac_noise.txt absent ac_noise.log absent ac_cin.txt absent ac_dm_budget.txt absent \
+        ac_dm.txt [sweep_text [rows_of bandpass [list $run_a0 $run_low $run_high] 1e8 20]]]]
+    lassign [run_figures $dir sample] status output
+    list $status [lmap line [split $output \n] {lindex $line 0}]
+} -result {0 {psrr_db psrr_mhz}}
+
+test ac_post-9.11 "an unknown kind of run" -body {
+    ac_post::figures [run_folder] trial
+} -returnCodes error -result "no run of kind 'trial'"
+
+test ac_post-9.12 "the budget bandwidth just under 800 MHz" -body {
+    set a0 [a0_for 44.9 $run_low [high_for 799e6 $run_low]]
+    set dir [run_folder [list ac_dm_budget.txt [sweep_text [rows_of bandpass [list $a0 $run_low [high_for 799e6 $run_low]] 1e10 20 1e8]]]]
+    near [dict get [ac_post::figures $dir corner] bw_budget_mhz] 799 5e-4
+} -result ok
+
+test ac_post-9.13 "the budget bandwidth just over 800 MHz" -body {
+    set a0 [a0_for 44.9 $run_low [high_for 801e6 $run_low]]
+    set dir [run_folder [list ac_dm_budget.txt [sweep_text [rows_of bandpass [list $a0 $run_low [high_for 801e6 $run_low]] 1e10 20 1e8]]]]
+    near [dict get [ac_post::figures $dir corner] bw_budget_mhz] 801 5e-4
+} -result ok
 
 foreach {case name expected} {
-    1 run.log "*run.log: no such file"
+    1 ac_noise.log "*ac_noise.log: no such file"
     2 ac_dm.txt "*ac_dm.txt: no such file"
     3 ac_dd.txt "*ac_dd.txt: no such file"
     4 ac_cin.txt "*ac_cin.txt: no such file"
     5 ac_noise.txt "*ac_noise.txt: no such file"
+    16 ac_dm_budget.txt "*ac_dm_budget.txt: no such file"
 } {
     test ac_post-10.$case "no $name" -body {
-        run_post [run_folder [list $name absent]]
-    } -match glob -result [list 1 "ac_post: $expected"]
+        run_figures [run_folder [list $name absent]]
+    } -match glob -result [list 1 $expected]
 }
 
 foreach {case name text expected} {
@@ -592,38 +622,40 @@ foreach {case name text expected} {
     7 ac_dd.txt "" "*ac_dd.txt: 0 points, fewer than 10"
     8 ac_cin.txt " 6.25e+08 1.0e-06\n" "*ac_cin.txt, line 1: 2 columns where 3 were expected"
     9 ac_noise.txt " 1.0e+03 inf\n" "*ac_noise.txt, line 1: 'inf' is not a number"
-    10 run.log "margin xs1.xt1.mo 0.1\n" "*run.log: no onoise_total_v line"
+    10 ac_noise.log "No. of Data Rows : 64\n" "*ac_noise.log: no onoise_total_v line"
+    17 ac_dm_budget.txt " 1.0e+08 1.0 0.0\n" "*ac_dm_budget.txt: 1 points, fewer than 10"
 } {
     test ac_post-10.$case "garbled $name" -body {
-        run_post [run_folder [list $name $text]]
-    } -match glob -result [list 1 "ac_post: $expected"]
+        run_figures [run_folder [list $name $text]]
+    } -match glob -result [list 1 $expected]
 }
 
 test ac_post-10.11 "a run whose onoise_total_v is 4 % under our integral fails" -body {
-    run_post [run_folder [list run.log [log_text [expr {sqrt($run_power) / 1.04}]]]]
-} -match glob -result {1 {ac_post: *ac_noise.txt: integrated noise * V against ngspice's * V, +4.00 % apart}}
+    run_figures [run_folder [list ac_noise.log [log_text [expr {sqrt($run_power) / 1.04}]]]]
+} -match glob -result {1 {*ac_noise.txt: integrated noise * V against ngspice's * V, +4.00 % apart}}
 
 test ac_post-10.12 "a run whose onoise_total_v is 2 % under our integral passes" -body {
-    lindex [run_post [run_folder [list run.log [log_text [expr {sqrt($run_power) / 1.02}]]]]] 0
+    lindex [run_figures [run_folder [list ac_noise.log [log_text [expr {sqrt($run_power) / 1.02}]]]]] 0
 } -result 0
 
 test ac_post-10.13 "a noise sweep cut at 1 GHz" -body {
-    run_post [run_folder [list ac_noise.txt [sweep_text [lmap f [grid 1e9] {list $f 20e-9}]]]]
-} -match glob -result {1 {ac_post: *ac_noise.txt: the sweep ends at 1000000000.0* Hz, below 1995262314.9* Hz}}
+    run_figures [run_folder [list ac_noise.txt [sweep_text [lmap f [grid 1e9 10] {list $f 20e-9}]]]]
+} -match glob -result {1 {*ac_noise.txt: the sweep ends at 1000000000.0* Hz, below 1995262314.9* Hz}}
 
 test ac_post-10.14 "a signal sweep cut at 1 GHz has no bandwidth" -body {
-    set dm [rows_of bandpass [list $run_a0 $run_low $run_high] 1e9]
-    run_post [run_folder [list ac_dm.txt [sweep_text $dm]]]
-} -match glob -result {1 {ac_post: *ac_dm.txt: the gain never falls 3 dB above 100e6 Hz inside the sweep}}
+    set dm [rows_of bandpass [list $run_a0 $run_low $run_high] 1e9 20]
+    run_figures [run_folder [list ac_dm.txt [sweep_text $dm]]]
+} -match glob -result {1 {*ac_dm.txt: the gain never falls 3 dB above 100e6 Hz inside the sweep}}
 
-test ac_post-10.15 "SIGNOFF_DIR not set" -body {
-    unset -nocomplain ::env(SIGNOFF_DIR)
-    set saved [pwd]
-    cd $root
-    catch {exec tclsh benches/ac_post.tcl} output
-    cd $saved
-    set output
-} -result "ac_post: SIGNOFF_DIR is not set"
+test ac_post-10.15 "a signal sweep at dec 10 fails the bandwidth density" -body {
+    set dm [rows_of bandpass [list $run_a0 $run_low $run_high] 1e10 10]
+    set dd [lmap row [rows_of bandpass [list $run_a0 $run_low $run_high] 1e8 10] {lassign $row f re im; list $f [expr {$re / 1e3}] [expr {$im / 1e3}]}]
+    run_figures [run_folder [list ac_dm.txt [sweep_text $dm] ac_dd.txt [sweep_text $dd]]]
+} -match glob -result {1 {*ac_dd.txt: a step from 1000.0 Hz to 1258.92* Hz, wider than 20 points a decade}}
+
+test ac_post-10.18 "a budget sweep that starts above 100 MHz" -body {
+    run_figures [run_folder [list ac_dm_budget.txt [sweep_text [rows_of bandpass [list $run_budget_a0 $run_low $run_budget_high] 1e10 20 2e8]]]]
+} -match glob -result {1 {*ac_dm_budget.txt: the sweep starts at 200000000.0 Hz, above 100e6 Hz}}
 
 file delete -force [file join [temporaryDirectory] ac_post_run]
 cleanupTests

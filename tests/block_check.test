@@ -85,11 +85,10 @@ test bench-missing {a missing deck fails} -body {
     block_check::bench_parts [file join $work nowhere.sp]
 } -returnCodes error -match glob -result {no file*}
 
-test ac-deck-header {the composed deck has the title, the corner header and the netlist} -body {
-    set deck [block_check::ac_deck ss_cold /some/limiting_amp.spice]
-    list [string match ac:* [lindex [split $deck \n] 0]] [regexp {parameters_res_high\.spice} $deck] \
-        [regexp -line {^\.include /some/limiting_amp\.spice$} $deck] [regexp {\.temp -40} $deck]
-} -result {1 1 1 1}
+test ac-header {the corner header file holds the corner's models and temperature} -body {
+    set header [sizing::read_text [block_check::header_file ss_cold [file join $work header]]]
+    list [regexp {parameters_res_high\.spice} $header] [regexp {\.temp -40} $header]
+} -result {1 1}
 
 # planted imbalance
 

@@ -1,0 +1,25 @@
+ac_noise: output noise of the limiting amplifier
+
+* ngspice 45 refuses a noise analysis under KLU, so this deck keeps the
+* sparse solver. Its circuit is the one of benches/ac.sp without the
+* wiring budget.
+
+.options num_threads=1 sparse
+
+.param vcm = 1.4
+
+Vdd vdd 0 dc {vdd} ac 0
+Vcm cm 0 {vcm}
+Vinp inp cm dc 0 ac 0.5
+Vinn inn cm dc 0 ac 0.5 180
+Xdut inp inn outp outn vdd 0 0 limiting_amp
+Cloadp outp 0 200f
+Cloadn outn 0 200f
+
+.control
+noise v(outp, outn) vinp dec 10 1e3 2e9
+echo "onoise_total_v $&onoise_total"
+setplot previous
+wrdata ac_noise.txt onoise_spectrum
+.endc
+.end
