@@ -97,16 +97,16 @@ proc cascode_mirror::netlist {design} {
     foreach {branch count drain inner} [list R $ref IN inner_ref O [expr {$ref * $ratio}] OUT inner_out] {
         set node [cascode_mirror::source_net $source $branch]
         for {set finger 1} {$finger <= $count} {incr finger} {
-            append text "XM$branch$finger $inner IN $node B $model w=$w l=$l\n"
+            append text "XM$branch$finger $inner IN $node B $model w=$w l=$l [hc::junctions $w]\n"
         }
         for {set finger 1} {$finger <= $count} {incr finger} {
-            append text "XC$branch$finger $drain VCAS $inner B $model w=$cw l=$cl\n"
+            append text "XC$branch$finger $drain VCAS $inner B $model w=$cw l=$cl [hc::junctions $cw]\n"
         }
     }
     set dummy 0
     foreach {width length} [list $w $l $cw $cl] {
         for {set index 0} {$index < 2 * $dummies} {incr index} {
-            append text "XDUMMY[incr dummy] B B B B $model w=$width l=$length\n"
+            append text "XDUMMY[incr dummy] B B B B $model w=$width l=$length [hc::junctions $width]\n"
         }
     }
     append text ".ends $cell\n"

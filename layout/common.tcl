@@ -6,6 +6,8 @@ namespace eval hc {
     variable here [file dirname [file normalize [info script]]]
 }
 
+source [file join $hc::here junctions.tcl]
+
 # command line
 
 proc hc::arguments {} {

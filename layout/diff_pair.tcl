@@ -55,16 +55,17 @@ proc diff_pair::ports {source} {
 proc diff_pair::netlist {design} {
     dict with design {}
     set model sky130_fd_pr__nfet_01v8
+    set junctions [hc::junctions $w]
     set text "* $cell: common-centroid nfet_01v8 pair, written by layout/diff_pair.tcl\n"
     append text ".subckt $cell [diff_pair::ports $source]\n"
     foreach {side drain gate} {A D1 G1 B D2 G2} {
         set node [expr {$source eq "shared" ? "S" : ($side eq "A" ? "S1" : "S2")}]
         for {set finger 1} {$finger <= $fingers} {incr finger} {
-            append text "X$side$finger $drain $gate $node B $model w=$w l=$l\n"
+            append text "X$side$finger $drain $gate $node B $model w=$w l=$l $junctions\n"
         }
     }
     for {set dummy 1} {$dummy <= 4 * $dummies} {incr dummy} {
-        append text "XDUMMY$dummy B B B B $model w=$w l=$l\n"
+        append text "XDUMMY$dummy B B B B $model w=$w l=$l $junctions\n"
     }
     append text ".ends $cell\n"
     return $text

@@ -88,7 +88,7 @@ proc guard_ring::netlist {design} {
     if {$device ne "none"} {
         set w [hc::finger_width $model [dict get $devices $device width]]
         set body [dict get {psub B nwell VDD dnw VSS} $kind]
-        append text "XM1 D G S $body sky130_fd_pr__$model w=$w l=$device_length\n"
+        append text "XM1 D G S $body sky130_fd_pr__$model w=$w l=$device_length [hc::junctions $w]\n"
     }
     append text ".ends $cell\n"
     return $text

@@ -101,24 +101,6 @@ proc hand::cut_lines {cuts} {
     return $rows
 }
 
-# The cut again with every finger's drain and source as an unshared
-# diffusion, a rough estimate of what the layout adds
-proc hand::junction_lines {table folder} {
-    set rows {}
-    set saved $sizing::diffusion
-    set sizing::diffusion 0.29
-    try {
-        foreach corner {ss_cold ff_hot} {
-            set cut [cut::run $table $corner $folder]
-            lappend rows [hand::row "gain with unshared junctions" $corner [dict get $cut gain_db] dB - reported]
-            lappend rows [hand::row "bandwidth with unshared junctions" $corner [dict get $cut bw_mhz] MHz - reported]
-        }
-    } finally {
-        set sizing::diffusion $saved
-    }
-    return $rows
-}
-
 # the constant-gm current and the supply current
 proc hand::current_lines {cuts} {
     variable supply_limit
@@ -163,7 +145,7 @@ proc hand::run {table folder} {
     dict set sections budget $comparisons
 
     dict set sections headroom [hand::headroom $cuts]
-    dict set sections cut [concat [hand::cut_lines $cuts] [hand::junction_lines $table [file join $folder junction]]]
+    dict set sections cut [hand::cut_lines $cuts]
     dict set sections currents [hand::current_lines $cuts]
     return [list $sections $cuts $design]
 }

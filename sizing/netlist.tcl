@@ -1,14 +1,11 @@
 # Transistor-level netlists of the limiting amplifier's parts, written from
 # layout/sizes/limiting_amp.tcl for the hand-sizing decks. Every finger is
-# its own instance, as in the primitives' netlists.
-#
-# Like the primitives' netlists, the fingers carry no junction areas by
-# default, so the decks see what the schematic will see. Setting diffusion
-# to a length (0.29 um is an unshared contacted diffusion) adds the drain
-# and source junctions as a rough layout estimate.
+# its own instance with its drawn drain and source junctions, written by the
+# primitives' own procedure, so the decks see what the schematic sees.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] layout junctions.tcl]
 
 namespace eval sizing {
-    variable diffusion 0
     variable table_keys {
         stages {pair load rs cs tail}
         pair {w l fingers}
@@ -81,16 +78,10 @@ proc sizing::numbers {what entry keys} {
 
 # fingers of one device, each its own instance
 proc sizing::fet {name type drain gate source body w l count} {
-    variable diffusion
-    set area [format %.4g [expr {$w * $diffusion}]]
-    set perimeter [format %.4g [expr {2 * ($w + $diffusion)}]]
+    set junctions [hc::junctions $w]
     set text ""
     for {set finger 1} {$finger <= $count} {incr finger} {
-        append text "X$name$finger $drain $gate $source $body sky130_fd_pr__${type}_01v8 w=$w l=$l"
-        if {$diffusion > 0} {
-            append text " ad=$area as=$area pd=$perimeter ps=$perimeter"
-        }
-        append text "\n"
+        append text "X$name$finger $drain $gate $source $body sky130_fd_pr__${type}_01v8 w=$w l=$l $junctions\n"
     }
     return $text
 }

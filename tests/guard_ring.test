@@ -152,17 +152,17 @@ test guard_ring-4.1 {ports of each kind, with and without its device} -body {
 
 test guard_ring-4.2 {the enclosure's nfet has its body on VSS} -body {
     set text [guard_ring::netlist [dict create cell gr kind dnw device nfet]]
-    regexp -line {^XM1 D G S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15$} $text
+    regexp -line {^XM1 D G S VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58$} $text
 } -result 1
 
 test guard_ring-4.3 {the substrate ring's nfet has its body on B} -body {
     set text [guard_ring::netlist [dict create cell gr kind psub device nfet]]
-    regexp -line {^XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.15$} $text
+    regexp -line {^XM1 D G S B sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58$} $text
 } -result 1
 
 test guard_ring-4.4 {the n-well ring's pfet has its body on VDD and a tabled width} -body {
     set text [guard_ring::netlist [dict create cell gr kind nwell device pfet]]
-    regexp -line {^XM1 D G S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15$} $text
+    regexp -line {^XM1 D G S VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58$} $text
 } -result 1
 
 test guard_ring-4.5 {a ring with no device has no device line} -body {
@@ -228,7 +228,7 @@ test guard_ring-6.3 {an enclosure with no device and no deep n-well does not mat
     set copy [file join $root build guard_ring_runs no_deep_nwell]
     file delete -force $copy
     file mkdir [file join $copy layout]
-    foreach name {guard_ring common finger_widths} {
+    foreach name {guard_ring common junctions finger_widths} {
         file copy [file join $root layout $name.tcl] [file join $copy layout]
     }
     exec patch -p1 --batch -d $copy -i [file join $root tests faults enclosure_deep_nwell_deleted.patch]
@@ -257,7 +257,7 @@ test guard_ring-5.3 {with the inner ring deleted the 20 um enclosure is still wr
     set copy [file join $root build guard_ring_runs no_inner_ring]
     file delete -force $copy
     file mkdir [file join $copy layout] [file join $copy run]
-    foreach name {guard_ring common finger_widths} {
+    foreach name {guard_ring common junctions finger_widths} {
         file copy [file join $root layout $name.tcl] [file join $copy layout]
     }
     exec patch -p1 --batch -d $copy -i [file join $root tests faults inner_ring_deleted.patch]
