@@ -19,11 +19,12 @@ $(LA_CELLS_MK): layout/sizes/limiting_amp.tcl layout/sizes/limiting_amp_cells.tc
 
 GDS := $(PRIMITIVES:%=$(BUILD)/gds/%.gds)
 LA_GDS := $(LA_CELLS:%=$(BUILD)/gds/%.gds)
+LA_SPICE := $(LA_CELLS:%=$(BUILD)/spice/%.spice)
 SCHEMATICS := $(wildcard schematic/*.sch schematic/*.sym) schematic/xschemrc
 
 .PHONY: all test clean gds mc300
 
-all: gds $(BUILD)/spice/limiting_amp.spice
+all: gds $(BUILD)/spice/limiting_amp.spice $(BUILD)/spice/limiting_amp_parts.spice
 
 gds: $(GDS) $(LA_GDS)
 
@@ -31,6 +32,18 @@ $(LA_GDS): $(LA_CELLS_MK)
 
 $(BUILD)/spice/limiting_amp.spice: $(SCHEMATICS) schematic/netlist.tcl $(LA_GDS)
 	tclsh schematic/netlist.tcl $@
+
+# A cell's netlist is written by the rule of its GDS.
+$(LA_SPICE): $(BUILD)/spice/%.spice: $(BUILD)/gds/%.gds
+	@test -s $@ || { echo "$@: the generator wrote no netlist" >&2; exit 1; }
+
+# The parts view stands until the block's own extraction replaces it.
+# The old extractions are removed first, so a cell that signoff does not
+# write again cannot pass as current.
+$(BUILD)/spice/limiting_amp_parts.spice: $(LA_GDS) $(LA_SPICE) $(SCHEMATICS) schematic/netlist.tcl signoff/limiting_amp_cells.toml
+	@rm -f $@ $(LA_CELLS:%=$(BUILD)/extracted/%.spice)
+	signoff extract signoff/limiting_amp_cells.toml $(LA_CELLS)
+	tclsh schematic/netlist.tcl --parts $(BUILD)/extracted $@
 
 .SECONDEXPANSION:
 

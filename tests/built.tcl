@@ -1,4 +1,4 @@
-# Checks that make has built every GDS of both configurations and the amplifier's netlist
+# Checks that make has built every GDS of both configurations, the amplifier's netlist and its parts view
 #
 #   tclsh tests/built.tcl ?ROOT?
 
@@ -88,30 +88,73 @@ proc built::amplifier_cells {makefile} {
     return [built::check_names [string trim $names] "LA_CELLS of $makefile"]
 }
 
+# What one list of cells lacks or has more than another, in any order
+proc built::compare_cells {listed wanted where} {
+    set problems {}
+    foreach cell $wanted {
+        if {$cell ni $listed} {
+            lappend problems "$where lacks $cell"
+        }
+    }
+    foreach cell [lsort -unique $listed] {
+        set count [llength [lsearch -all -exact $listed $cell]]
+        if {$cell ni $wanted} {
+            lappend problems "$where lists $cell, which is not an LA cell"
+        } elseif {$count > 1} {
+            lappend problems "$where lists $cell $count times"
+        }
+    }
+    return $problems
+}
+
+# The parts view must define each cell of the amplifier once.
+proc built::parts_cells {path cells} {
+    set defined [regexp -all -inline -line -nocase {^\s*\.subckt\s+\S+} [built::read_file $path]]
+    set names [lmap line $defined {lindex $line 1}]
+    set problems {}
+    foreach cell $cells {
+        set count [llength [lsearch -all -exact $names $cell]]
+        if {$count != 1} {
+            lappend problems "[file tail $path] defines $cell $count times, not once"
+        }
+    }
+    return $problems
+}
+
 proc built::main {root} {
     set toml signoff/primitives.toml
     set makefile build/limiting_amp_cells.mk
+    set extracted signoff/limiting_amp_cells.toml
+    set parts build/spice/limiting_amp_parts.spice
     set problems {}
-    set cells {}
-    foreach {reader path} [list library_cells $toml amplifier_cells $makefile] {
-        if {[catch {built::$reader [file join $root $path]} names]} {
-            lappend problems $names
-        } else {
-            lappend cells {*}$names
+
+    foreach {name reader path} [list library library_cells $toml amplifier amplifier_cells $makefile] {
+        if {[catch {built::$reader [file join $root $path]} $name]} {
+            lappend problems [set $name]
+            set $name {}
         }
     }
 
+    # the configuration that extracts the amplifier's cells
+    if {[catch {built::library_cells [file join $root $extracted]} listed]} {
+        lappend problems $listed
+    } elseif {[llength $amplifier]} {
+        lappend problems {*}[built::compare_cells $listed $amplifier $extracted]
+    }
+
     set files {}
-    foreach cell [lsort -unique $cells] {
+    foreach cell [lsort -unique [concat $library $amplifier]] {
         lappend files build/gds/$cell.gds
     }
-    lappend files build/spice/limiting_amp.spice
+    lappend files build/spice/limiting_amp.spice $parts
     foreach file $files {
         set path [file join $root $file]
         if {![file isfile $path]} {
             lappend problems "missing: $file"
         } elseif {[file size $path] == 0} {
             lappend problems "empty: $file"
+        } elseif {$file eq $parts} {
+            lappend problems {*}[built::parts_cells $path $amplifier]
         }
     }
 
@@ -119,16 +162,18 @@ proc built::main {root} {
         puts stderr [join [lmap problem $problems {string cat "built: " $problem}] \n]
         return 1
     }
-    puts "built: [expr {[llength $files] - 1}] GDS files of both configurations and build/spice/limiting_amp.spice"
+    puts "built: [expr {[llength $files] - 2}] GDS files of both configurations, build/spice/limiting_amp.spice and the parts view"
     return 0
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-if {$argc > 1} {
-    puts stderr "usage: tclsh [info script] ?ROOT?"
-    exit 2
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    if {$argc > 1} {
+        puts stderr "usage: tclsh [info script] ?ROOT?"
+        exit 2
+    }
+    if {$argc == 1} {
+        set root [file normalize [lindex $argv 0]]
+    }
+    exit [built::main $root]
 }
-if {$argc == 1} {
-    set root [file normalize [lindex $argv 0]]
-}
-exit [built::main $root]

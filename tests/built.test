@@ -37,11 +37,18 @@ proc fill {} {
         write [file join $work build gds $cell.gds] "GDS of $cell\n"
     }
     write [file join $work build spice limiting_amp.spice] "* limiting_amp\n"
+    write [file join $work signoff limiting_amp_cells.toml] \
+        "kind = \"analog\"\n\n\[library\]\ncells = \[\"[join [lreverse $amplifier] {", "}]\"\]\n"
+    set parts "* limiting_amp parts view\n"
+    foreach cell $amplifier {
+        append parts "\n.subckt $cell A B\nR1 A B 10\n.ends $cell\n"
+    }
+    write [file join $work build spice limiting_amp_parts.spice] $parts
 }
 
-proc edit_toml {from to} {
+proc edit_toml {from to {file primitives.toml}} {
     global work
-    set path [file join $work signoff primitives.toml]
+    set path [file join $work signoff $file]
     set text [contents $path]
     if {![regsub -- $from $text $to text]} {
         error "no '$from' in the copied configuration"
@@ -59,7 +66,7 @@ proc check {} {
 
 test built-1.1 {every file present passes} -setup fill -body {
     check
-} -result [list 0 [list "built: [llength $cells] GDS files of both configurations and build/spice/limiting_amp.spice"]]
+} -result [list 0 [list "built: [llength $cells] GDS files of both configurations, build/spice/limiting_amp.spice and the parts view"]]
 
 test built-1.2 {a library GDS missing fails and is named} -setup fill -body {
     file delete [file join $work build gds guard_ring_dnw_w20_h20_nfet.gds]
@@ -121,6 +128,56 @@ test built-3.2 {an empty LA_CELLS fails} -setup fill -body {
     lassign [check] status lines
     list $status [regexp {LA_CELLS of \S+ lists no cell} [join $lines]]
 } -result {1 1}
+
+# the parts view and the configuration that extracts its cells
+
+test built-4.1 {a missing parts view fails} -setup fill -body {
+    file delete [file join $work build spice limiting_amp_parts.spice]
+    check
+} -result {1 {{built: missing: build/spice/limiting_amp_parts.spice}}}
+
+test built-4.2 {a parts view that defines a cell twice or not at all fails} -setup fill -body {
+    set path [file join $work build spice limiting_amp_parts.spice]
+    set text [string map {mim_array_u20_r2_c2 res_array_w2p85_l1p95_s3_k2} [contents $path]]
+    write $path $text
+    check
+} -result {1 {{built: limiting_amp_parts.spice defines res_array_w2p85_l1p95_s3_k2 2 times, not once} {built: limiting_amp_parts.spice defines mim_array_u20_r2_c2 0 times, not once}}}
+
+test built-4.3 {a configuration that lacks an LA cell fails} -setup fill -body {
+    edit_toml {"mim_array_u20_r2_c2", } {} limiting_amp_cells.toml
+    check
+} -result {1 {{built: signoff/limiting_amp_cells.toml lacks mim_array_u20_r2_c2}}}
+
+test built-4.4 {a configuration with a cell beyond LA_CELLS fails} -setup fill -body {
+    edit_toml {"mim_array_u20_r2_c2"} {"mim_array_u20_r2_c2", "diff_pair_w2_f4"} limiting_amp_cells.toml
+    check
+} -result {1 {{built: signoff/limiting_amp_cells.toml lists diff_pair_w2_f4, which is not an LA cell}}}
+
+test built-4.5 {a missing configuration fails} -setup fill -body {
+    file delete [file join $work signoff limiting_amp_cells.toml]
+    lassign [check] status lines
+    list $status [regexp {limiting_amp_cells\.toml is missing} [join $lines]]
+} -result {1 1}
+
+# the comparison of the two lists on its own
+
+source [file join $root tests built.tcl]
+
+test compare-1.1 {the same cells in another order agree} -body {
+    built::compare_cells {c a b} {a b c} list
+} -result {}
+
+test compare-1.2 {a missing cell is named} -body {
+    built::compare_cells {a c} {a b c} list
+} -result {{list lacks b}}
+
+test compare-1.3 {an extra cell is named} -body {
+    built::compare_cells {a b c d} {a b c} list
+} -result {{list lists d, which is not an LA cell}}
+
+test compare-1.4 {a cell listed twice is named} -body {
+    built::compare_cells {a b c a} {a b c} list
+} -result {{list lists a 2 times}}
 
 file delete -force $work
 cleanupTests
