@@ -50,7 +50,7 @@ $(BUILD)/spice/limiting_amp_parts.spice: $(LA_GDS) $(LA_SPICE) $(SCHEMATICS) sch
 # Each cell gets its own run folder, so parallel make never shares one.
 # Magic exits 0 after a Tcl error outside a generator's catch, so the
 # outputs are removed first and must exist afterwards.
-$(BUILD)/gds/%.gds: layout/$$(GEN_$$*).tcl layout/common.tcl layout/finger_widths.tcl layout/sizes/primitives.mk
+$(BUILD)/gds/%.gds: layout/$$(GEN_$$*).tcl layout/common.tcl layout/junctions.tcl layout/finger_widths.tcl layout/sizes/primitives.mk
 	@rm -rf $(BUILD)/run/$* $@ $(BUILD)/spice/$*.spice
 	@mkdir -p $(BUILD)/run/$* $(BUILD)/gds $(BUILD)/spice
 	@echo "magic $(GEN_$*) $*"
@@ -72,7 +72,9 @@ test: all
 	@status=0; \
 	tclsh tests/all.tcl || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
+	signoff run signoff/limiting_amp_cells.toml --only drc,lvs,pex || status=1; \
 	signoff run signoff/limiting_amp.toml || status=1; \
+	signoff run signoff/limiting_amp_parts.toml || status=1; \
 	exit $$status
 
 # 300 mismatch samples of the primitive benches, outside CI
