@@ -7,7 +7,11 @@ ac: small-signal bench of the limiting amplifier
 * under KLU. benches/ac_run.tcl runs both decks and benches/ac_post.tcl
 * turns the sweeps into the ac figures.
 
-.options num_threads=1 klu
+* On the parts view ngspice's default dynamic gmin stepping fails, and the
+* true gmin stepping after it takes about 2,250 iterations for each
+* operating point. With gminsteps=10 it takes 575 to 895 at the seven
+* corners, to the same supply current.
+.options num_threads=1 klu gminsteps=10
 
 .param vcm = 1.4
 

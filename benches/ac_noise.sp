@@ -4,7 +4,7 @@ ac_noise: output noise of the limiting amplifier
 * sparse solver. Its circuit is the one of benches/ac.sp without the
 * wiring budget.
 
-.options num_threads=1 sparse
+.options num_threads=1 sparse gminsteps=10
 
 .param vcm = 1.4
 

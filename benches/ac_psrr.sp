@@ -3,7 +3,11 @@ ac_psrr: the PSRR sweeps of the limiting amplifier alone
 * A mismatch sample is judged on PSRR only, so this deck runs just the
 * two sweeps of benches/ac.sp that the PSRR figure reads, over its band.
 
-.options num_threads=1 klu
+* On the parts view ngspice's default dynamic gmin stepping fails, and the
+* true gmin stepping after it takes about 2,250 iterations for each
+* operating point. With gminsteps=10 it takes 575 to 895 at the seven
+* corners, to the same supply current.
+.options num_threads=1 klu gminsteps=10
 
 .param vcm = 1.4
 

@@ -293,19 +293,28 @@ proc block_check::ratio_db {dm dd frequency} {
     return [expr {20 * log10($signal / $supply)}]
 }
 
-# the least 20 log (A_dm / A_dd) over the grid points of a band
+# the points of a sweep from low to high
+proc block_check::in_band {rows low high} {
+    return [lmap row $rows {
+        set frequency [lindex $row 0]
+        if {$frequency < $low * (1 - 1e-9) || $frequency > $high * (1 + 1e-9)} continue
+        set row
+    }]
+}
+
+# The least 20 log (A_dm / A_dd) over the grid points of a band. Both sweeps
+# must hold the same points in the band, and may run on beyond it.
 proc block_check::least_ratio_db {dm dd low high} {
+    set dm [block_check::in_band $dm $low $high]
+    set dd [block_check::in_band $dd $low $high]
     if {[llength $dm] != [llength $dd]} {
-        error "the two sweeps have [llength $dm] and [llength $dd] points"
+        error "the two sweeps have [llength $dm] and [llength $dd] points between $low and $high Hz"
     }
     set least ""
     foreach signal $dm supply $dd {
         set frequency [lindex $signal 0]
         if {abs($frequency - [lindex $supply 0]) > 1e-6 * $frequency} {
             error "the sweeps differ at $frequency Hz"
-        }
-        if {$frequency < $low * (1 - 1e-9) || $frequency > $high * (1 + 1e-9)} {
-            continue
         }
         set ratio [expr {20 * log10([sizing::positive "differential gain" [expr {hypot([lindex $signal 1], [lindex $signal 2])}]] \
             / [sizing::positive "supply gain" [expr {hypot([lindex $supply 1], [lindex $supply 2])}]])}]

@@ -109,12 +109,12 @@ test ac_run-3.2 "an aborted analysis fails the run" -body {
 
 test ac_run-3.3 "the noise deck refuses KLU" -body {
     set deck [ac_run::compose [file join $root benches ac_noise.sp] $header $netlist]
-    list [regexp -line {^\.options.* sparse$} $deck] [regexp -nocase {klu} [string map {"under KLU" ""} $deck]]
+    list [regexp -line {^\.options.* sparse\M} $deck] [regexp -nocase {klu} [string map {"under KLU" ""} $deck]]
 } -result {1 0}
 
 test ac_run-3.4 "the KLU decks ask for KLU" -body {
     lmap name {ac ac_psrr} {
-        regexp -line {^\.options num_threads=1 klu$} [bench_post::read_file [file join $root benches $name.sp]]
+        regexp -line {^\.options num_threads=1 klu gminsteps=10$} [bench_post::read_file [file join $root benches $name.sp]]
     }
 } -result {1 1}
 

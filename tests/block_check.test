@@ -202,7 +202,18 @@ test least-ratio-zero {a supply gain of zero fails} -body {
 
 test least-ratio-unequal {sweeps of different grids fail} -body {
     block_check::least_ratio_db [sweep {list 100.0 0.0}] [lrange [sweep {list 1.0 0.0}] 1 end] 1e3 1e8
-} -returnCodes error -match glob -result {*points}
+} -returnCodes error -match glob -result {*points between*}
+
+test least-ratio-longer {a signal sweep that runs on past the band pairs with one that stops at it} -body {
+    set dd [block_check::in_band [sweep {list 1.0 0.0}] 1e3 1e8]
+    block_check::least_ratio_db [sweep {list 100.0 0.0}] $dd 1e3 1e8
+} -result 40.0
+
+test least-ratio-shifted {a supply sweep on another grid in the band fails} -body {
+    set dd [sweep {list 1.0 0.0}]
+    lset dd 100 0 1.01e5
+    block_check::least_ratio_db [sweep {list 100.0 0.0}] $dd 1e3 1e8
+} -returnCodes error -match glob -result {the sweeps differ at*}
 
 test ratio-at {the ratio at one frequency} -body {
     block_check::ratio_db [sweep {list 30.0 40.0}] [sweep {list 0.05 0.0}] 1e6

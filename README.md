@@ -2,7 +2,7 @@
 
 hackle-cells is a set of SKY130 analog layout primitives for designers who need matched devices next to noisy digital logic, and a five-stage limiting amplifier (LA) built only from them, which follows the transimpedance amplifier of an optical receiver. Every primitive is drawn by a Magic Tcl generator that also writes the cell's SPICE netlist from the same parameters, so LVS compares two independent views. The cells are signed off on their extracted netlists at every corner of the specification.
 
-Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier was sized by hand first (`sizing/hand_sizing.tcl`, `doc/hand_sizing.md`), and its xschem schematic is drawn from the primitives at the sizes of `layout/sizes/limiting_amp.tcl` (`doc/limiting_amp.md`). The ac bench measures it at every corner and at 30 mismatch samples, and the startup bench ramps its supply at every corner and checks that it reaches its operating point. Its layout follows. Everything that is not built or not met yet is listed in `signoff/pending`.
+Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier was sized by hand first (`sizing/hand_sizing.tcl`, `doc/hand_sizing.md`), and its xschem schematic is drawn from the primitives at the sizes of `layout/sizes/limiting_amp.tcl` (`doc/limiting_amp.md`). Every primitive netlist carries its fingers' drawn junction areas, so the schematic simulates the junctions. The ac bench measures the schematic at every corner and at 30 mismatch samples, and also the parts view, the same block with every primitive replaced by its own RC extraction. The startup bench ramps the supply at every corner and checks that the block reaches its operating point. Its layout follows. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -10,10 +10,19 @@ On a fresh machine of the project's kind, two commands do all of the set-up:
 
 ```
 make          # every layout and netlist into build/
-make test     # the tcltest suite, then signoff run on both configurations
+make test     # the tcltest suite, then signoff run on the configurations
 ```
 
-`make -j2` builds cells in parallel, each in its own run folder under `build/run/`. It also draws every primitive cell that the amplifier's size table names and netlists the amplifier's schematic with xschem into `build/spice/limiting_amp.spice`. CI runs `.ci/run`, which installs what a fresh machine may lack and then runs the two commands above. Between them, `tclsh tests/built.tcl` must find the amplifier's netlist and a GDS for every cell of `signoff/primitives.toml` and of the amplifier's size table, or CI fails.
+`make -j2` builds cells in parallel, each in its own run folder under `build/run/`. It also draws every primitive cell that the amplifier's size table names, netlists the amplifier's schematic with xschem into `build/spice/limiting_amp.spice`, and writes the parts view into `build/spice/limiting_amp_parts.spice` from `signoff extract` of those cells. CI runs `.ci/run`, which installs what a fresh machine may lack and then runs the two commands above. Between them, `tclsh tests/built.tcl` must find both netlists of the amplifier and a GDS for every cell of `signoff/primitives.toml` and of the amplifier's size table, and the cells of `signoff/limiting_amp_cells.toml` must be exactly those of the size table, or CI fails.
+
+`make test` runs `signoff` on four configurations.
+
+| configuration | what it judges |
+| --- | --- |
+| `signoff/primitives.toml` | every primitive at three sizes or more: DRC, LVS, extraction, the matching rows and the primitive faults |
+| `signoff/limiting_amp_cells.toml` | DRC, LVS and extraction of the amplifier's own cells (`--only drc,lvs,pex`, because its rows are judged on the block) |
+| `signoff/limiting_amp.toml` | the amplifier's rows on its schematic, the junction view, and its faults |
+| `signoff/limiting_amp_parts.toml` | the same rows on the parts view, until the block's own extraction replaces it |
 
 ## Tools
 
