@@ -7,8 +7,9 @@ review of the loop change (L1 to L7), of the review of the layout and
 start-up plan (P1 to P9) and of the review of the parasitics change (Q1 to
 Q7), and two faults found by running the landed work as a new user would
 (W1 and W2). Each row gives the case that fails, how serious it is, the fix,
-and the test or run that covers it. The limiting amplifier's schematic, its
-ac bench and its startup bench are built. Its layout and the offset,
+and the test or run that covers it. The limiting amplifier's schematic with
+its junctions, its parts view and its ac, margin and startup benches are
+built. Its layout and the offset,
 settling, ampm and eye benches are not, so a row whose test needs one of
 them says so, and that part stands open in ``signoff/pending``.
 
@@ -438,8 +439,13 @@ block's layout, and each row names the part that will carry it.
      - serious
      - Junction areas in every netlist, the parts view in CI, a signal path
        drawn for speed and a re-balanced stage table.
-     - Open. Junction areas and the parts view belong to the parasitics
-       work, the re-balanced table to the re-sizing that follows it.
+     - Junction areas are in every netlist (``layout/junctions.tcl``), and
+       one cell's match its extraction exactly (``tests/netlist.test``). The
+       schematic is the junction view, at 998 MHz at ss_hot, and
+       ``signoff/limiting_amp_parts.toml`` runs the parts view in CI, at 434
+       to 541 MHz. The bandwidth row of the parts view stands open in
+       ``signoff/pending``. The re-balanced table and the pair drawn for
+       speed are open, for the re-sizing that follows.
    * - P9
      - An RC netlist simulates about 45 times slower than the schematic (66 s
        with KLU for one operating point and a 301-point sweep), which the CI
@@ -447,16 +453,20 @@ block's layout, and each row names the part that will carry it.
      - serious
      - KLU except for noise, sweeps only as dense as their figures need,
        PSRR-only mismatch samples, and each RC bench timed before it lands.
-     - Open, for the parasitics work. ``doc/ci_time.md`` will carry each
-       bench's time on the RC parts view.
+     - KLU in the ac and PSRR decks, noise in a deck of its own, sweeps of
+       20 and 10 points a decade checked once against 50, PSRR alone at the
+       mismatch samples, and ``gminsteps=10``, which takes the RC operating
+       point in a quarter of the iterations. ``doc/ci_time.md`` gives each
+       bench's time on both views.
 
 Review of the parasitics change
 -------------------------------
 
 P8 and P9 changed the plan again, and one more review ("Review of the
 parasitics change (Q1 to Q7)" of the plan's design review) worked cases
-through the change. None of its fixes is built yet. Each row names the work
-that will carry it.
+through the change. The parasitics work built the fixes of Q2, Q3 and Q4 as
+far as the benches that exist go. Each other row names the work that will
+carry it.
 
 .. list-table::
    :header-rows: 1
@@ -484,29 +494,39 @@ that will carry it.
      - serious
      - The budget is the capacitance to ground plus twice the P-N
        capacitance plus gain-weighted coupling to other stages' nets.
-     - Open, for the parasitics work's forecast with the wiring budget, and
-       later the per-net table of the extracted stage cells.
+     - The ac bench's forecast adds 4 fF to ground on each side and 2 fF
+       from P to N on each inner output, 8 fF as a differential signal sees
+       it, and 15 fF on each block output (``bw_budget_mhz``): 844 MHz at
+       ss_hot on the junction view, 395 MHz on the parts view. The per-net
+       table of the extracted stage cells is open with the layout
+       (``unbuilt:wiring_budget``).
    * - Q3
      - ngspice 45 stops ``.noise`` under ``.options klu`` ("Noise simulation
        is not (yet) supported"), so the noise row would have no figure.
      - serious
      - The noise analysis runs in a deck of its own without KLU at 10 points
        per decade.
-     - Open, for the parasitics work. Today the ac bench runs ``.noise``
-       without KLU on the schematic.
+     - ``benches/ac_noise.sp`` runs the noise without KLU at 10 points a
+       decade, and the noise row has a figure at every corner on both views
+       (at most 224.2 uVrms on the junction view, 178.9 uVrms on the parts
+       view). ``tests/ac_run.test`` checks that the noise deck asks for the
+       sparse solver.
    * - Q4
      - With measured RC times the ac, mismatch, eye and ampm lines alone
        need about 207 core-minutes against 120.
      - serious
      - The plan's cuts in order, the reduced RC netlist of our own last,
        and every RC bench timed before it lands.
-     - Open, for the parasitics work (``doc/ci_time.md``).
+     - Every RC bench is timed in ``doc/ci_time.md``. The eye and ampm
+       benches, and the reduced RC netlist, are not built yet.
    * - Q5
      - With junctions the schematic gives 998 MHz at ss_hot, under the first
        schematic's own 1.1 GHz target.
      - minor
      - The targets come from the junction and parts views.
-     - Open, for the re-sizing of the stage table.
+     - Open, for the re-sizing of the stage table. The junction view now
+       gives 998 MHz at ss_hot, and the five-stage cut's ``cut-bandwidth``
+       case is a listed miss until the re-sizing.
    * - Q6
      - ``mim_array_u15_r1_c1`` as C_S puts 14.0 fF of bottom plate on one
        source and 4.7 fF on the other.

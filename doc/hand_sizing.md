@@ -10,7 +10,7 @@ The script runs its decks in sequence, one thread each, and took 2 min 47 s on t
 
 Unless a line says otherwise, every figure below was made by that command at commit 12c2ec6, whose size table is that of 81f0f96.
 
-The decks see what the schematic will see. Every finger is its own instance and carries its drawn drain and source junctions, as the primitives' netlists do. The schematic targets of 44 dB and 1.1 GHz at every corner leave room for what the layout adds.
+The decks see what the schematic will see. Every finger is its own instance and, since 1ed0e4e, carries its drawn drain and source junctions, as the primitives' netlists do. The figures below were made before that, without junctions, and are re-run with the re-sizing of the stage table on the junction view. With the junctions the five-stage cut gives 1083 MHz at tt_hot, 1030 MHz at ss_cold and 998 MHz at ss_hot (`tests/hand_sizing.test` at 1ed0e4e), under the first schematic's target of 1.1 GHz at every corner, so the `cut-bandwidth` case is a listed miss until then. The schematic's own figures with junctions are in `doc/limiting_amp.md`.
 
 ## The design as computed
 

@@ -99,7 +99,7 @@ Each output of stage 5 drives R_F (two legs of 16 x 0.35 x 50 um in series, abou
 
 ## The ac bench
 
-`benches/ac.sp` drives the block from a 1.4 V common mode with 200 fF on each output, as every bench does, and runs in one deck: the operating point, the differential response from 1 kHz to 10 GHz, the same sweep with 1 V of AC on VDD alone, the input admittance at 625 MHz with INN at AC ground, and `.noise` from 1 kHz to 2 GHz. The sweeps go to files in the run folder, and `benches/ac_post.tcl` reads them.
+The ac bench drives the block from a 1.4 V common mode with 200 fF on each output, as every bench does. It is a command of `signoff` (`benches/ac_run.tcl`) that runs two decks in the run folder, each with the corner's header and the netlist. `benches/ac.sp` runs with KLU: the operating point, the differential response from 1 kHz to 10 GHz, the response to 1 V of AC on VDD alone from 1 kHz to 100 MHz, the input admittance at 625 MHz with INN at AC ground, and the differential response again from 100 MHz up with the wiring budget added. `benches/ac_noise.sp` runs `.noise` from 1 kHz to 2 GHz with the sparse solver, because ngspice 45 refuses a noise analysis under KLU ("Noise simulation is not (yet) supported with 'option KLU'"). At a mismatch sample only `benches/ac_psrr.sp` runs, the two sweeps that the PSRR figure reads, because PSRR is the only row that the samples hold. `benches/ac_post.tcl` turns the sweeps into the figures.
 
 | figure | how it is taken |
 | --- | --- |
@@ -107,16 +107,32 @@ Each output of stage 5 drives R_F (two legs of 16 x 0.35 x 50 um in series, abou
 | `bw_mhz` | first frequency above 100 MHz that is 3 dB below the 100 MHz gain |
 | `peaking_db` | largest gain above 100 MHz over the 100 MHz gain |
 | `low_corner_mhz` | highest frequency below 100 MHz that is 3 dB below the 100 MHz gain |
+| `bw_budget_mhz` | the bandwidth with the wiring budget, beside `gain_budget_db` and `peaking_budget_db` |
 | `noise_uvrms` | output noise integrated from 1 kHz to 2 GHz, over the 100 MHz gain |
 | `psrr_db` | least 20 log(A_dm / A_dd) from 1 kHz to 100 MHz, with `psrr_mhz` where it falls |
 | `idd_ma` | DC current from VDD |
 | `cin_ff` | Im(Y) / omega at INP at 625 MHz |
-| `tail_margin_mv` | least V_DS - V_DSAT of the first finger of every tail mirror and cascode device |
 | `loop_vdiff_mv` | differential voltage of the sense drains, the integrator's output |
 
-The post script integrates the noise spectrum itself and fails the run when its integral and ngspice's own total differ by more than 3 %. The noise sweep's last point is 1.995 GHz, the last point of its 50-a-decade grid below 2 GHz. A run without mismatch is exactly symmetric, so A_dd there is solver noise (about 1e-11) and `psrr_db` reads about 240 dB. The PSRR that matters is the mismatch row.
+The wiring budget is the forecast that the stage table is sized against. Each output of stages 1 to 4 gets 8 fF as a differential signal sees it, 4 fF to ground on each side and 2 fF from P to N, and each block output gets 15 fF. The capacitors sit in the bench at zero, and `alter` sets them before the last sweep, so the operating point and the other figures are those without them.
 
-The tail margins are read from device parameters (`@m...[vdsat]`), which name the schematic's devices. The extracted netlist renumbers devices, so the layout issue must read them another way.
+The sweeps are only as dense as their figures need, and the post script fails a run whose sweep is sparser: 20 points a decade for the bandwidth search and the PSRR band, 10 for the noise integral. The noise integral takes the density as a power of frequency between points, as ngspice integrates it, and fails the run when it and ngspice's own total differ by more than 3 %. The noise sweep's last point is 1.995 GHz, the last point of its grid below 2 GHz. Dense sweeps (50 points a decade everywhere) moved the figures by little:
+
+| figure | view, corner | bench sweeps | 50 a decade |
+| --- | --- | --- | --- |
+| bandwidth (MHz) | junction, tt | 1114.22 | 1114.46 |
+| bandwidth (MHz) | junction, ss_hot | 998.16 | 998.27 |
+| bandwidth with the budget (MHz) | junction, ss_hot | 844.32 | 846.42 |
+| low corner (MHz) | junction, tt | 0.3390 | 0.3386 |
+| noise (uVrms) | junction, ss_hot | 224.17 | 224.72 |
+| bandwidth (MHz) | parts, tt | 481.80 | 482.75 |
+| noise (uVrms) | parts, tt | 162.34 | 162.58 |
+
+These come from one run at 1540f4b of the decks and of copies at 50 points a decade, through `ac_run::run` with `sizing::header`, on the junction view and on the parts view.
+
+The tail margins are a bench of their own (`benches/margin.sp`, `benches/margin_post.tcl`), an operating point that reads V_DS - V_DSAT of the first finger of every tail mirror and cascode device from `@m...[vdsat]`. Those names are the schematic's, and an extracted netlist renumbers its devices, so the margin bench runs on the schematic only.
+
+A run without mismatch on the schematic is exactly symmetric, so A_dd there is solver noise and `psrr_db` reads about 250 dB. On the parts view the extracted cells are not exactly symmetric, and PSRR without mismatch is a real figure. The PSRR that matters on the schematic is the mismatch row.
 
 The ac bench carries no `.nodeset`. Its operating point finds the running state by itself, and the figures at tt are the same with and without one, because the kick leaves the running state alone. The runs behind this table are `signoff sim signoff/limiting_amp.toml ac --corner tt` at 27c3ac6 (with the `.nodeset`, without the kick) and `signoff run signoff/limiting_amp.toml` at c83fa35 (without the `.nodeset`, with the kick).
 
@@ -162,25 +178,90 @@ The `startup_removed` fault takes the kick out of the schematic, and the same ru
 
 ## Results
 
-The rows below come from `signoff run signoff/limiting_amp.toml` in the CI run of commit 133a1cc (`CI=true bash .ci/run` on a fresh clone, two cores), on the schematic at every corner. `signoff` judges the rows on the schematic while the block has no layout, so each binding row stays open in `signoff/pending` for the layout. The run at c83fa35, with the kick and without the `.nodeset`, gives the same figures to the digits shown, except the supply current, which rises by 2 uA at every corner, and PSRR without mismatch, which is the solver's floor in both.
+The block is judged on two views while it has no layout. The junction view is the schematic, whose primitive netlists carry every finger's drawn junctions (ad, as, pd and ps as the kit's device generator draws a single-gate finger, 0.29 um of contacted diffusion on each side, as the kit's xschem symbols split it). The parts view is the same schematic with every primitive replaced by its own RC extraction from `signoff extract` (`build/spice/limiting_amp_parts.spice`, from `make`). No wire between primitives is drawn in either, so the ac bench adds the wiring budget as a forecast. `signoff` judges the rows on each view as the schematic of its configuration, so every binding row stays open in `signoff/pending` for the layout, and the parts view's unmet rows stand there under its own name.
+
+### Junction view
+
+The figures come from `signoff run signoff/limiting_amp.toml` at 6e7ca48.
 
 | figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain (dB) | 45.35 | 45.12 | 45.78 | 45.36 | 46.51 | 44.92 | 44.74 | at least 40 |
-| bandwidth (MHz) | 1258 | 1256 | 1226 | 1172 | 1145 | 1356 | 1325 | at least 800 |
-| peaking (dB) | 0.01 | 0.00 | 0.03 | 0.22 | 0.32 | 0.00 | 0.00 | reported |
-| low corner (MHz) | 0.339 | 0.346 | 0.336 | 0.283 | 0.281 | 0.441 | 0.402 | at most 1 (design) |
-| noise (uVrms) | 200.0 | 181.2 | 228.4 | 185.9 | 236.8 | 175.9 | 220.1 | at most 400 |
-| supply current (mA) | 3.39 | 2.85 | 4.09 | 2.45 | 3.51 | 3.44 | 4.96 | at most 6 |
-| input capacitance (fF) | 38.7 | 39.4 | 38.3 | 39.1 | 38.0 | 39.9 | 38.7 | at most 50 (stretch) |
-| least tail margin (mV) | 55.5 | 41.6 | 74.2 | 40.1 | 69.7 | 44.7 | 60.5 | reported |
-| PSRR without mismatch (dB) | 243 | 240 | 233 | 249 | 246 | 230 | 244 | at least 30 |
+| gain (dB) | 45.34 | 45.11 | 45.77 | 45.35 | 46.49 | 44.92 | 44.74 | at least 40 |
+| bandwidth (MHz) | 1114 | 1117 | 1080 | 1028 | 998 | 1226 | 1189 | at least 800 |
+| bandwidth with the wiring budget (MHz) | 933 | 935 | 907 | 872 | 844 | 1023 | 994 | forecast |
+| peaking (dB) | 0.00 | 0.00 | 0.00 | 0.07 | 0.13 | 0.00 | 0.00 | reported |
+| low corner (MHz) | 0.339 | 0.345 | 0.335 | 0.282 | 0.280 | 0.440 | 0.401 | at most 1 (design) |
+| noise (uVrms) | 192.9 | 175.9 | 218.9 | 178.7 | 224.2 | 172.2 | 213.6 | at most 400 |
+| supply current (mA) | 3.39 | 2.86 | 4.09 | 2.45 | 3.51 | 3.45 | 4.96 | at most 6 |
+| input capacitance (fF) | 39.2 | 39.8 | 38.9 | 39.6 | 38.7 | 40.1 | 39.1 | at most 50 (stretch) |
+| least tail margin (mV) | 55.5 | 41.6 | 74.2 | 40.1 | 69.7 | 44.7 | 60.3 | reported |
 
-Every binding row of the ac bench is met at every corner, and the schematic meets the targets it was drawn for (44 dB, 1.1 GHz, peaking under 1 dB, noise under 330 uVrms, supply current under 5 mA at ff_hot). The least tail margin belongs to the feedback pair's tail mirror at six corners and to its cascode at ff_hot. The sense drains sit within 3e-9 mV of each other at every corner without mismatch, so no corner rails the loop.
+Every binding row of the ac bench is met at every corner. The junctions cost 11 to 13 % of the bandwidth and move the gain by under 0.02 dB. The supply current and the tail margins are those of the schematic without junctions, because junctions change no DC operating point. Over the 30 mismatch samples at tt the least PSRR is 52.67 dB (sample 12) and the largest 76.29 dB, against the 30 dB row. Without mismatch the schematic is exactly symmetric, and PSRR reads 232 to 267 dB, the solver's floor.
 
-Over the 30 mismatch samples at tt the least PSRR is 58.38 dB (sample 13) and the largest 85.24 dB, against the 30 dB row. The plan's targets put PSRR at 36 dB or more. With the kick in the schematic each seed falls on different devices, and the run at c83fa35 gives 54.95 dB (sample 12) to 76.29 dB.
+The schematic without junctions gave these figures (`signoff run signoff/limiting_amp.toml` at c83fa35, and the forecast from one run of the decks at 1540f4b on the netlist of a752edd):
+
+| figure | view | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| bandwidth (MHz) | without junctions | 1258 | 1256 | 1226 | 1172 | 1145 | 1356 | 1325 |
+| | with junctions | 1114 | 1117 | 1080 | 1028 | 998 | 1226 | 1189 |
+| bandwidth with the budget (MHz) | without junctions | 1041 | | | | 959 | | |
+| | with junctions | 933 | 935 | 907 | 872 | 844 | 1023 | 994 |
+| gain (dB) | without junctions | 45.35 | 45.12 | 45.78 | 45.36 | 46.51 | 44.92 | 44.74 |
+| | with junctions | 45.34 | 45.11 | 45.77 | 45.35 | 46.49 | 44.92 | 44.74 |
+| noise (uVrms) | without junctions | 200.0 | 181.2 | 228.4 | 185.9 | 236.8 | 175.9 | 220.1 |
+| | with junctions | 192.9 | 175.9 | 218.9 | 178.7 | 224.2 | 172.2 | 213.6 |
+| input capacitance (fF) | without junctions | 38.7 | 39.4 | 38.3 | 39.1 | 38.0 | 39.9 | 38.7 |
+| | with junctions | 39.2 | 39.8 | 38.9 | 39.6 | 38.7 | 40.1 | 39.1 |
+| peaking (dB) | without junctions | 0.01 | 0.00 | 0.03 | 0.22 | 0.32 | 0.00 | 0.00 |
+| | with junctions | 0.00 | 0.00 | 0.00 | 0.07 | 0.13 | 0.00 | 0.00 |
+
+The noise falls with the bandwidth, because less of the output noise reaches 2 GHz. The junction figures of one cell were checked against its extraction: on `diff_pair_w2_f8_split` the schematic's and the extraction's drain and source areas and perimeters agree exactly on D1, D2, S1 and S2 (4.64 um2 and 36.64 um each, `tests/netlist.test`, case netlist-4.4).
+
+### Parts view
+
+The figures come from `signoff run signoff/limiting_amp_parts.toml` at the same commit.
+
+| figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| gain (dB) | 44.14 | 43.91 | 44.57 | 44.22 | 45.36 | 43.60 | 43.44 | at least 40 |
+| bandwidth (MHz) | 482 | 486 | 467 | 451 | 434 | 541 | 522 | at least 800 |
+| bandwidth with the wiring budget (MHz) | 440 | 444 | 426 | 410 | 395 | 497 | 478 | forecast |
+| peaking (dB) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | reported |
+| low corner (MHz) | 0.285 | 0.291 | 0.280 | 0.240 | 0.237 | 0.366 | 0.332 | at most 1 (design) |
+| noise (uVrms) | 162.3 | 151.2 | 178.1 | 151.0 | 178.5 | 153.1 | 178.9 | at most 400 |
+| supply current (mA) | 3.32 | 2.80 | 4.01 | 2.41 | 3.45 | 3.36 | 4.84 | at most 6 |
+| input capacitance (fF) | 55.7 | 56.3 | 55.5 | 56.1 | 55.2 | 56.7 | 55.7 | at most 50 (stretch) |
+| PSRR without mismatch (dB) | 73.0 | 73.6 | 72.6 | 73.0 | 72.1 | 74.2 | 73.1 | at least 30 |
+
+The bandwidth row fails at every corner, by 434 MHz at ss_hot against 800 MHz, as the plan expected (443 MHz with C only and 435 MHz with R and C in the plan's own case). The gain, noise, PSRR and supply current rows are met, and over the 30 mismatch samples the least PSRR is 54.55 dB (sample 12). The extracted cells are not exactly symmetric, so PSRR without mismatch is a real figure here, 72 to 74 dB, falling at 100 MHz. The input capacitance misses its stretch row by about 6 fF, because the pairs' gate wiring adds about 16 fF to the junction view's 40 fF, more than the 10 fF that the wiring budget gives the input. The supply current is about 2 % lower than on the junction view, because the extracted resistor arrays carry their own wiring.
+
+The second calculation of this view (`tests/parts_check.test`, `sizing/parts_check.tcl`) scales the junction view's simulated bandwidth at tt by the hand cascade's ratio with and without the capacitance that the extraction adds on each stage output. A capacitor counts by the swings at its two ends, so one from P to N counts twice, and a load leg's inner nets count by their position along the leg (a third of a uniform line's capacitance lands on the driven end).
+
+| node | added, P side (fF) | added, N side (fF) | largest parts | junction view, by hand (fF) |
+| --- | --- | --- | --- | --- |
+| O1 | 60.83 | 61.37 | stage-1 pair 30.95, stage-2 pair 14.60, load 8.34, feedback pair 7.21 | 51.2 |
+| O2 | 41.92 | 42.35 | stage-2 pair 18.53, stage-3 pair 14.60, load 9.00 | 40.5 |
+| O3 | 45.97 | 46.40 | stage-3 pair 18.53, stage-4 pair 18.65, load 9.00 | 53.1 |
+| O4 | 63.63 | 64.20 | stage-5 pair 30.80, stage-4 pair 24.74, load 8.37 | 93.9 |
+| OUT | 55.03 | 54.46 | stage-5 pair 43.38, load 9.32, loop input 2.05 | 233.9 (with the 200 fF load) |
+
+The hand ratio is 0.437 (1163 to 508 MHz), which puts the parts view at 486.4 MHz against 481.8 MHz simulated, within the 30 % that catches a factor of two. Part of the closeness is luck, because the hand line leaves out the Miller share of the wiring between each pair's gates and drains (about 3 to 5 fF more per node, which would give 470 MHz) and the wiring resistance. The f8 pair's 18.5 fF per drain and 14.6 fF per gate agree with the plan's 15 fF and 3.5 fF drain to drain, and 10 fF and 4.1 fF gate to gate, each P-N part counted twice. The P and N sides differ by 0.54 to 0.57 fF on O1, O4 and OUT, just over the 0.5 fF that the wiring section allows between the two sides, before any wire between primitives is drawn.
 
 ### Crossings
+
+The crossings were run again on the junction view at 6e7ca48 (`signoff run signoff/limiting_amp_crossings.toml --only spec`, outside CI, 113 s), with the ac, margin and startup benches. Every figure stays within its limit.
+
+| figure | worst on the junction view | where |
+| --- | --- | --- |
+| startup | 0.99986 | ff_hot, 1.3 V |
+| gain | 44.61 dB | ff_hot, 1.5 V |
+| bandwidth | 1028 MHz | ss_cold, 1.3 V |
+| noise | 225.6 uVrms | ff with high R and C, hot, 1.5 V |
+| supply current | 5.075 mA | ss with low R and C, hot, 1.5 V |
+| low corner | 0.437 MHz | ss with low R and C, cold, 1.3 V |
+| least tail margin | 2.482 mV | ss with low R and C, hot, 1.5 V |
+
+The least tail margin is 0.1 mV under that of the schematic without junctions (2.587 mV). The cause was not looked into, and the junctions' leakage at 125 C is a likely one. The runs before the junctions are below.
 
 `signoff run signoff/limiting_amp_crossings.toml --only spec` ran the ac bench outside CI at commit 133a1cc, and the ac and startup benches at 4d3fcd0, at ss with low resistance and capacitance, ff with high, ss_cold, ff_hot and tt, each with the input common mode at 1.3, 1.4 and 1.5 V. Every figure stays within its limit, and the figures of the ac bench at 4d3fcd0 are those of 133a1cc to the digits shown, with 2 uA more supply current. The table gives the run at 4d3fcd0.
 
@@ -216,26 +297,26 @@ The thin tail margin at ss with low resistance, hot, is the feedback tail's casc
 
 `tests/block_check.test` sets each kind of ac figure once beside a hand value, on its own runs of the ac deck (`sizing/block_check.tcl`, the same header as `signoff`'s runs). Each tolerance is tight enough to catch a factor of two or a swapped sign.
 
-These figures come from `tclsh tests/block_check.test` run on the size table of commit 81f0f96, and the leak case below from the same test at d9d578c.
+These figures come from `tclsh tests/all.tcl -file block_check.test` on the junction view at 8801f2c, with the PSRR band pairing of 6e7ca48, and the leak case below from the same run.
 
 | comparison | hand | ngspice | tolerance | result |
 | --- | --- | --- | --- | --- |
-| gain, sum of the hand stage gains g_m (R_D parallel r_out) / D, tt | 46.38 dB | 45.35 dB | 3 dB | pass |
-| the same, ff_hot | 46.61 dB | 44.75 dB | 3 dB | pass |
-| bandwidth, cascade of single poles R C from the operating point, tt | 739 MHz | 1258 MHz | 25 % | miss (listed) |
-| bandwidth, the same poles with each stage's degeneration zero and pole, tt | 1354 MHz | 1258 MHz | 25 % | pass |
-| noise, stage-1 line on the block's own response, tt | 177.0 uVrms | 200.0 uVrms | power ratio 0.9 to 1.5 | pass (1.28) |
-| PSRR, one stage-1 load leg 1 % low, 1 MHz | 94.2 dB | 89.9 dB | 3 dB | miss (listed) |
-| PSRR, the same, 100 MHz | 72.3 dB | 86.7 dB | 3 dB | miss (listed) |
-| cin_ff, pair gate capacitances with source bootstrapping and Miller factor, tt | 38.69 fF | 38.72 fF | 20 % | pass |
+| gain, sum of the hand stage gains g_m (R_D parallel r_out) / D, tt | 46.38 dB | 45.34 dB | 3 dB | pass |
+| the same, ff_hot | 46.61 dB | 44.74 dB | 3 dB | pass |
+| bandwidth, cascade of single poles R C from the operating point, tt | 676 MHz | 1114 MHz | 25 % | miss (listed) |
+| bandwidth, the same poles with each stage's degeneration zero and pole, tt | 1163 MHz | 1114 MHz | 25 % | pass |
+| noise, stage-1 line on the block's own response, tt | power 2.95e-8 V^2 | 3.72e-8 V^2 | power ratio 0.9 to 1.5 | pass (1.26) |
+| PSRR, one stage-1 load leg 1 % low, 1 MHz | 92.7 dB | 89.5 dB | 3 dB | miss (listed) |
+| PSRR, the same, 100 MHz | 69.6 dB | 81.9 dB | 3 dB | miss (listed) |
+| cin_ff, pair gate capacitances with source bootstrapping and Miller factor, tt | 38.57 fF | 39.15 fF | 20 % | pass |
 
-The test integrates the stage-1 line over the block's own response, and its ngspice figure (200.0 uVrms) equals the bench's at tt. The noise band allows for the feedback pair, which the plan puts at 12 to 18 % of stage 1's power, and for the later stages.
+The test integrates the stage-1 line over the block's own response, and its ngspice figure equals the bench's at tt (192.9 uVrms). The noise band allows for the feedback pair, which the plan puts at 12 to 18 % of stage 1's power, and for the later stages.
 
-The same test holds both sense gates to ground in a copy of the netlist at ss_hot, where the gain is largest, which takes the loop and its high-frequency leak out while keeping the operating point. The 100 MHz gain moves by 0.001 dB (46.508 against 46.507 dB), against the 0.5 dB that the plan allows the leak, so the drain capacitors do their job.
+The same test holds both sense gates to ground in a copy of the netlist at ss_hot, where the gain is largest, which takes the loop and its high-frequency leak out while keeping the operating point. The 100 MHz gain moves by 0.001 dB (46.495 against 46.494 dB), against the 0.5 dB that the plan allows the leak, so the drain capacitors do their job.
 
 `tests/startup_check.test` sets the startup figure beside a second simulation (`sizing/startup_check.tcl`). Its own deck ramps the supplies in 1 us at half the bench's step, takes the operating point from a one-point DC sweep and averages the current over the last microsecond. It runs on the block and on a copy of its netlist without the kick. The two readings of the running block must agree within 1 %, and the dead copy must read below 0.05 in both, so a factor of two or a dead cell read as running is caught. At tt at c83fa35 the running block reads 1.00019 by the bench and 1.00000 by the own deck, and the dead copy 1.71e-5 and 1.73e-5.
 
-The single-pole cascade of "Cascade Gain Stages" reads far low, because each stage's degeneration zero lifts its response near its own pole. With each stage's zero and pole added, the same poles land within 8 %. The planted PSRR case misses both ways. The hand line takes the planted leg as the only path from VDD to the differential output, while VCASN moves about 0.12 V per volt on VDD at 100 MHz and modulates every tail, and the loop's DC correction rebalances the two stage-1 drops. A line that holds needs the feedback pair's correction current in it.
+The single-pole cascade of "Cascade Gain Stages" reads far low, because each stage's degeneration zero lifts its response near its own pole. With each stage's zero and pole added, the same poles land within 5 %. The planted PSRR case misses both ways. The hand line takes the planted leg as the only path from VDD to the differential output, while VCASN moves about 0.12 V per volt on VDD at 100 MHz and modulates every tail, and the loop's DC correction rebalances the two stage-1 drops. A line that holds needs the feedback pair's correction current in it.
 
 ## Faults
 
@@ -251,4 +332,7 @@ The plan expected the quarter tail to cost 2 to 4 dB. In the cut at tt it costs 
 - The tail margins are thinnest at ss_hot with low resistance (a crossing, outside CI), where the stage outputs sit near 1.31 V and the cascodes are squeezed. This is the headroom miss of `doc/hand_sizing.md` at ss_hot, at a harder corner.
 - VCASN has no decoupling. At 100 MHz it is the largest path from VDD into the tails. The PSRR row is met with a wide margin, so it is left as it is.
 - The startup row is met on the schematic and stays open in `signoff/pending` for the layout.
+- The parts view misses the bandwidth row at every corner (434 MHz at ss_hot) and its forecast with the wiring budget gives 395 MHz there. The stage table is re-sized on the junction view next, and then the pair and the load array are redrawn for speed.
+- On the parts view the input capacitance reads 55 to 57 fF against its 50 fF stretch row, and the P and N sides of O1, O4 and OUT differ by 0.54 to 0.57 fF, over the 0.5 fF that the wiring budget allows. Both are listed under `unbuilt:wiring_budget`.
+- The parts view runs the ac bench alone. The startup and margin benches and the two planted faults run on the junction view only, because the margin bench reads the schematic's device names and a fault's seven RC runs would cost about 11 core-minutes each.
 - Swing, the offset and settling benches, the eye and ampm benches, the remaining faults and the layout are open in `signoff/pending`.
