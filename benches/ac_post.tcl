@@ -332,6 +332,17 @@ proc ac_post::cin_ff {rows where} {
 
 # the run folder
 
+# A differential sweep's levels, its gain at 100 MHz, its bandwidth in MHz
+# and its peaking
+proc ac_post::response {rows where} {
+    variable bandwidth_per_decade
+    ac_post::check_density $rows $where 0 Inf $bandwidth_per_decade
+    set points [ac_post::levels $rows $where]
+    set gain [ac_post::gain_db $points $where]
+    return [list $points $gain [expr {[ac_post::bandwidth_hz $points $gain $where] / 1e6}] \
+        [ac_post::peaking_db $points $gain]]
+}
+
 # A run at a corner, or at a mismatch sample, from SIGNOFF_SEED: empty at a
 # corner, a positive whole number at a sample.
 proc ac_post::kind {seed} {
@@ -347,7 +358,6 @@ proc ac_post::kind {seed} {
 proc ac_post::figures {folder kind} {
     variable gain_hz
     variable noise_end_hz
-    variable bandwidth_per_decade
     variable psrr_per_decade
     variable noise_per_decade
     variable sweeps
@@ -370,23 +380,19 @@ proc ac_post::figures {folder kind} {
         return $figures
     }
 
-    ac_post::check_density $dm $dm_path 0 Inf $bandwidth_per_decade
-    set points [ac_post::levels $dm $dm_path]
-    set gain [ac_post::gain_db $points $dm_path]
+    lassign [ac_post::response $dm $dm_path] points gain bandwidth peaking
     dict set figures gain_db $gain
-    dict set figures bw_mhz [expr {[ac_post::bandwidth_hz $points $gain $dm_path] / 1e6}]
-    dict set figures peaking_db [ac_post::peaking_db $points $gain]
+    dict set figures bw_mhz $bandwidth
+    dict set figures peaking_db $peaking
     dict set figures low_corner_mhz [expr {[ac_post::low_corner_hz $points $gain $dm_path] / 1e6}]
 
     set budget_path [file join $folder ac_dm_budget.txt]
     set budget [ac_post::read_sweep $budget_path 3]
     ac_post::check_sweep $budget $budget_path [expr {10 * $gain_hz}] $gain_hz
-    ac_post::check_density $budget $budget_path 0 Inf $bandwidth_per_decade
-    set budget_points [ac_post::levels $budget $budget_path]
-    set budget_gain [ac_post::gain_db $budget_points $budget_path]
-    dict set figures gain_budget_db $budget_gain
-    dict set figures bw_budget_mhz [expr {[ac_post::bandwidth_hz $budget_points $budget_gain $budget_path] / 1e6}]
-    dict set figures peaking_budget_db [ac_post::peaking_db $budget_points $budget_gain]
+    lassign [ac_post::response $budget $budget_path] -> gain_budget bandwidth peaking
+    dict set figures gain_budget_db $gain_budget
+    dict set figures bw_budget_mhz $bandwidth
+    dict set figures peaking_budget_db $peaking
 
     set log_path [file join $folder ac_noise.log]
     set log [bench_post::read_file $log_path]

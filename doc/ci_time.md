@@ -25,3 +25,20 @@ In the run on 16b032c the tcltest suite took 19 s and `signoff run signoff/primi
 With the amplifier's schematic (run on 133a1cc) the 35 primitive cells of the amplifier are drawn as well, and the tcltest suite takes about 5 minutes of it, of which `tests/block_check.test` runs the ac deck on the block five times. `signoff run signoff/limiting_amp.toml` runs the ac bench at seven corners and 30 mismatch samples (174 s of its spec check) and the `tail_width_gain` fault at seven corners (54 s).
 
 From aa167d9 on, `.ci/run` runs `make` and `make test` as the README gives them, so the cells are drawn one at a time, which took about 30 s of the run. The tcltest suite took 448 s, of which `tests/startup_check.test` runs the startup bench and its own ramp deck on the block and on a copy without the kick. `signoff run signoff/primitives.toml` took about 215 s. In `signoff run signoff/limiting_amp.toml` the spec check took 314 s, with the startup bench at seven corners beside the ac bench's seven corners and 30 mismatch samples, and the two faults (`tail_width_gain` and `startup_removed`, each at seven corners) took 121 s.
+
+### Bench times per run
+
+Each time is one ngspice run of a deck, one thread, read from the run folders' file times of `signoff run signoff/limiting_amp.toml` and `signoff run signoff/limiting_amp_parts.toml` at 6e7ca48, on a machine shared by other runs, so they are upper figures. The junction view is the schematic with its junctions, and the parts view the RC netlist of `make`.
+
+| deck | what it runs | junction view | parts view |
+| --- | --- | --- | --- |
+| `benches/ac.sp` | KLU: operating point, four AC analyses (284 points) | 6 to 8 s | 36 to 54 s |
+| `benches/ac_noise.sp` | sparse solver: `.noise` at 10 points a decade | 2 to 4 s | 27 to 100 s (the cold corners are slowest) |
+| `benches/ac_psrr.sp` | KLU: two AC analyses of 101 points, at a mismatch sample | 3.9 s mean | 18 to 27 s, 22.9 s mean |
+| `benches/margin.sp` | operating point | 3 s | not run |
+| `benches/startup.sp` | operating point and two ramps | 17.7 s mean, 19 s most | not run |
+
+Every AC analysis solves its own operating point, and on the parts view that dominates. With ngspice's default dynamic gmin stepping the parts view's operating point took about 2,250 iterations and 22 s at tt, and with `gminsteps=10` in the decks 645 iterations and 5 s, to the same supply current at all seven corners. Before that change the ac deck took 148 to 267 s a corner on the parts view, the noise deck 98 to 242 s and the PSRR deck 65 s on the mean.
+
+A transient costs about 3.4 s per simulated ns on the parts view and 0.57 s on the junction view, after the operating point (7.0 s and 0.9 s). This is one run at tt of `tran 10p 3n` with a 10 mVpp differential sine at 625 MHz, KLU and `gminsteps=10`, outside `signoff`. The ns between 1 ns and 3 ns cost 2.8 s and 0.48 s.
+
