@@ -7,11 +7,7 @@ ac: small-signal bench of the limiting amplifier
 * under KLU. benches/ac_run.tcl runs both decks and benches/ac_post.tcl
 * turns the sweeps into the ac figures.
 
-* On the parts view ngspice's default dynamic gmin stepping fails, and the
-* true gmin stepping after it takes about 2,250 iterations for each
-* operating point. With gminsteps=10 it takes 575 to 895 at the seven
-* corners, to the same supply current.
-.options num_threads=1 klu gminsteps=10
+.options num_threads=1 klu
 
 .param vcm = 1.4
 
@@ -42,6 +38,12 @@ Cwire5p outp 0 0
 Cwire5n outn 0 0
 
 .control
+* On the parts view ngspice's default dynamic gmin stepping fails, and the
+* true gmin stepping after it takes about 2,250 iterations for each
+* operating point. With gminsteps=10 it takes 575 to 895 at the seven
+* corners, to the same supply current. It is set here, not in .options,
+* because the hand-sizing probe decks take this bench's circuit lines.
+option gminsteps=10
 op
 let idd_ma = -i(vdd) * 1e3
 echo "idd_ma = $&idd_ma"

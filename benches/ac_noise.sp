@@ -4,7 +4,7 @@ ac_noise: output noise of the limiting amplifier
 * sparse solver. Its circuit is the one of benches/ac.sp without the
 * wiring budget.
 
-.options num_threads=1 sparse gminsteps=10
+.options num_threads=1 sparse
 
 .param vcm = 1.4
 
@@ -17,6 +17,7 @@ Cloadp outp 0 200f
 Cloadn outn 0 200f
 
 .control
+option gminsteps=10
 noise v(outp, outn) vinp dec 10 1e3 2e9
 echo "onoise_total_v $&onoise_total"
 setplot previous

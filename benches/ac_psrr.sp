@@ -3,11 +3,7 @@ ac_psrr: the PSRR sweeps of the limiting amplifier alone
 * A mismatch sample is judged on PSRR only, so this deck runs just the
 * two sweeps of benches/ac.sp that the PSRR figure reads, over its band.
 
-* On the parts view ngspice's default dynamic gmin stepping fails, and the
-* true gmin stepping after it takes about 2,250 iterations for each
-* operating point. With gminsteps=10 it takes 575 to 895 at the seven
-* corners, to the same supply current.
-.options num_threads=1 klu gminsteps=10
+.options num_threads=1 klu
 
 .param vcm = 1.4
 
@@ -20,6 +16,12 @@ Cloadp outp 0 200f
 Cloadn outn 0 200f
 
 .control
+* On the parts view ngspice's default dynamic gmin stepping fails, and the
+* true gmin stepping after it takes about 2,250 iterations for each
+* operating point. With gminsteps=10 it takes 575 to 895 at the seven
+* corners, to the same supply current. It is set here, not in .options,
+* because the hand-sizing probe decks take this bench's circuit lines.
+option gminsteps=10
 ac dec 20 1e3 1e8
 let out = v(outp) - v(outn)
 wrdata ac_dm.txt out

@@ -114,9 +114,17 @@ test ac_run-3.3 "the noise deck refuses KLU" -body {
 
 test ac_run-3.4 "the KLU decks ask for KLU" -body {
     lmap name {ac ac_psrr} {
-        regexp -line {^\.options num_threads=1 klu gminsteps=10$} [bench_post::read_file [file join $root benches $name.sp]]
+        regexp -line {^\.options num_threads=1 klu$} [bench_post::read_file [file join $root benches $name.sp]]
     }
 } -result {1 1}
+
+test ac_run-3.5 "every ac deck sets gminsteps in its control section, out of the circuit lines" -body {
+    lmap name {ac ac_psrr ac_noise} {
+        set text [bench_post::read_file [file join $root benches $name.sp]]
+        set control [string first "\n.control\n" $text]
+        list [expr {[string first "\noption gminsteps=10\n" $text] > $control}] [regexp {gminsteps} [string range $text 0 $control]]
+    }
+} -result {{1 0} {1 0} {1 0}}
 
 foreach {case name} {1 SIGNOFF_DIR 2 SIGNOFF_HEADER 3 SIGNOFF_NETLIST} {
     test ac_run-4.$case "$name not set" -body {
