@@ -11,7 +11,7 @@
 # run.
 
 set here [file dirname [file normalize [info script]]]
-foreach part {spice netlist cut budget cascade degeneration ampm noise loop} {
+foreach part {spice netlist cut budget cascade degeneration ampm noise loop gbw} {
     source [file join $here $part.tcl]
 }
 
@@ -142,6 +142,7 @@ proc hand::run {table folder} {
     dict set sections ampm [ampm::rows $table [file join $folder ampm]]
     dict set sections noise [noise::rows $table [file join $folder noise]]
     dict set sections loop [loop::rows $table [file join $folder loop]]
+    dict set sections gbw [gbw::rows $table [file join $folder gbw]]
     dict set sections budget $comparisons
 
     dict set sections headroom [hand::headroom $cuts]
