@@ -24,6 +24,7 @@ pair="tcleval([la_cells::cell stage 1 pair])"
 load="tcleval([la_cells::cell stage 1 load])"
 rs="tcleval([la_cells::cell stage 1 rs])"
 cs="tcleval([la_cells::cell stage 1 cs])"
+cn="tcleval([la_cells::cell stage 1 cn])"
 tail="tcleval([la_cells::cell stage 1 tail])"}
 C {lab_pin.sym} -390 -30 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} -390 -10 0 0 {name=l7 lab=INN}
@@ -38,6 +39,7 @@ pair="tcleval([la_cells::cell stage 2 pair])"
 load="tcleval([la_cells::cell stage 2 load])"
 rs="tcleval([la_cells::cell stage 2 rs])"
 cs="tcleval([la_cells::cell stage 2 cs])"
+cn="tcleval([la_cells::cell stage 2 cn])"
 tail="tcleval([la_cells::cell stage 2 tail])"}
 C {lab_pin.sym} -90 -30 0 0 {name=l14 lab=O1P}
 C {lab_pin.sym} -90 -10 0 0 {name=l15 lab=O1N}
@@ -52,6 +54,7 @@ pair="tcleval([la_cells::cell stage 3 pair])"
 load="tcleval([la_cells::cell stage 3 load])"
 rs="tcleval([la_cells::cell stage 3 rs])"
 cs="tcleval([la_cells::cell stage 3 cs])"
+cn="tcleval([la_cells::cell stage 3 cn])"
 tail="tcleval([la_cells::cell stage 3 tail])"}
 C {lab_pin.sym} 210 -30 0 0 {name=l22 lab=O2P}
 C {lab_pin.sym} 210 -10 0 0 {name=l23 lab=O2N}
@@ -66,6 +69,7 @@ pair="tcleval([la_cells::cell stage 4 pair])"
 load="tcleval([la_cells::cell stage 4 load])"
 rs="tcleval([la_cells::cell stage 4 rs])"
 cs="tcleval([la_cells::cell stage 4 cs])"
+cn="tcleval([la_cells::cell stage 4 cn])"
 tail="tcleval([la_cells::cell stage 4 tail])"}
 C {lab_pin.sym} 510 -30 0 0 {name=l30 lab=O3P}
 C {lab_pin.sym} 510 -10 0 0 {name=l31 lab=O3N}
@@ -80,6 +84,7 @@ pair="tcleval([la_cells::cell stage 5 pair])"
 load="tcleval([la_cells::cell stage 5 load])"
 rs="tcleval([la_cells::cell stage 5 rs])"
 cs="tcleval([la_cells::cell stage 5 cs])"
+cn="tcleval([la_cells::cell stage 5 cn])"
 tail="tcleval([la_cells::cell stage 5 tail])"}
 C {lab_pin.sym} 810 -30 0 0 {name=l38 lab=O4P}
 C {lab_pin.sym} 810 -10 0 0 {name=l39 lab=O4N}

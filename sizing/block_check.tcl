@@ -137,7 +137,7 @@ proc block_check::finger {path} {
 # Operating point of each stage's first pair finger, its C_S, one end of a
 # load segment's parasitic, the feedback pair's drain, and the drop across
 # the stage-1 load for an AC volt on VDD
-proc block_check::probe_control {} {
+proc block_check::probe_control {table} {
     variable psrr_frequencies
     set text ".control\nop\n"
     foreach index {1 2 3 4 5} {
@@ -145,8 +145,15 @@ proc block_check::probe_control {} {
         foreach name {gm gmbs gds cgs cgd cgb cgso cgdo cgbo capbd} {
             append text [sizing::echo ${name}_$index "abs($finger\[$name\])"]
         }
-        append text [sizing::echo cs_$index "@c.xdut.xs$index.xcs.xc1.c1\[capacitance\]"]
-        append text [sizing::echo res_end_$index "@c.xdut.xs$index.xload.xr1_1.x0.xc0.c0\[capacitance\]"]
+        set cs [dict get $table stages $index cs]
+        set cn [dict get $table stages $index cn]
+        append text [sizing::echo cs_$index \
+            "@c.xdut.xs$index.xcs.xa1.c1\[capacitance\] * [expr {[dict get $cs rows] * [dict get $cs columns]}]"]
+        append text [sizing::echo cn_$index \
+            "@c.xdut.xs$index.xcnp.xc1.c1\[capacitance\] * [expr {[dict get $cn rows] * [dict get $cn columns]}]"]
+        # the segment's end capacitors carry m = 0.5 in the kit's model
+        set end "@c.xdut.xs$index.xload.xr1_1.x0.xc0.c0"
+        append text [sizing::echo res_end_$index "$end\[capacitance\] * $end\[m\]"]
     }
     set feedback [block_check::finger xloop.xfb.xa1]
     append text [sizing::echo cgdo_fb "abs($feedback\[cgdo\])"]
@@ -176,13 +183,13 @@ proc block_check::probe_deck {table corner netlist} {
     append text "* stage-1 load legs at full and half segment length, on 1 uA\n"
     append text "Ifull 0 rfull 1u\n[sizing::res_leg full rfull 0 0 $load]"
     append text "Ihalf 0 rhalf 1u\n[sizing::res_leg half rhalf 0 0 $half]"
-    return "$text[block_check::probe_control]"
+    return "$text[block_check::probe_control $table]"
 }
 
 proc block_check::read_probe {log} {
     set values [dict create]
     foreach index {1 2 3 4 5} {
-        foreach name {gm gmbs gds cgs cgd cgb cgso cgdo cgbo capbd cs res_end} {
+        foreach name {gm gmbs gds cgs cgd cgb cgso cgdo cgbo capbd cs cn res_end} {
             dict set values ${name}_$index [sizing::value $log ${name}_$index]
         }
     }
@@ -344,8 +351,11 @@ proc block_check::gain_db {stages} {
 #   + 2 n c_end / 3                                             load leg, distributed
 #   + N_k+1 (C_gs / D_k+1 + C_gd (1 + A_k+1) + C_gb)            next pair, or the load
 #   + N_fb (C_bd + C_gdo)                                       feedback drains, stage 1
+#   + C_n,k (1 - 1 / A_k) + C_n,k+1 (1 - A_k+1)                 neutralisation
 # with C_gs = cgs + cgso and the like. The source follows the gate by
-# (D - 1) / D, and the next drain swings A_k+1 against it.
+# (D - 1) / D, and the next drain swings A_k+1 against it. A neutralising
+# capacitor runs from a gate to the drain that swings with it, so the
+# next stage's takes charge off the node.
 proc block_check::node_capacitance {table probe stages index {load 200e-15}} {
     set stage [dict get $table stages $index]
     set fingers [dict get $stage pair fingers]
@@ -362,8 +372,11 @@ proc block_check::node_capacitance {table probe stages index {load 200e-15}} {
         set gs [expr {[block_check::field $probe cgs_$following] + [block_check::field $probe cgso_$following]}]
         set gd [expr {[block_check::field $probe cgd_$following] + [block_check::field $probe cgdo_$following]}]
         set gb [expr {[block_check::field $probe cgb_$following] + [block_check::field $probe cgbo_$following]}]
-        set next [expr {$count * ($gs / $factor + $gd * (1 + $gain) + $gb)}]
+        set next [expr {$count * ($gs / $factor + $gd * (1 + $gain) + $gb) \
+            + [block_check::field $probe cn_$following] * (1 - $gain)}]
     }
+    set own_gain [sizing::positive "gain of stage $index" [dict get $stages $index gain]]
+    set own [expr {$own + [block_check::field $probe cn_$index] * (1 - 1.0 / $own_gain)}]
     set feedback 0.0
     if {$index == 1} {
         set feedback [expr {[dict get $table loop feedback fingers] * ([block_check::field $probe capbd_fb] \
@@ -454,7 +467,7 @@ proc block_check::degenerated_bandwidth {responses {reference 100}} {
 }
 
 # Im(Y) / omega at INP with INN at AC ground, in fF:
-#   C_in = C_gs (1 - Re a_s) + C_gd (1 - Re a_d) + C_gb
+#   C_in = C_gs (1 - Re a_s) + C_gd (1 - Re a_d) + C_gb + C_n (1 + Re a_d)
 # a_s = g_m / (g_m + g_mb + 1 / Z_s), the source's share of the gate swing,
 #   with Z_s = (R_S || C_S) + 1 / (g_m + g_mb) through side B's source
 # a_d = -(g_m (1 - a_s) - g_mb a_s) Z_d, the drain's, with Z_d = R || C_out
@@ -481,7 +494,11 @@ proc block_check::input_capacitance {table probe stages frequency {load 200e-15}
         [block_check::cmul {-1 0} $share_s]]] [block_check::cmul [list [expr {-$gmb}] 0] $share_s]]
     set share_d [block_check::cmul {-1 0} [block_check::cmul $current $drain]]
 
-    return [expr {($gs * (1 - [lindex $share_s 0]) + $gd * (1 - [lindex $share_d 0]) + $gb) * 1e15}]
+    # the neutralising capacitor ties INP to side B's drain, which swings
+    # opposite to side A's
+    set cn [block_check::field $probe cn_1]
+    return [expr {($gs * (1 - [lindex $share_s 0]) + $gd * (1 - [lindex $share_d 0]) + $gb \
+        + $cn * (1 + [lindex $share_d 0])) * 1e15}]
 }
 
 # The planted leg turns the drop across the stage-1 loads into a

@@ -60,18 +60,19 @@ proc cut::op_probes {table} {
     return $text
 }
 
-# each stage's gain at 100 MHz
-proc cut::ac_probes {table} {
+# each stage's gain at 100 MHz and its -3 dB point in the cut, and with a
+# suffix the same on the sweep with the wiring budget
+proc cut::ac_probes {table {suffix ""}} {
     set text ""
     set previous {inp inn}
     dict for {index stage} [dict get $table stages] {
         lassign [cut::outputs $index] outp outn
         lassign $previous inp inn
         append text "let stage = db(v($outp) - v($outn)) - db(v($inp) - v($inn))\n"
-        append text "meas ac stage_db_$index find stage at=100e6\n"
-        append text "let down = stage_db_$index - 3\n"
-        append text "meas ac stage_bw_hz_$index when stage=down fall=1 from=100e6\n"
-        append text [sizing::echo stage_bw_mhz_$index "stage_bw_hz_$index / 1e6"]
+        append text "meas ac stage${suffix}_db_$index find stage at=100e6\n"
+        append text "let down = stage${suffix}_db_$index - 3\n"
+        append text "meas ac stage${suffix}_bw_hz_$index when stage=down fall=1 from=100e6\n"
+        append text [sizing::echo stage${suffix}_bw_mhz_$index "stage${suffix}_bw_hz_$index / 1e6"]
         set previous [list $outp $outn]
     }
     return $text
@@ -80,11 +81,14 @@ proc cut::ac_probes {table} {
 proc cut::deck {table corner {rc ""} {cm 1.4}} {
     return [sizing::deck cut [dict create \
         header [sizing::header $corner $rc] netlist [loop::amplifier $table] cm $cm \
-        op_probes [cut::op_probes $table] ac_probes [cut::ac_probes $table]]]
+        op_probes [cut::op_probes $table] ac_probes [cut::ac_probes $table] \
+        budget_probes [cut::ac_probes $table _budget]]]
 }
 
-variable cut::names {idd_ma gain_db bw_mhz peaking_db bias_core_ua bias_line_ua vbn vcasn vcasp}
-variable cut::stage_names {out_cm drop_mv source gm_ms half_tail_ua tail_margin_mv tail_sum_mv stage_db stage_bw_mhz}
+variable cut::names {idd_ma gain_db bw_mhz peaking_db bw_budget_mhz peaking_budget_db
+    bias_core_ua bias_line_ua vbn vcasn vcasp}
+variable cut::stage_names {out_cm drop_mv source gm_ms half_tail_ua tail_margin_mv tail_sum_mv stage_db stage_bw_mhz
+    stage_budget_bw_mhz}
 
 # Runs the cut at one corner and returns its figures as a dict. The hand
 # lines and several comparisons need the same corner, so a deck that has

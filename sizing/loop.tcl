@@ -142,15 +142,6 @@ proc loop::entry {loop part keys} {
     return $entry
 }
 
-# The split MiM array gives one half a side.
-proc loop::half {entry} {
-    set count [expr {[dict get $entry rows] * [dict get $entry columns]}]
-    if {$count % 2} {
-        error "a split MiM array of $count units has no two halves"
-    }
-    return [dict replace $entry rows 1 columns [expr {$count / 2}]]
-}
-
 # R_F is a res_array whose legs are joined in series, half of them a side.
 proc loop::rf_side {name from to body entry} {
     set legs [dict get $entry legs]
@@ -173,11 +164,11 @@ proc loop::rf_side {name from to body entry} {
 # output offset pulls stage 1's OUTP down and the loop is negative.
 proc loop::subckt {loop} {
     set rf [loop::entry $loop rf {w l segments legs}]
-    set cf [loop::half [loop::entry $loop cf {unit rows columns}]]
+    set cf [sizing::half [loop::entry $loop cf {unit rows columns}]]
     set sense [loop::entry $loop sense {w l fingers}]
     set sense_load [loop::entry $loop sense_load {w l segments}]
     set sense_tail [loop::entry $loop sense_tail {w l ref ratio cw cl}]
-    set drain_cap [loop::half [loop::entry $loop drain_cap {unit rows columns}]]
+    set drain_cap [sizing::half [loop::entry $loop drain_cap {unit rows columns}]]
     set feedback [loop::entry $loop feedback {w l fingers}]
     set feedback_tail [loop::entry $loop feedback_tail {w l ref ratio cw cl}]
 
@@ -244,11 +235,11 @@ proc loop::probes {table} {
     append text ".ends la_probe_rs\n"
 
     append text ".subckt la_probe_cf A B\n"
-    append text [sizing::mim cf A B [loop::half [loop::entry $loop cf {unit rows columns}]]]
+    append text [sizing::mim cf A B [sizing::half [loop::entry $loop cf {unit rows columns}]]]
     append text ".ends la_probe_cf\n"
 
     append text ".subckt la_probe_cd A B\n"
-    append text [sizing::mim cd A B [loop::half [loop::entry $loop drain_cap {unit rows columns}]]]
+    append text [sizing::mim cd A B [sizing::half [loop::entry $loop drain_cap {unit rows columns}]]]
     append text ".ends la_probe_cd\n"
     return $text
 }

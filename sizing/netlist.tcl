@@ -7,11 +7,12 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] l
 
 namespace eval sizing {
     variable table_keys {
-        stages {pair load rs cs tail}
+        stages {pair load rs cs cn tail}
         pair {w l fingers}
         load {w l segments}
         rs {w l segments legs}
         cs {unit rows columns}
+        cn {unit rows columns}
         tail {w l ref ratio cw cl}
         bias {core resistor mirror feed vcasn vcasp startup decoupling kick kick_load}
         loop {rf cf sense sense_load sense_tail drain_cap feedback feedback_tail}
@@ -114,6 +115,15 @@ proc sizing::mim {name top bottom entry} {
     return $text
 }
 
+# One half of a split array: half of its units
+proc sizing::half {entry} {
+    set count [expr {[dict get $entry rows] * [dict get $entry columns]}]
+    if {$count % 2} {
+        error "a split array of $count units has no two equal halves"
+    }
+    return [dict replace $entry rows 1 columns [expr {$count / 2}]]
+}
+
 # A low-voltage cascoded mirror as the cascode_mirror generator draws it:
 # reference fingers from IN, output fingers to OUT, cascodes on VCAS. With
 # output_source set, the output fingers' sources are brought out apart.
@@ -161,7 +171,14 @@ proc sizing::stage {index stage} {
         set ends [expr {$leg % 2 ? {S1 S2} : {S2 S1}}]
         append text [sizing::res_leg rs$leg {*}$ends VSS $rs]
     }
-    append text [sizing::mim cs S1 S2 [dict get $stage cs]]
+    # C_S is a split array whose two halves run in anti-parallel, so that
+    # S1 and S2 see the same plate capacitance
+    set half [sizing::half [dict get $stage cs]]
+    append text [sizing::mim csa S1 S2 $half]
+    append text [sizing::mim csb S2 S1 $half]
+    # neutralisation, each gate to the other side's drain
+    append text [sizing::mim cnp INP OUTP [dict get $stage cn]]
+    append text [sizing::mim cnn INN OUTN [dict get $stage cn]]
     append text [sizing::half_tail t1 S1 VBN VCASN VSS [dict get $stage tail]]
     append text [sizing::half_tail t2 S2 VBN VCASN VSS [dict get $stage tail]]
     append text ".ends la_stage$index\n"

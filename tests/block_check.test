@@ -57,6 +57,7 @@ foreach index {1 2 3 4 5} {
     dict set small_probe cgb_$index 0.5e-15
     dict set small_probe cgbo_$index 0.5e-15
     dict set small_probe res_end_$index [expr {$index == 5 ? 3e-15 : 1.5e-15}]
+    dict set small_probe cn_$index 0
 }
 set small_stages [dict create]
 foreach index {1 2 3 4 5} {
@@ -243,6 +244,17 @@ test node-capacitance {the hand capacitance at stages 1 and 5} -body {
         [near [block_check::node_capacitance $small_table $small_probe $small_stages 5] 206e-15]
 } -result {1 1}
 
+# Stage 1's own 3 fF swings 1 - 1/3 against the node and stage 2's 1.5 fF
+# 1 - 3, so the node loses 1 fF: 39 + 2 - 3 = 38 fF.
+test node-capacitance-neutralised {neutralisation at the node, own and next} -body {
+    set probe [dict replace $small_probe cn_1 3e-15 cn_2 1.5e-15]
+    near [block_check::node_capacitance $small_table $probe $small_stages 1] 38e-15
+} -result 1
+
+test node-capacitance-no-neutralisation {a missing neutralisation value fails} -body {
+    block_check::node_capacitance $small_table [dict remove $small_probe cn_2] $small_stages 1
+} -returnCodes error -result {no cn_2 among the values}
+
 test node-capacitance-missing {a missing probe value fails} -body {
     block_check::node_capacitance $small_table [dict remove $small_probe capbd_1] $small_stages 1
 } -returnCodes error -result {no capbd_1 among the values}
@@ -282,6 +294,16 @@ test cin-miller {the drain gain multiplies C_gd} -body {
         dict set probe $key $value
     }
     near [block_check::input_capacitance $small_table $probe $small_stages 1.0] 14.0 1e-4
+} -result 1
+
+# The same drain, C_n = 3 fF alone: side B's drain swings +4/3, so
+# C_in = 3 fF x (1 - 4/3) = -1 fF.
+test cin-neutralised {the neutralising capacitor sees side B's drain} -body {
+    set probe $small_probe
+    foreach {key value} {gm_1 2e-3 gmbs_1 0 cgs_1 0 cgso_1 0 cgd_1 0 cgdo_1 0 cgb_1 0 cgbo_1 0 cs_1 1e-24 cn_1 3e-15} {
+        dict set probe $key $value
+    }
+    near [block_check::input_capacitance $small_table $probe $small_stages 1.0] -1.0 1e-4
 } -result 1
 
 test cin-missing {a missing C_S fails} -body {

@@ -233,7 +233,7 @@ test built-1.2 {every stage calls the cells of its own table entries} -body {
     set wrong {}
     foreach stage {1 2 3 4 5} {
         foreach line [lindex [dict get $blocks la_stage$stage] 1] {
-            set part [dict get {xpair pair xload load xrs rs xcs cs xt1 tail xt2 tail} [lindex $line 0]]
+            set part [dict get {xpair pair xload load xrs rs xcs cs xcnp cn xcnn cn xt1 tail xt2 tail} [lindex $line 0]]
             if {[lindex $line end] ne [la_cells::cell stage $stage $part]} {
                 lappend wrong "stage $stage $part"
             }
@@ -254,6 +254,22 @@ test built-1.3 {no element in the block or its cells is ideal} -body {
         }
     }
     set ideal
+} -result {}
+
+test built-1.4 {C_S runs in anti-parallel and each gate is neutralised to the other side} -body {
+    set blocks [la_netlist::subckts [sizing::read_text $built]]
+    set wrong {}
+    foreach stage {1 2 3 4 5} {
+        foreach line [lindex [dict get $blocks la_stage$stage] 1] {
+            set name [lindex $line 0]
+            set expected [dict get {xpair - xload - xrs - xt1 - xt2 - xcs {S1 S2 S2 S1 VSS}
+                xcnp {INP OUTP VSS} xcnn {INN OUTN VSS}} $name]
+            if {$expected ne "-" && [lrange $line 1 end-1] ne $expected} {
+                lappend wrong "stage $stage $name"
+            }
+        }
+    }
+    set wrong
 } -result {}
 
 set parts_built [file join $root build spice limiting_amp_parts.spice]

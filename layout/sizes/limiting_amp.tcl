@@ -5,7 +5,10 @@
 #   pair    diff_pair, split sources      w l fingers (per side)
 #   load    res_array, one leg per side   w l segments (in series)
 #   rs      res_array legs in parallel    w l segments legs
-#   cs      mim_array, unsplit            unit rows columns
+#   cs      mim_array, split halves       unit rows columns (in all)
+#           in anti-parallel, A from S1 to S2 and B from S2 to S1
+#   cn      mim_array, unsplit, one a side unit rows columns
+#           from each gate to the other side's drain (INP to OUTP)
 #   tail    cascode_mirror nfet, one a side, reference stacks on the bias line
 #           w l ref ratio cw cl
 
@@ -15,35 +18,40 @@ namespace eval limiting_amp {
             pair {w 2 l 0.15 fingers 16}
             load {w 2.85 l 1.95 segments 3}
             rs   {w 5.73 l 1.6 segments 1 legs 2}
-            cs   {unit 21 rows 1 columns 1}
+            cs   {unit 5.64 rows 2 columns 4}
+            cn   {unit 2 rows 1 columns 1}
             tail {w 5 l 1 ref 2 ratio 14 cw 5 cl 0.5}
         }
         2 {
             pair {w 2 l 0.15 fingers 8}
             load {w 2.85 l 3.57 segments 4}
             rs   {w 2.85 l 4.2 segments 1 legs 2}
-            cs   {unit 15 rows 1 columns 1}
+            cs   {unit 4 rows 2 columns 4}
+            cn   {unit 2 rows 1 columns 1}
             tail {w 5 l 0.5 ref 1 ratio 12 cw 5 cl 0.5}
         }
         3 {
             pair {w 2 l 0.15 fingers 8}
             load {w 2.85 l 3.57 segments 4}
             rs   {w 2.85 l 4.2 segments 1 legs 2}
-            cs   {unit 15 rows 1 columns 1}
+            cs   {unit 4 rows 2 columns 4}
+            cn   {unit 2 rows 1 columns 1}
             tail {w 5 l 0.5 ref 1 ratio 12 cw 5 cl 0.5}
         }
         4 {
             pair {w 2 l 0.15 fingers 12}
-            load {w 2.85 l 2.5 segments 3}
+            load {w 2.85 l 2.3 segments 3}
             rs   {w 2.85 l 2.3 segments 1 legs 2}
-            cs   {unit 21 rows 1 columns 1}
+            cs   {unit 6.11 rows 2 columns 4}
+            cn   {unit 2 rows 1 columns 1}
             tail {w 4 l 0.5 ref 2 ratio 13 cw 4 cl 0.5}
         }
         5 {
             pair {w 2 l 0.15 fingers 24}
-            load {w 5.73 l 4.1 segments 2}
+            load {w 5.73 l 3.7 segments 2}
             rs   {w 5.73 l 3 segments 1 legs 2}
-            cs   {unit 14 rows 2 columns 2}
+            cs   {unit 9.35 rows 2 columns 4}
+            cn   {unit 2.25 rows 1 columns 1}
             tail {w 5 l 0.5 ref 3 ratio 14 cw 5 cl 0.5}
         }
     }

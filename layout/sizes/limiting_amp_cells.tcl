@@ -22,7 +22,8 @@ namespace eval la_cells {
             pair          {diff_pair {dummies 1 source split}}
             load          {res_array {legs 2}}
             rs            {res_array {}}
-            cs            {mim_array {split none}}
+            cs            {mim_array {split halves}}
+            cn            {mim_array {split none}}
             tail          {cascode_mirror {type nfet dummies 1 source shared}}
         }
         bias {
