@@ -3,8 +3,14 @@ ac_noise: output noise of the limiting amplifier
 * ngspice 45 refuses a noise analysis under KLU, so this deck keeps the
 * sparse solver. Its circuit is the one of benches/ac.sp without the
 * wiring budget.
+*
+* On the parts view the sparse solver's gmin and source stepping fail at
+* ss_cold and ff_cold, and ngspice then takes a transient operating point
+* about 0.25 % off the ac deck's. rshunt puts 1 TOhm from every node to
+* ground, which lets the stepping converge to the ac deck's point, and its
+* noise is far below that of any device here.
 
-.options num_threads=1 sparse
+.options num_threads=1 sparse rshunt=1e12
 
 .param vcm = 1.4
 
@@ -18,6 +24,9 @@ Cloadn outn 0 200f
 
 .control
 option gminsteps=10
+op
+let noise_idd_ma = -i(vdd) * 1e3
+echo "noise_idd_ma $&noise_idd_ma"
 noise v(outp, outn) vinp dec 10 1e3 2e9
 echo "onoise_total_v $&onoise_total"
 setplot previous

@@ -10,6 +10,7 @@ namespace eval ac_post {
     variable least_points 10
     variable noise_tolerance 0.03
     variable cin_tolerance 0.001
+    variable op_share 0.001
 
     # Least sweep density that each figure is read at. Against dec 50 sweeps
     # these moved the figures by well under their tolerances (see the ac bench
@@ -355,6 +356,18 @@ proc ac_post::kind {seed} {
     error "SIGNOFF_SEED is '$seed', neither empty nor a sample number"
 }
 
+# The noise deck runs the sparse solver and finds its own operating point,
+# which must be the ac deck's. Where its stepping failed, ngspice took a
+# transient operating point 0.25 % off on the parts view.
+proc ac_post::same_op {ac noise where} {
+    variable op_share
+    set apart [expr {$noise / $ac - 1}]
+    if {abs($apart) > $op_share} {
+        error "$where: the noise deck draws $noise mA against the ac deck's $ac mA,\
+            [format %+.3f [expr {100 * $apart}]] % apart"
+    }
+}
+
 proc ac_post::figures {folder kind} {
     variable gain_hz
     variable noise_end_hz
@@ -402,6 +415,9 @@ proc ac_post::figures {folder kind} {
     ac_post::check_density $noise $noise_path 0 Inf $noise_per_decade
     set power [ac_post::noise_power $noise]
     ac_post::noise_check $power [bench_post::log_value $log onoise_total_v $log_path] $noise_path
+    set ac_path [file join $folder ac.log]
+    ac_post::same_op [bench_post::log_value [bench_post::read_file $ac_path] idd_ma $ac_path] \
+        [bench_post::log_value $log noise_idd_ma $log_path] $log_path
     dict set figures noise_uvrms [ac_post::input_noise_uv $power $gain]
 
     set cin_path [file join $folder ac_cin.txt]

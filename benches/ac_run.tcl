@@ -81,7 +81,7 @@ proc ac_run::ngspice {folder name deck} {
     }
     bench_post::log_errors $log $log_path
     foreach line [split $log \n] {
-        if {[regexp -nocase {aborted|simulation interrupted|timestep too small} $line]} {
+        if {[regexp -nocase {aborted|simulation interrupted|timestep too small|could not|no such vector|doAnalyses|singular} $line]} {
             error "$log_path: ngspice says '[string trim $line]'"
         }
     }

@@ -106,9 +106,10 @@ proc near {value expected tolerance} {
 
 # a run folder
 
-proc log_text {total} {
+proc log_text {total {idd 3.0}} {
     return [join [list \
         "Circuit: ac_noise: output noise of the limiting amplifier" \
+        "noise_idd_ma $idd" \
         "No. of Data Rows : 64" \
         "onoise_total_v $total" \
         "Note: Simulation executed from .control section"] \n]\n
@@ -131,6 +132,7 @@ proc write_run {dir {replace {}}} {
     set band [rows_of bandpass [list $::run_a0 $::run_low $::run_high] 1e8 20]
     set files [dict create \
         ac_noise.log [log_text [expr {sqrt($::run_power)}]] \
+        ac.log "idd_ma = 3.0\n" \
         ac_dm.txt [sweep_text $dm] \
         ac_dm_budget.txt [sweep_text [rows_of bandpass [list $::run_budget_a0 $::run_low $::run_budget_high] 1e10 20 1e8]] \
         ac_dd.txt [sweep_text [lmap row $band {lassign $row f re im; list $f [expr {$re / 1e3}] [expr {$im / 1e3}]}]] \
@@ -462,15 +464,15 @@ test ac_post-7.10 "no onoise_total_v line" -body {
 
 test ac_post-7.11 "onoise_total_v twice" -body {
     bench_post::log_value "[log_text 1e-3]onoise_total_v 1e-3\n" onoise_total_v ac_noise.log
-} -returnCodes error -result "ac_noise.log, line 5: onoise_total_v is printed twice"
+} -returnCodes error -result "ac_noise.log, line 6: onoise_total_v is printed twice"
 
 test ac_post-7.12 "onoise_total_v is nan" -body {
     bench_post::log_value [log_text nan] onoise_total_v ac_noise.log
-} -returnCodes error -result "ac_noise.log, line 3, onoise_total_v: 'nan' is not a number"
+} -returnCodes error -result "ac_noise.log, line 4, onoise_total_v: 'nan' is not a number"
 
 test ac_post-7.13 "an error from ngspice" -body {
     bench_post::log_errors "[log_text 1e-3]Error: no such vector onoise_spectrum\n" ac_noise.log
-} -returnCodes error -result "ac_noise.log, line 5: ngspice says 'Error: no such vector onoise_spectrum'"
+} -returnCodes error -result "ac_noise.log, line 6: ngspice says 'Error: no such vector onoise_spectrum'"
 
 # sweep files
 
@@ -637,6 +639,31 @@ test ac_post-10.11 "a run whose onoise_total_v is 4 % under our integral fails" 
 test ac_post-10.12 "a run whose onoise_total_v is 2 % under our integral passes" -body {
     lindex [run_figures [run_folder [list ac_noise.log [log_text [expr {sqrt($run_power) / 1.02}]]]]] 0
 } -result 0
+
+test ac_post-10.18 "a noise deck 0.11 % over the ac deck's current fails" -body {
+    run_figures [run_folder [list ac_noise.log [log_text [expr {sqrt($run_power)}] 3.0033]]]
+} -match glob -result {1 {*ac_noise.log: the noise deck draws 3.0033 mA against the ac deck's 3.0 mA, +0.110 % apart}}
+
+test ac_post-10.19 "a noise deck 0.11 % under the ac deck's current fails" -body {
+    run_figures [run_folder [list ac_noise.log [log_text [expr {sqrt($run_power)}] 2.9967]]]
+} -match glob -result {1 {*ac_noise.log: the noise deck draws 2.9967 mA against the ac deck's 3.0 mA, -0.110 % apart}}
+
+test ac_post-10.20 "a noise deck 0.09 % either side of the ac deck's current passes" -body {
+    list [lindex [run_figures [run_folder [list ac_noise.log [log_text [expr {sqrt($run_power)}] 3.0027]]]] 0] \
+        [lindex [run_figures [run_folder [list ac_noise.log [log_text [expr {sqrt($run_power)}] 2.9973]]]] 0]
+} -result {0 0}
+
+test ac_post-10.21 "no ac deck log" -body {
+    run_figures [run_folder [list ac.log absent]]
+} -match glob -result {1 {*ac.log: no such file}}
+
+test ac_post-10.22 "no noise_idd_ma line" -body {
+    run_figures [run_folder [list ac_noise.log [string map {noise_idd_ma noise_idd} [log_text [expr {sqrt($run_power)}]]]]]
+} -match glob -result {1 {*ac_noise.log: no noise_idd_ma line}}
+
+test ac_post-10.23 "a garbled idd_ma in the ac log" -body {
+    run_figures [run_folder [list ac.log "idd_ma = x\n"]]
+} -match glob -result {1 {*ac.log, line 1, idd_ma: 'x' is not a number}}
 
 test ac_post-10.13 "a noise sweep cut at 1 GHz" -body {
     run_figures [run_folder [list ac_noise.txt [sweep_text [lmap f [grid 1e9 10] {list $f 20e-9}]]]]

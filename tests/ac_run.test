@@ -107,6 +107,20 @@ test ac_run-3.2 "an aborted analysis fails the run" -body {
     ac_run::ngspice [file join $scratch aborted] aborted $deck
 } -returnCodes error -match glob -result "*aborted.log: ngspice says 'noise simulation(s) aborted'"
 
+test ac_run-3.6 "a missing vector fails the run" -body {
+    set deck [ac_run::compose [file join $decks ac.sp] $header $netlist]
+    set deck [string map {"echo \"which = ac\"" "echo \"no such vector out\""} $deck]
+    file mkdir [file join $scratch novector]
+    ac_run::ngspice [file join $scratch novector] novector $deck
+} -returnCodes error -match glob -result "*novector.log: ngspice says 'no such vector out'"
+
+test ac_run-3.7 "a singular matrix fails the run" -body {
+    set deck [ac_run::compose [file join $decks ac.sp] $header $netlist]
+    set deck [string map {"echo \"which = ac\"" "echo \"warning: singular matrix\""} $deck]
+    file mkdir [file join $scratch singular]
+    ac_run::ngspice [file join $scratch singular] singular $deck
+} -returnCodes error -match glob -result "*singular.log: ngspice says 'warning: singular matrix'"
+
 test ac_run-3.3 "the noise deck refuses KLU" -body {
     set deck [ac_run::compose [file join $root benches ac_noise.sp] $header $netlist]
     list [regexp -line {^\.options.* sparse\M} $deck] [regexp -nocase {klu} [string map {"under KLU" ""} $deck]]
