@@ -486,8 +486,14 @@ carry it.
      - Two-step sizing: the junction view with the budget to 1,100 MHz at
        ss_hot first, then the pair and load redrawn until the parts view with
        the budget reaches 880 MHz.
-     - Open, for the re-sizing of the stage table. The junction view's and
-       the parts view's ac rows at every corner will judge it.
+     - The first step is done. The re-sized table (neutralisation on every
+       stage, C_S cut to 0.6 to 0.9, shorter loads in stages 4 and 5) gives
+       1,159 to 1,192 MHz with the budget on the junction view over the
+       seven corners (1,186 MHz at ss_hot), with 43.83 dB of gain at ff_hot.
+       The parts view with the budget gives 440 MHz at ss_hot, so the second
+       step (the pair and load drawn for speed) is open. Every attempt is in
+       the hand-sizing notes, and ``cut-bandwidth`` in
+       ``tests/hand_sizing.test`` holds the cut to 1.1 GHz with the budget.
    * - Q2
      - 8 fF on each inner output all to ground gave 847 MHz, and the same as
        4 fF to ground and 4 fF from P to N gave 792 MHz.
@@ -496,8 +502,8 @@ carry it.
        capacitance plus gain-weighted coupling to other stages' nets.
      - The ac bench's forecast adds 4 fF to ground on each side and 2 fF
        from P to N on each inner output, 8 fF as a differential signal sees
-       it, and 15 fF on each block output (``bw_budget_mhz``): 844 MHz at
-       ss_hot on the junction view, 395 MHz on the parts view. The per-net
+       it, and 15 fF on each block output (``bw_budget_mhz``): 1,186 MHz at
+       ss_hot on the junction view, 440 MHz on the parts view. The per-net
        table of the extracted stage cells is open with the layout
        (``unbuilt:wiring_budget``).
    * - Q3
@@ -508,9 +514,13 @@ carry it.
        per decade.
      - ``benches/ac_noise.sp`` runs the noise without KLU at 10 points a
        decade, and the noise row has a figure at every corner on both views
-       (at most 224.2 uVrms on the junction view, 178.9 uVrms on the parts
+       (at most 267.5 uVrms on the junction view, 183.6 uVrms on the parts
        view). ``tests/ac_run.test`` checks that the noise deck asks for the
-       sparse solver.
+       sparse solver. The sparse solver's stepping failed at ss_cold and
+       ff_cold on the parts view and ngspice fell back to a transient
+       operating point 0.25 % off. The deck now sets ``rshunt=1e12``, which
+       converges to the ac deck's point, and the post script fails a run
+       whose noise deck draws more than 0.1 % off the ac deck's current.
    * - Q4
      - With measured RC times the ac, mismatch, eye and ampm lines alone
        need about 207 core-minutes against 120.
@@ -524,24 +534,31 @@ carry it.
        schematic's own 1.1 GHz target.
      - minor
      - The targets come from the junction and parts views.
-     - Open, for the re-sizing of the stage table. The junction view now
-       gives 998 MHz at ss_hot, and the five-stage cut's ``cut-bandwidth``
-       case is a listed miss until the re-sizing.
+     - Done with the re-sizing. The junction view gives 1,435 MHz or more
+       without the budget and 1,159 MHz or more with it, and the five-stage
+       cut's ``cut-bandwidth`` case passes.
    * - Q6
      - ``mim_array_u15_r1_c1`` as C_S puts 14.0 fF of bottom plate on one
        source and 4.7 fF on the other.
      - moderate
      - Each C_S is two capacitors in anti-parallel.
-     - Open, for the re-sizing of the stage table. The PSRR rows on the
-       parts view will judge it.
+     - Each C_S is a split MiM array (2 x 4 units) whose halves run in
+       anti-parallel, checked in every stage by ``built-1.4`` in
+       ``tests/schematic.test``. On the parts view the least PSRR over the
+       corners rose from 72.1 to 74.2 dB with the new table. The mismatch
+       samples give 50.87 dB at least (sample 4), against 54.55 dB
+       (sample 12) before. These runs do not tell the share of C_S from that
+       of the other changes of the table.
    * - Q7
      - A cross-coupled capacitor C_n adds about 0.65 C_n and its plate
        parasitics to the output it ties to, and gave 1.0 dB of peaking at
        0.4 fF per um at ss_hot.
      - minor
      - A design that uses neutralisation checks the peaking at every corner.
-     - Open, and only if the re-sizing uses neutralisation. The ac bench
-       prints ``peaking_db`` at every corner.
+     - The re-sizing uses it on every stage. The ac bench prints
+       ``peaking_db`` at every corner: at most 0.84 dB on the junction view
+       (ss_hot) and 0 dB on the parts view. The MiM's plate parasitics are in
+       the parts view only.
 
 Found on the landed work
 ------------------------

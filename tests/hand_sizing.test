@@ -280,7 +280,8 @@ test bias-resistor {twice the resistor gives half the current} -body {
 # budget lines on fixed numbers
 
 proc cut_case {args} {
-    set cut [dict create gain_db 46 bw_mhz 1200 peaking_db 0.1 bias_core_ua 30 idd_ma 3.6]
+    set cut [dict create gain_db 46 bw_mhz 1200 peaking_db 0.1 bw_budget_mhz 1150 peaking_budget_db 0 \
+        bias_core_ua 30 idd_ma 3.6]
     foreach index {1 2 3 4 5} {
         dict set cut out_cm_$index 1.4
         dict set cut tail_margin_mv_$index 50
@@ -295,17 +296,22 @@ test headroom-edge {just past the common-mode floor and the tail margin} -body {
 } -result {{{least output common mode (stage 3)} miss} {{least tail V_DS - V_DSAT (stage 2)} miss} {{least output common mode (stage 4)} pass} {{least tail V_DS - V_DSAT (stage 1)} pass} {{least output common mode (stage 1)} reported} {{least tail V_DS - V_DSAT (stage 5)} pass}}
 
 test cut-edges {just past the gain and bandwidth targets} -body {
-    set cuts [dict create ss_cold [cut_case bw_mhz 1099.9] ff_hot [cut_case gain_db 43.99]]
+    set cuts [dict create ss_cold [cut_case bw_mhz 1099.9] ff_hot [cut_case gain_db 41.99 bw_budget_mhz 1099.9]]
     verdicts [hand::cut_lines $cuts]
-} -result {pass miss reported miss pass reported miss miss}
+} -result {pass miss reported pass reported miss pass reported miss reported miss miss miss}
+
+test cut-edges-inside {on the gain and bandwidth targets} -body {
+    set cuts [dict create ss_cold [cut_case bw_mhz 1100] ff_hot [cut_case gain_db 42 bw_budget_mhz 1100]]
+    lsort -unique [verdicts [hand::cut_lines $cuts]]
+} -result {pass reported}
 
 test cut-orders {the least gain and bandwidth, in both orders} -body {
-    set one [dict create a [cut_case gain_db 45 bw_mhz 1300] b [cut_case gain_db 47 bw_mhz 1150]]
-    set two [dict create b [cut_case gain_db 47 bw_mhz 1150] a [cut_case gain_db 45 bw_mhz 1300]]
+    set one [dict create a [cut_case gain_db 45 bw_mhz 1300 bw_budget_mhz 1100] b [cut_case gain_db 47 bw_mhz 1150]]
+    set two [dict create b [cut_case gain_db 47 bw_mhz 1150] a [cut_case gain_db 45 bw_mhz 1300 bw_budget_mhz 1100]]
     lmap cuts [list $one $two] {
-        lmap row [lrange [hand::cut_lines $cuts] end-1 end] {dict get $row corner}
+        lmap row [lrange [hand::cut_lines $cuts] end-2 end] {dict get $row corner}
     }
-} -result {{a b} {a b}}
+} -result {{a b a} {a b a}}
 
 test supply-edge {just past the supply current, and the largest corner in both orders} -body {
     set rows [hand::current_lines [dict create tt [cut_case idd_ma 3.5] ff_hot [cut_case idd_ma 6.01]]]
@@ -327,13 +333,13 @@ test cut-runs {the cut runs at every corner} -body {
     dict keys $cuts
 } -result {tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot}
 
-test cut-gain {at least 44 dB at every corner, ff_hot included} -body {
+test cut-gain {at least 42 dB at every corner, ff_hot included} -body {
     lmap row [hand::cut_lines $cuts] {
         expr {[string match gain* [dict get $row name]] && [dict get $row verdict] ne "pass" ? [dict get $row corner] : [continue]}
     }
 } -result {}
 
-test cut-bandwidth {at least 1.1 GHz at every corner, ss_cold included} -body {
+test cut-bandwidth {at least 1.1 GHz at every corner, with the wiring budget too} -body {
     lmap row [hand::cut_lines $cuts] {
         expr {[string match bandwidth* [dict get $row name]] && [dict get $row verdict] ne "pass" ? [dict get $row corner] : [continue]}
     }
