@@ -228,7 +228,7 @@ set small_table {
 }
 set small_probe [dict create capbd_fb 0.5e-15 cgdo_fb 0.5e-15]
 foreach index {1 2 3 4 5} {
-    foreach {name value} {capbd 1e-15 cgdo 1e-15 cgd 0 cgs 2e-15 cgso 2e-15 cgb 0.5e-15 cgbo 0.5e-15 res_end 1.5e-15 cs 1e-12} {
+    foreach {name value} {capbd 1e-15 cgdo 1e-15 cgd 0 cgs 2e-15 cgso 2e-15 cgb 0.5e-15 cgbo 0.5e-15 res_end 1.5e-15 cs 1e-12 cn 0} {
         dict set small_probe ${name}_$index $value
     }
 }
