@@ -34,24 +34,28 @@ make build/spice/limiting_amp.spice
 
 ### Gain stage
 
-An nfet pair with split sources (INP drives OUTN, so the stage does not invert), a res_high_po load per side, R_S as two res_high_po legs in parallel between the sources, C_S as one MiM array across them, and a cascoded nfet half-tail under each source. Both half-tails hang their reference stacks on the VBN line, with their cascodes on VCASN.
+An nfet pair with split sources (INP drives OUTN, so the stage does not invert), a res_high_po load per side, R_S as two res_high_po legs in parallel between the sources, C_S as a split MiM array across them, and a cascoded nfet half-tail under each source. Both half-tails hang their reference stacks on the VBN line, with their cascodes on VCASN.
 
-| stage | pair (a side) | load | R_S | C_S | half-tail |
-| --- | --- | --- | --- | --- | --- |
-| 1 | 16 x 2 / 0.15 | 3 x 2.85 x 2.05 | 2 legs of 5.73 x 1.6 | 21 x 21 um | 28 fingers of 5 / 1 |
-| 2, 3 | 8 x 2 / 0.15 | 4 x 2.85 x 3.57 | 2 legs of 2.85 x 4.2 | 15 x 15 um | 12 fingers of 5 / 0.5 |
-| 4 | 12 x 2 / 0.15 | 3 x 2.85 x 2.5 | 2 legs of 2.85 x 2.3 | 21 x 21 um | 26 fingers of 4 / 0.5 |
-| 5 | 24 x 2 / 0.15 | 2 x 5.73 x 4.1 | 2 legs of 5.73 x 3 | 2 x 2 of 14 um | 42 fingers of 5 / 0.5 |
+The two halves of C_S run in anti-parallel, half A with its top plate on S1 and half B with its top plate on S2, so both sources see the same plate capacitance (design review Q6). A single array put about 14 fF of bottom plate on one source and 4.7 fF on the other.
 
-Sizes are in um, and a load is segments x width x length. Each stage's output common mode and gain at 100 MHz, as the ac bench reports them with the loop closed:
+Each stage is neutralised by a MiM capacitor C_n from each gate to the drain that swings with it (INP to OUTP, INN to OUTN), one unsplit array a side. C_n takes the Miller charge of the pair's gate-drain capacitance off the stage's input node and adds about C_n (1 - 1/A) to its output node. The smallest MiM unit (2 um, 9.2 fF) is about 1.2 times the pair's C_gd in stage 1, 2.4 times in stages 2 and 3, 1.6 times in stage 4, and stage 5 takes a 2.25 um unit (11.5 fF, 1.0 times). Stages 2 and 3 are therefore over-neutralised, which lowers the capacitance at the outputs of stages 1 and 2 further and shows as peaking at the slow corners. C_S was cut to 0.6 to 0.9 of its earlier value to hold that peaking under 1 dB. The attempts that led here are in `doc/hand_sizing.md`.
+
+| stage | pair (a side) | load | R_S | C_S | C_n (a side) | half-tail |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | 16 x 2 / 0.15 | 3 x 2.85 x 1.95 | 2 legs of 5.73 x 1.6 | 2 x 4 of 5.64 um, 536 fF | 2 um, 9.2 fF | 28 fingers of 5 / 1 |
+| 2, 3 | 8 x 2 / 0.15 | 4 x 2.85 x 3.57 | 2 legs of 2.85 x 4.2 | 2 x 4 of 4 um, 276 fF | 2 um, 9.2 fF | 12 fingers of 5 / 0.5 |
+| 4 | 12 x 2 / 0.15 | 3 x 2.85 x 2.3 | 2 legs of 2.85 x 2.3 | 2 x 4 of 6.11 um, 627 fF | 2 um, 9.2 fF | 26 fingers of 4 / 0.5 |
+| 5 | 24 x 2 / 0.15 | 2 x 5.73 x 3.7 | 2 legs of 5.73 x 3 | 2 x 4 of 9.35 um, 1444 fF | 2.25 um, 11.5 fF | 42 fingers of 5 / 0.5 |
+
+Sizes are in um, a load is segments x width x length, and the capacitances are the kit's values at nominal, with C_S the two halves together. Each stage's output common mode and gain at 100 MHz, as the ac bench reports them with the loop closed:
 
 | stage | output CM at tt (V) | gain at tt (dB) | output CM at ss_cold (V) | gain at ss_cold (dB) | output CM at ff_hot (V) | gain at ff_hot (dB) |
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | 1.424 | 9.89 | 1.465 | 10.38 | 1.342 | 9.36 |
-| 2 | 1.439 | 9.32 | 1.519 | 9.22 | 1.317 | 9.23 |
+| 2 | 1.439 | 9.32 | 1.519 | 9.23 | 1.317 | 9.24 |
 | 3 | 1.439 | 9.29 | 1.519 | 9.16 | 1.317 | 9.26 |
-| 4 | 1.450 | 8.75 | 1.532 | 8.58 | 1.322 | 8.80 |
-| 5 | 1.450 | 8.10 | 1.527 | 8.02 | 1.332 | 8.10 |
+| 4 | 1.469 | 8.37 | 1.547 | 8.18 | 1.348 | 8.43 |
+| 5 | 1.476 | 7.53 | 1.547 | 7.43 | 1.367 | 7.55 |
 
 These come from the run logs of the CI run named under "Results". The stage-1 output carries the feedback pair's current as well. The outputs sit lowest at ff_hot, where the constant-g_m current is highest, and the plan's 1.35 V floor applies at the slow corners, where every output is at or above 1.35 V (1.354 V at ss_hot, stage 2, in the hand-sizing cut).
 
@@ -182,23 +186,23 @@ The block is judged on two views while it has no layout. The junction view is th
 
 ### Junction view
 
-The figures come from `signoff run signoff/limiting_amp.toml` at 6e7ca48.
+The figures come from `signoff run signoff/limiting_amp.toml` at f0d0d09, the re-sized table.
 
 | figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain (dB) | 45.34 | 45.11 | 45.77 | 45.35 | 46.49 | 44.92 | 44.74 | at least 40 |
-| bandwidth (MHz) | 1114 | 1117 | 1080 | 1028 | 998 | 1226 | 1189 | at least 800 |
-| bandwidth with the wiring budget (MHz) | 933 | 935 | 907 | 872 | 844 | 1023 | 994 | forecast |
-| peaking (dB) | 0.00 | 0.00 | 0.00 | 0.07 | 0.13 | 0.00 | 0.00 | reported |
-| low corner (MHz) | 0.339 | 0.345 | 0.335 | 0.282 | 0.280 | 0.440 | 0.401 | at most 1 (design) |
-| noise (uVrms) | 192.9 | 175.9 | 218.9 | 178.7 | 224.2 | 172.2 | 213.6 | at most 400 |
-| supply current (mA) | 3.39 | 2.86 | 4.09 | 2.45 | 3.51 | 3.45 | 4.96 | at most 6 |
-| input capacitance (fF) | 39.2 | 39.8 | 38.9 | 39.6 | 38.7 | 40.1 | 39.1 | at most 50 (stretch) |
+| gain (dB) | 44.40 | 44.17 | 44.82 | 44.39 | 45.52 | 44.02 | 43.83 | at least 40 |
+| bandwidth (MHz) | 1474 | 1463 | 1449 | 1462 | 1464 | 1470 | 1435 | at least 800 |
+| bandwidth with the wiring budget (MHz) | 1182 | 1176 | 1160 | 1186 | 1186 | 1192 | 1159 | forecast, 1,100 targeted |
+| peaking (dB) | 0.04 | 0.02 | 0.07 | 0.57 | 0.84 | 0.00 | 0.00 | reported |
+| low corner (MHz) | 0.307 | 0.313 | 0.304 | 0.256 | 0.254 | 0.400 | 0.365 | at most 1 (design) |
+| noise (uVrms) | 211.0 | 189.6 | 243.3 | 202.2 | 267.5 | 179.8 | 226.4 | at most 400 |
+| supply current (mA) | 3.39 | 2.86 | 4.10 | 2.45 | 3.51 | 3.45 | 4.96 | at most 6 |
+| input capacitance (fF) | 35.2 | 35.3 | 35.4 | 34.2 | 34.5 | 36.4 | 36.4 | at most 50 (stretch) |
 | least tail margin (mV) | 55.5 | 41.6 | 74.2 | 40.1 | 69.7 | 44.7 | 60.3 | reported |
 
-Every binding row of the ac bench is met at every corner. The junctions cost 11 to 13 % of the bandwidth and move the gain by under 0.02 dB. The supply current and the tail margins are those of the schematic without junctions, because junctions change no DC operating point. Over the 30 mismatch samples at tt the least PSRR is 52.67 dB (sample 12) and the largest 76.29 dB, against the 30 dB row. Without mismatch the schematic is exactly symmetric, and PSRR reads 232 to 267 dB, the solver's floor.
+Every binding row of the ac bench is met at every corner, and the forecast with the wiring budget holds the 1,100 MHz that the re-sizing aimed for at every corner, least at ff_hot. Over the 30 mismatch samples at tt the least PSRR is 56.91 dB (sample 16) and the largest 76.31 dB, against the 30 dB row. Without mismatch the schematic is exactly symmetric, and PSRR reads 255 to 260 dB, the solver's floor. The noise rose from at most 224.2 to 267.5 uVrms, because more of the output noise now lies below 2 GHz, and the neutralisation lowered the input capacitance by about 4 fF. The first table's figures on this view (at 6e7ca48) are those "with junctions" below.
 
-The schematic without junctions gave these figures (`signoff run signoff/limiting_amp.toml` at c83fa35, and the forecast from one run of the decks at 1540f4b on the netlist of a752edd):
+The first table gave these figures without junctions (`signoff run signoff/limiting_amp.toml` at c83fa35, and the forecast from one run of the decks at 1540f4b on the netlist of a752edd) and with them (the same command at 6e7ca48):
 
 | figure | view | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -219,37 +223,51 @@ The noise falls with the bandwidth, because less of the output noise reaches 2 G
 
 ### Parts view
 
-The figures come from `signoff run signoff/limiting_amp_parts.toml` at the same commit.
+The figures come from `signoff run signoff/limiting_amp_parts.toml` at dabfa4a (the re-sized table, and the noise deck held to the ac deck's operating point).
 
 | figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain (dB) | 44.14 | 43.91 | 44.57 | 44.22 | 45.36 | 43.60 | 43.44 | at least 40 |
-| bandwidth (MHz) | 482 | 486 | 467 | 451 | 434 | 541 | 522 | at least 800 |
-| bandwidth with the wiring budget (MHz) | 440 | 444 | 426 | 410 | 395 | 497 | 478 | forecast |
+| gain (dB) | 43.27 | 43.04 | 43.69 | 43.34 | 44.48 | 42.75 | 42.57 | at least 40 |
+| bandwidth (MHz) | 517 | 520 | 505 | 501 | 489 | 566 | 545 | at least 800 |
+| bandwidth with the wiring budget (MHz) | 470 | 473 | 458 | 452 | 440 | 518 | 500 | forecast |
 | peaking (dB) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | reported |
-| low corner (MHz) | 0.285 | 0.291 | 0.280 | 0.240 | 0.237 | 0.366 | 0.332 | at most 1 (design) |
-| noise (uVrms) | 162.3 | 151.2 | 178.1 | 151.0 | 178.5 | 153.1 | 178.9 | at most 400 |
+| low corner (MHz) | 0.261 | 0.267 | 0.257 | 0.220 | 0.218 | 0.336 | 0.304 | at most 1 (design) |
+| noise (uVrms) | 164.5 | 154.4 | 181.0 | 155.1 | 183.6 | 154.1 | 180.4 | at most 400 |
 | supply current (mA) | 3.32 | 2.80 | 4.01 | 2.41 | 3.45 | 3.36 | 4.84 | at most 6 |
-| input capacitance (fF) | 55.7 | 56.3 | 55.5 | 56.1 | 55.2 | 56.7 | 55.7 | at most 50 (stretch) |
-| PSRR without mismatch (dB) | 73.0 | 73.6 | 72.6 | 73.0 | 72.1 | 74.2 | 73.1 | at least 30 |
+| input capacitance (fF) | 56.2 | 56.2 | 56.6 | 56.4 | 57.1 | 56.3 | 56.5 | at most 50 (stretch) |
+| PSRR without mismatch (dB) | 75.5 | 75.8 | 75.2 | 74.7 | 74.2 | 75.4 | 75.5 | at least 30 |
 
-The bandwidth row fails at every corner, by 434 MHz at ss_hot against 800 MHz, as the plan expected (443 MHz with C only and 435 MHz with R and C in the plan's own case). The gain, noise, PSRR and supply current rows are met, and over the 30 mismatch samples the least PSRR is 54.55 dB (sample 12). The extracted cells are not exactly symmetric, so PSRR without mismatch is a real figure here, 72 to 74 dB, falling at 100 MHz. The input capacitance misses its stretch row by about 6 fF, because the pairs' gate wiring adds about 16 fF to the junction view's 40 fF, more than the 10 fF that the wiring budget gives the input. The supply current is about 2 % lower than on the junction view, because the extracted resistor arrays carry their own wiring.
+The bandwidth row fails at every corner, by 489 MHz at ss_hot against 800 MHz. The re-sizing took it up from 434 MHz, by 13 %, against 47 % on the junction view (998 to 1,464 MHz), because the pairs' own wiring, which the neutralisation does not reach, now carries more of each node. The gain, noise, PSRR and supply current rows are met, and over the 30 mismatch samples the least PSRR is 50.87 dB (sample 4). The extracted cells are not exactly symmetric, so PSRR without mismatch is a real figure here, 74 to 76 dB, falling at 100 MHz. The input capacitance misses its stretch row by about 7 fF, because the pairs' gate wiring adds about 21 fF to the junction view's 35 fF, more than the 10 fF that the wiring budget gives the input. The supply current is about 2 % lower than on the junction view, because the extracted resistor arrays carry their own wiring.
+
+The noise deck runs the sparse solver, because ngspice 45 has no noise analysis under KLU. On this view its gmin and source stepping failed at ss_cold and ff_cold, and ngspice fell back to a transient operating point about 0.25 % off the ac deck's. The deck now sets `rshunt=1e12` (1 TOhm from every node to ground), which converges to the ac deck's point at every corner (2.41028 mA at ss_cold in both), and the post script fails a run whose noise deck draws more than 0.1 % off the ac deck's current. At ss_cold the total output noise moved by 0.015 %.
 
 The second calculation of this view (`tests/parts_check.test`, `sizing/parts_check.tcl`) scales the junction view's simulated bandwidth at tt by the hand cascade's ratio with and without the capacitance that the extraction adds on each stage output. A capacitor counts by the swings at its two ends, so one from P to N counts twice, and a load leg's inner nets count by their position along the leg (a third of a uniform line's capacitance lands on the driven end).
 
-| node | added, P side (fF) | added, N side (fF) | largest parts | junction view, by hand (fF) |
-| --- | --- | --- | --- | --- |
-| O1 | 60.83 | 61.37 | stage-1 pair 30.95, stage-2 pair 14.60, load 8.34, feedback pair 7.21 | 51.2 |
-| O2 | 41.92 | 42.35 | stage-2 pair 18.53, stage-3 pair 14.60, load 9.00 | 40.5 |
-| O3 | 45.97 | 46.40 | stage-3 pair 18.53, stage-4 pair 18.65, load 9.00 | 53.1 |
-| O4 | 63.63 | 64.20 | stage-5 pair 30.80, stage-4 pair 24.74, load 8.37 | 93.9 |
-| OUT | 55.03 | 54.46 | stage-5 pair 43.38, load 9.32, loop input 2.05 | 233.9 (with the 200 fF load) |
+| node | added, P side (fF) | added, N side (fF) | largest parts |
+| --- | --- | --- | --- |
+| O1 | 67.52 | 68.06 | stage-1 pair 30.95, stage-2 pair 14.60, load 8.34, feedback pair 7.21, C_n plates 6.70 |
+| O2 | 48.61 | 49.04 | stage-2 pair 18.53, stage-3 pair 14.60, load 9.00, C_n plates 6.70 |
+| O3 | 52.66 | 53.09 | stage-3 pair 18.53, stage-4 pair 18.65, load 9.00, C_n plates 6.70 |
+| O4 | 70.48 | 71.05 | stage-5 pair 30.80, stage-4 pair 24.74, load 8.36, C_n plates 6.86 |
+| OUT | 59.80 | 59.23 | stage-5 pair 43.38, load 9.30, C_n plates 4.78, loop input 2.05 |
 
-The hand ratio is 0.437 (1163 to 508 MHz), which puts the parts view at 486.4 MHz against 481.8 MHz simulated, within the 30 % that catches a factor of two. Part of the closeness is luck, because the hand line leaves out the Miller share of the wiring between each pair's gates and drains (about 3 to 5 fF more per node, which would give 470 MHz) and the wiring resistance. The f8 pair's 18.5 fF per drain and 14.6 fF per gate agree with the plan's 15 fF and 3.5 fF drain to drain, and 10 fF and 4.1 fF gate to gate, each P-N part counted twice. The P and N sides differ by 0.54 to 0.57 fF on O1, O4 and OUT, just over the 0.5 fF that the wiring section allows between the two sides, before any wire between primitives is drawn.
+These are from `tests/parts_check.test` at 7e8f2bc. The hand ratio is 0.346 (1543 to 534 MHz), which puts the parts view at 509.9 MHz against 517.4 MHz simulated, within the 30 % that catches a factor of two. The hand line leaves out the Miller share of the wiring between each pair's gates and drains and the wiring resistance, which the first table's run showed to be worth about 3 %. The neutralising arrays add 2.26 fF from their bottom plate (on the stage's output) and 1.09 fF from their top plate (on the stage's input) per side, as a differential signal sees them, about 6.7 fF per inner node, which is most of an inner node's 8 fF wiring budget. The f8 pair's 18.5 fF per drain and 14.6 fF per gate agree with the plan's 15 fF and 3.5 fF drain to drain, and 10 fF and 4.1 fF gate to gate, each P-N part counted twice. The P and N sides differ by 0.43 to 0.57 fF, just over the 0.5 fF that the wiring section allows between the two sides on O1, O4 and OUT, before any wire between primitives is drawn.
 
 ### Crossings
 
-The crossings were run again on the junction view at 6e7ca48 (`signoff run signoff/limiting_amp_crossings.toml --only spec`, outside CI, 113 s), with the ac, margin and startup benches. Every figure stays within its limit.
+The crossings were run on the junction view with the re-sized table at f0d0d09 (`signoff run signoff/limiting_amp_crossings.toml --only spec`, outside CI, 170 s), with the ac, margin and startup benches. Every figure stays within its limit.
+
+| figure | worst on the junction view | where |
+| --- | --- | --- |
+| startup | 0.99963 | ss with low R and C, cold, 1.4 V |
+| gain | 43.66 dB | ss with low R and C, cold, 1.5 V |
+| bandwidth | 1406 MHz | ss with low R and C, cold, 1.3 V |
+| noise | 264.5 uVrms | ff with high R and C, hot, 1.5 V |
+| supply current | 5.076 mA | ss with low R and C, hot, 1.5 V |
+| low corner | 0.395 MHz | ss with low R and C, cold, 1.3 V |
+| least tail margin | 2.453 mV | ss with low R and C, hot, 1.5 V |
+
+The run before the re-sizing, at 6e7ca48, gave these.
 
 | figure | worst on the junction view | where |
 | --- | --- | --- |
@@ -261,7 +279,7 @@ The crossings were run again on the junction view at 6e7ca48 (`signoff run signo
 | low corner | 0.437 MHz | ss with low R and C, cold, 1.3 V |
 | least tail margin | 2.482 mV | ss with low R and C, hot, 1.5 V |
 
-The least tail margin is 0.1 mV under that of the schematic without junctions (2.587 mV). The cause was not looked into, and the junctions' leakage at 125 C is a likely one. The runs before the junctions are below.
+At 6e7ca48 the least tail margin was 0.1 mV under that of the schematic without junctions (2.587 mV). The cause was not looked into, and the junctions' leakage at 125 C is a likely one. The runs before the junctions are below.
 
 `signoff run signoff/limiting_amp_crossings.toml --only spec` ran the ac bench outside CI at commit 133a1cc, and the ac and startup benches at 4d3fcd0, at ss with low resistance and capacitance, ff with high, ss_cold, ff_hot and tt, each with the input common mode at 1.3, 1.4 and 1.5 V. Every figure stays within its limit, and the figures of the ac bench at 4d3fcd0 are those of 133a1cc to the digits shown, with 2 uA more supply current. The table gives the run at 4d3fcd0.
 
