@@ -61,9 +61,9 @@ Findings of the design review
        are sized at ff_hot first with D at most 1.5, and the nominal tail
        total is about 3.5 mA.
      - The gain, bandwidth and supply-current rows on the block's schematic
-       at all seven corners: at least 44.74 dB (ff_hot) and 1145 MHz
-       (ss_hot), at most 4.96 mA (ff_hot). The gain spreads 1.8 dB over the
-       corners. The rows stay open for the layout
+       at all seven corners, on the junction view with the re-sized table:
+       at least 43.83 dB (ff_hot) and 1435 MHz (ff_hot), at most 4.96 mA
+       (ff_hot). The gain spreads 1.7 dB over the corners. The rows stay open for the layout
        (``limiting_amp:spec:gain``, ``bandwidth``, ``supply_current``). Not
        built yet: the settling bench's start-up
        (``unbuilt:settling_bench``).
@@ -441,11 +441,12 @@ block's layout, and each row names the part that will carry it.
        drawn for speed and a re-balanced stage table.
      - Junction areas are in every netlist (``layout/junctions.tcl``), and
        one cell's match its extraction exactly (``tests/netlist.test``). The
-       schematic is the junction view, at 998 MHz at ss_hot, and
-       ``signoff/limiting_amp_parts.toml`` runs the parts view in CI, at 434
-       to 541 MHz. The bandwidth row of the parts view stands open in
-       ``signoff/pending``. The re-balanced table and the pair drawn for
-       speed are open, for the re-sizing that follows.
+       schematic is the junction view, at 1,435 MHz or more with the
+       re-sized table (998 MHz at ss_hot before it), and
+       ``signoff/limiting_amp_parts.toml`` runs the parts view in CI, at 489
+       to 566 MHz. The bandwidth row of the parts view stands open in
+       ``signoff/pending``. The table is re-balanced (Q1), and the pair and
+       load drawn for speed are open.
    * - P9
      - An RC netlist simulates about 45 times slower than the schematic (66 s
        with KLU for one operating point and a 301-point sweep), which the CI

@@ -166,12 +166,13 @@ proc ampm::fit_check {alpha3 residual largest} {
 
 # deck
 
-# the table's stage with its sources tied, and no R_S or C_S
+# the table's stage with its sources tied, and no R_S, C_S or C_n, as the
+# notes' plain pair
 proc ampm::tied {index stage} {
     set name la_stage$index
     set kept {}
     foreach line [split [string trimright [sizing::stage $index $stage] \n] \n] {
-        if {[regexp {^X(rs\d+_r|cs)\d+ } $line]} {
+        if {[regexp {^X(rs\d+_r|cs[ab]|cn[pn])\d+ } $line]} {
             continue
         }
         if {$line eq ".ends $name"} {

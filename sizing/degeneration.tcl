@@ -38,6 +38,10 @@ namespace eval degeneration {
 
     # The kit's MiM is an ideal capacitor of that size.
     variable capacitance_tolerance 0.01
+
+    # the stage netlist's lines of C_S (both halves), and of R_S with them
+    variable cs_lines {^Xcs[ab]\d+ }
+    variable rs_cs_lines {^X(cs[ab]|rs)\d+}
 }
 
 # hand formulas
@@ -118,8 +122,8 @@ proc degeneration::netlist {table index} {
 
     # sources tied, and C_S replaced by a capacitor that the deck sets
     append text [degeneration::variant $plain tied {{Vtie S1 S2 0}}]
-    append text [degeneration::variant $plain matched {{Cmatch S1 S2 1p}} {^Xcs\d+ }]
-    append text [degeneration::variant $plain bare {} {^X(cs|rs)\d+} S1]
+    append text [degeneration::variant $plain matched {{Cmatch S1 S2 1p}} $degeneration::cs_lines]
+    append text [degeneration::variant $plain bare {} $degeneration::rs_cs_lines S1]
     append text [sizing::stage [expr {$index + 1}] [dict get $stages [expr {$index + 1}]]]
 
     set rs [dict get $stage rs]

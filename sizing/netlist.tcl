@@ -119,7 +119,7 @@ proc sizing::mim {name top bottom entry} {
 proc sizing::half {entry} {
     set count [expr {[dict get $entry rows] * [dict get $entry columns]}]
     if {$count % 2} {
-        error "a split array of $count units has no two equal halves"
+        error "a split MiM array of $count units has no two halves"
     }
     return [dict replace $entry rows 1 columns [expr {$count / 2}]]
 }

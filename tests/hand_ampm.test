@@ -275,11 +275,11 @@ test wrc-high {wRC over the range} -body {
 
 # tied netlist
 
-test tied-netlist {the table's stage with its sources tied and no R_S or C_S} -body {
+test tied-netlist {the table's stage with its sources tied and no R_S, C_S or C_n} -body {
     set table [sizing::table [file join $root layout sizes limiting_amp.tcl]]
     set text [ampm::tied 3 [dict get $table stages 3]]
     list [regexp -line {^\.subckt ampm_tied3 INP INN OUTP OUTN VDD VSS VBN VCASN$} $text] \
-        [regexp -line {^Vtie S1 S2 0$} $text] [regexp -line {^X(rs|cs)\d} $text] \
+        [regexp -line {^Vtie S1 S2 0$} $text] [regexp -line {^X(rs|cs|cn)} $text] \
         [regexp -all -line {^Xa\d+ OUTN INP S1 } $text] [dict get $table stages 3 pair fingers] \
         [regexp -line {^\.ends ampm_tied3$} $text]
 } -match glob -result {1 1 0 * * 1}

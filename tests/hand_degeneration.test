@@ -121,19 +121,26 @@ test refuse-mim-unit {a MiM unit of zero} -body {
 
 # netlists
 
-set stage_text ".subckt la_stage3 INP INN OUTP OUTN VDD VSS VBN VCASN\nXa1 OUTN INP S1 VSS m\nXrs1_r1 S1 S2 VSS r\nXcs1 S1 S2 c\n.ends la_stage3\n"
+set stage_text ".subckt la_stage3 INP INN OUTP OUTN VDD VSS VBN VCASN\nXa1 OUTN INP S1 VSS m\nXrs1_r1 S1 S2 VSS r\nXcsa1 S1 S2 c\nXcsb1 S2 S1 c\n.ends la_stage3\n"
 
 test variant-tied {the tied stage keeps R_S and C_S and shorts the sources} -body {
     degeneration::variant $stage_text tied {{Vtie S1 S2 0}}
-} -result ".subckt la_stage3_tied INP INN OUTP OUTN VDD VSS VBN VCASN\nXa1 OUTN INP S1 VSS m\nXrs1_r1 S1 S2 VSS r\nXcs1 S1 S2 c\nVtie S1 S2 0\n.ends la_stage3_tied\n"
+} -result ".subckt la_stage3_tied INP INN OUTP OUTN VDD VSS VBN VCASN\nXa1 OUTN INP S1 VSS m\nXrs1_r1 S1 S2 VSS r\nXcsa1 S1 S2 c\nXcsb1 S2 S1 c\nVtie S1 S2 0\n.ends la_stage3_tied\n"
 
 test variant-matched {the matched stage swaps C_S for a capacitor} -body {
-    degeneration::variant $stage_text matched {{Cmatch S1 S2 1p}} {^Xcs\d+ }
+    degeneration::variant $stage_text matched {{Cmatch S1 S2 1p}} $degeneration::cs_lines
 } -result ".subckt la_stage3_matched INP INN OUTP OUTN VDD VSS VBN VCASN\nXa1 OUTN INP S1 VSS m\nXrs1_r1 S1 S2 VSS r\nCmatch S1 S2 1p\n.ends la_stage3_matched\n"
 
 test variant-bare {the bare stage has no R_S or C_S and brings out S1} -body {
-    degeneration::variant $stage_text bare {} {^X(cs|rs)\d+} S1
+    degeneration::variant $stage_text bare {} $degeneration::rs_cs_lines S1
 } -result ".subckt la_stage3_bare INP INN OUTP OUTN VDD VSS VBN VCASN S1\nXa1 OUTN INP S1 VSS m\n.ends la_stage3_bare\n"
+
+test variant-table {on the table's stage the matched variant has no C_S half and the bare one no R_S either} -body {
+    set text [degeneration::netlist [sizing::table [file join $root layout sizes limiting_amp.tcl]] 3]
+    list [regexp -all -line {^Xcs[ab]\d+ } [lindex [regexp -inline {\.subckt la_stage3_matched .*?\.ends la_stage3_matched} $text] 0]] \
+        [regexp -all -line {^X(cs[ab]|rs)\d+} [lindex [regexp -inline {\.subckt la_stage3_bare .*?\.ends la_stage3_bare} $text] 0]] \
+        [regexp -all -line {^Xcs[ab]\d+ } [lindex [regexp -inline {\.subckt la_stage3 .*?\.ends la_stage3\n} $text] 0]]
+} -result {0 0 8}
 
 test variant-no-subckt {a netlist without .subckt} -body {
     degeneration::variant "Xa1 a b c d m\n.ends la_stage3\n" tied {}

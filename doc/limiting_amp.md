@@ -340,17 +340,19 @@ The single-pole cascade of "Cascade Gain Stages" reads far low, because each sta
 
 | entry | patch | must fail | result |
 | --- | --- | --- | --- |
-| `tail_width_gain` | stage-three half-tails cut from 12 to 3 output fingers | spec:gain | caught at all seven corners, 37.92 (ff_hot) to 39.55 dB against 40 dB |
-| `startup_removed` | the bias cell's kick and its pull-up removed | spec:startup | caught at all seven corners, ratios from 9.8e-7 (ff_cold) to 2.6e-4 against 0.95 |
+| `tail_width_gain` | stage-three half-tails cut from 12 to 3 output fingers | spec:gain | caught at all seven corners, 37.03 (ff_hot) to 38.58 dB against 40 dB (`signoff run signoff/limiting_amp.toml` at dabfa4a) |
+| `startup_removed` | the bias cell's kick and its pull-up removed | spec:startup | caught at all seven corners, ratios from 1.0e-6 (ff_cold) to 2.8e-4 against 0.95 (the same run) |
 
 The plan expected the quarter tail to cost 2 to 4 dB. In the cut at tt it costs 6.7 dB. With a quarter of the current the stage-3 pair's g_m falls to 0.34 of its value (2.27 to 0.78 mS), and with D at 1.39 the degeneration gives little of that back, because D itself only falls to about 1.14. The other faults of the plan need the ampm bench, the offset bench or the layout, and are listed in `signoff/pending`.
 
 ## Open items
 
+- Stages 2 and 3 are over-neutralised, because the smallest MiM unit is about 2.4 times their pair's gate-drain capacitance. The peaking reaches 0.84 dB at ss_hot on the junction view, and MiM and C_gd do not track, so the peaking is a figure to watch in every later view.
+
 - The tail margins are thinnest at ss_hot with low resistance (a crossing, outside CI), where the stage outputs sit near 1.31 V and the cascodes are squeezed. This is the headroom miss of `doc/hand_sizing.md` at ss_hot, at a harder corner.
 - VCASN has no decoupling. At 100 MHz it is the largest path from VDD into the tails. The PSRR row is met with a wide margin, so it is left as it is.
 - The startup row is met on the schematic and stays open in `signoff/pending` for the layout.
-- The parts view misses the bandwidth row at every corner (434 MHz at ss_hot) and its forecast with the wiring budget gives 395 MHz there. The stage table is re-sized on the junction view next, and then the pair and the load array are redrawn for speed.
-- On the parts view the input capacitance reads 55 to 57 fF against its 50 fF stretch row, and the P and N sides of O1, O4 and OUT differ by 0.54 to 0.57 fF, over the 0.5 fF that the wiring budget allows. Both are listed under `unbuilt:wiring_budget`.
+- The parts view misses the bandwidth row at every corner (489 MHz at ss_hot) and its forecast with the wiring budget gives 440 MHz there, against the 880 MHz that the second step of the sizing aims for. The pair and the load array are redrawn for speed next, and the neutralising arrays' plate capacitance (about 6.7 fF per inner node on the parts view) is part of that budget.
+- On the parts view the input capacitance reads 56 to 57 fF against its 50 fF stretch row, and the P and N sides of O1, O4 and OUT differ by 0.54 to 0.57 fF, over the 0.5 fF that the wiring budget allows. Both are listed under `unbuilt:wiring_budget`.
 - The parts view runs the ac bench alone. The startup and margin benches and the two planted faults run on the junction view only, because the margin bench reads the schematic's device names and a fault's seven RC runs would cost about 11 core-minutes each.
 - Swing, the offset and settling benches, the eye and ampm benches, the remaining faults and the layout are open in `signoff/pending`.
