@@ -315,22 +315,24 @@ The thin tail margin at ss with low resistance, hot, is the feedback tail's casc
 
 `tests/block_check.test` sets each kind of ac figure once beside a hand value, on its own runs of the ac deck (`sizing/block_check.tcl`, the same header as `signoff`'s runs). Each tolerance is tight enough to catch a factor of two or a swapped sign.
 
-These figures come from `tclsh tests/all.tcl -file block_check.test` on the junction view at 8801f2c, with the PSRR band pairing of 6e7ca48, and the leak case below from the same run.
+These figures come from `tclsh tests/all.tcl` on the junction view at 5871a99, the re-sized table.
 
 | comparison | hand | ngspice | tolerance | result |
 | --- | --- | --- | --- | --- |
-| gain, sum of the hand stage gains g_m (R_D parallel r_out) / D, tt | 46.38 dB | 45.34 dB | 3 dB | pass |
-| the same, ff_hot | 46.61 dB | 44.74 dB | 3 dB | pass |
-| bandwidth, cascade of single poles R C from the operating point, tt | 676 MHz | 1114 MHz | 25 % | miss (listed) |
-| bandwidth, the same poles with each stage's degeneration zero and pole, tt | 1163 MHz | 1114 MHz | 25 % | pass |
-| noise, stage-1 line on the block's own response, tt | power 2.95e-8 V^2 | 3.72e-8 V^2 | power ratio 0.9 to 1.5 | pass (1.26) |
-| PSRR, one stage-1 load leg 1 % low, 1 MHz | 92.7 dB | 89.5 dB | 3 dB | miss (listed) |
-| PSRR, the same, 100 MHz | 69.6 dB | 81.9 dB | 3 dB | miss (listed) |
-| cin_ff, pair gate capacitances with source bootstrapping and Miller factor, tt | 38.57 fF | 39.15 fF | 20 % | pass |
+| gain, sum of the hand stage gains g_m (R_D parallel r_out) / D, tt | 45.41 dB | 44.40 dB | 3 dB | pass |
+| the same, ff_hot | 45.66 dB | 43.83 dB | 3 dB | pass |
+| bandwidth, cascade of single poles R C from the operating point, tt | 808 MHz | 1474 MHz | 25 % | miss (listed) |
+| bandwidth, the same poles with each stage's degeneration zero and pole, tt | 1543 MHz | 1474 MHz | 25 % | pass |
+| noise, stage-1 line on the block's own response, tt | power 3.40e-8 V^2 | 4.45e-8 V^2 | power ratio 0.9 to 1.5 | pass (1.31) |
+| PSRR, one stage-1 load leg 1 % low, 1 MHz | 92.7 dB | 89.6 dB | 3 dB | miss (listed) |
+| PSRR, the same, 100 MHz | 69.6 dB | 81.2 dB | 3 dB | miss (listed) |
+| cin_ff, pair gate capacitances with source bootstrapping, Miller factor and C_n, tt | 32.98 fF | 35.21 fF | 20 % | pass |
 
-The test integrates the stage-1 line over the block's own response, and its ngspice figure equals the bench's at tt (192.9 uVrms). The noise band allows for the feedback pair, which the plan puts at 12 to 18 % of stage 1's power, and for the later stages.
+The node capacitance of the hand poles now carries the neutralisation, C_n,k (1 - 1/A_k) from the stage's own capacitor and C_n,k+1 (1 - A_k+1) from the next stage's, with each A at its low-frequency value, and the input capacitance takes C_n (1 + Re a_d) from stage 1's. The first table's figures, at 8801f2c, were 676 and 1163 MHz against 1114 MHz for the two bandwidth lines and 38.57 against 39.15 fF for the input capacitance.
 
-The same test holds both sense gates to ground in a copy of the netlist at ss_hot, where the gain is largest, which takes the loop and its high-frequency leak out while keeping the operating point. The 100 MHz gain moves by 0.001 dB (46.495 against 46.494 dB), against the 0.5 dB that the plan allows the leak, so the drain capacitors do their job.
+The test integrates the stage-1 line over the block's own response, and its ngspice figure equals the bench's at tt (211.0 uVrms). The noise band allows for the feedback pair, which the plan puts at 12 to 18 % of stage 1's power, and for the later stages.
+
+The same test holds both sense gates to ground in a copy of the netlist at ss_hot, where the gain is largest, which takes the loop and its high-frequency leak out while keeping the operating point. The 100 MHz gain moves by under 0.001 dB (45.522 dB both ways at 5871a99; 46.495 against 46.494 dB with the first table), against the 0.5 dB that the plan allows the leak, so the drain capacitors do their job.
 
 `tests/startup_check.test` sets the startup figure beside a second simulation (`sizing/startup_check.tcl`). Its own deck ramps the supplies in 1 us at half the bench's step, takes the operating point from a one-point DC sweep and averages the current over the last microsecond. It runs on the block and on a copy of its netlist without the kick. The two readings of the running block must agree within 1 %, and the dead copy must read below 0.05 in both, so a factor of two or a dead cell read as running is caught. At tt at c83fa35 the running block reads 1.00019 by the bench and 1.00000 by the own deck, and the dead copy 1.71e-5 and 1.73e-5.
 
