@@ -202,15 +202,21 @@ proc gbw::probe {log} {
 }
 
 # gain, bandwidth and GBW of each copy, plain and with the budget
+# gain, bandwidth in MHz and GBW in GHz of one stage
+proc gbw::store {name index suffix gain bandwidth} {
+    upvar 1 $name figures
+    dict set figures $index gain$suffix $gain
+    dict set figures $index bandwidth$suffix $bandwidth
+    dict set figures $index gbw$suffix [expr {$gain * $bandwidth / 1e3}]
+}
+
 proc gbw::alone {log} {
     set figures [dict create]
     foreach index {1 2 3 4 5} {
         foreach suffix {"" _budget} {
             set gain [expr {pow(10, [sizing::value $log alone${suffix}_db_$index] / 20.0)}]
             set bandwidth [sizing::positive "bandwidth of stage $index alone" [sizing::value $log alone${suffix}_bw_mhz_$index]]
-            dict set figures $index gain$suffix $gain
-            dict set figures $index bandwidth$suffix $bandwidth
-            dict set figures $index gbw$suffix [expr {$gain * $bandwidth / 1e3}]
+            gbw::store figures $index $suffix $gain $bandwidth
         }
     }
     return $figures
@@ -224,9 +230,7 @@ proc gbw::in_cut {cut} {
         set gain [expr {pow(10, [sizing::number stage_db_$index [dict get $cut stage_db_$index]] / 20.0)}]
         foreach suffix {"" _budget} {
             set bandwidth [sizing::positive "bandwidth of stage $index in the cut" [dict get $cut stage${suffix}_bw_mhz_$index]]
-            dict set figures $index gain$suffix $gain
-            dict set figures $index bandwidth$suffix $bandwidth
-            dict set figures $index gbw$suffix [expr {$gain * $bandwidth / 1e3}]
+            gbw::store figures $index $suffix $gain $bandwidth
         }
     }
     return $figures
@@ -290,9 +294,7 @@ proc gbw::hand {table probe} {
             set gain [dict get $lines $index gain]
             set bandwidth [block_check::degenerated_bandwidth [list $response] $reference_mhz]
             dict set figures $index capacitance$suffix $capacitance
-            dict set figures $index gain$suffix $gain
-            dict set figures $index bandwidth$suffix $bandwidth
-            dict set figures $index gbw$suffix [expr {$gain * $bandwidth / 1e3}]
+            gbw::store figures $index $suffix $gain $bandwidth
         }
     }
     return $figures
