@@ -372,4 +372,13 @@ test simulation-last-stage {stage 5's hand GBW agrees with the stage alone at ss
         [verdict $run_rows "stage 5 GBW with the wiring budget, hand against the stage alone (GHz), ss_hot"]
 } -result {pass pass}
 
+test simulation-slowest-inner-stage {the slowest inner stage's hand GBW agrees with the stage alone at ss_hot} -body {
+    if {$run_status} {
+        error $run_rows
+    }
+    set inner [gbw::slowest [dict get $measured alone]]
+    list [verdict $run_rows "stage $inner GBW, hand against the stage alone (GHz), ss_hot"] \
+        [verdict $run_rows "stage $inner GBW with the wiring budget, hand against the stage alone (GHz), ss_hot"]
+} -result {pass pass}
+
 cleanupTests

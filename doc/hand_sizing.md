@@ -6,9 +6,9 @@ The limiting amplifier is five capacitively degenerated and neutralised nfet sta
 tclsh sizing/hand_sizing.tcl -report build/hand/report.md
 ```
 
-The script runs its decks in sequence, one thread each, and took 4 min 1 s on this machine at commit 7e8f2bc. A run of the cut is done once a corner and shared by the lines that need it. Every deck that runs a corner loads the files of the header of a `run.sp` that `signoff` writes (`sizing::header`), because the kit's `.lib ss` and `ff` keep nominal resistance and capacitance. `tests/hand_sizing.test` compares those include lines with a fresh `signoff sim` run, and one stage-1 load must read the same from both within 1 %. The test prints 1214.1 Ohm at ss_cold and 985.0 Ohm at ff_hot for it from both (CI run of 133a1cc). The same comparisons and lines run as `tests/hand_*.test` in `make test`.
+The script runs its decks in sequence, one thread each, and took about 4 min on this machine at commit 345b055. A run of the cut is done once a corner and shared by the lines that need it. Every deck that runs a corner loads the files of the header of a `run.sp` that `signoff` writes (`sizing::header`), because the kit's `.lib ss` and `ff` keep nominal resistance and capacitance. `tests/hand_sizing.test` compares those include lines with a fresh `signoff sim` run, and one stage-1 load must read the same from both within 1 %. The test prints 1214.1 Ohm at ss_cold and 985.0 Ohm at ff_hot for it from both (CI run of 133a1cc). The same comparisons and lines run as `tests/hand_*.test` in `make test`.
 
-Unless a line says otherwise, every figure below was made by that command at commit 7e8f2bc, whose size table is that of f0d0d09. The decks see what the schematic will see. Every finger is its own instance and carries its drawn drain and source junctions, as the primitives' netlists have done since 1ed0e4e. The schematic's own figures are in `doc/limiting_amp.md`.
+Unless a line says otherwise, every figure below was made by that command at commit 345b055, whose size table is that of f0d0d09. The decks see what the schematic will see. Every finger is its own instance and carries its drawn drain and source junctions, as the primitives' netlists have done since 1ed0e4e. The schematic's own figures are in `doc/limiting_amp.md`.
 
 ## The design as computed
 
@@ -127,9 +127,9 @@ At 44 dB five stages give up 13.3 % of bandwidth against the best whole N of 10,
 | D, hand / ngspice | 1.410 / 1.405 | 1.386 / 1.382 | 1.427 / 1.421 | 3 % | pass |
 | G_m at 1 MHz (mS) | 1.609 / 1.596 | 1.393 / 1.383 | 1.838 / 1.821 | 3 % | pass |
 | sqrt(f_z f_p) (GHz) | 2.206 / 2.014 | 1.697 / 1.542 | 2.894 / 2.623 | 15 % | pass |
-| bandwidth gain with R_S C_S = R_D C_L | 1.318 / 1.360 | 1.312 / 1.357 | 1.316 / 1.330 | 10 % | pass |
+| bandwidth gain with R_S C_S = R_D C_L | 1.318 / 1.196 | 1.312 / 1.193 | 1.316 / 1.181 | 10 % | pass, pass, miss |
 
-The bandwidth gain now agrees at every corner, within 4 % of the hand figure. On the first table without junctions (run at 12c2ec6) ngspice gave 1.15 to 1.18 and the row missed for a cause that was not found. This run does not show which change closed the gap. The hand sqrt(f_z f_p) takes the zero from C_S alone and reads 9 to 10 % high at every corner, inside its 15 %. In this run the source node's own capacitance C_p is 0.28 to 0.35 of the node's total, C_p / (2 C_S + C_p).
+The bandwidth gain falls 9 to 10 % short of the hand figure, inside the tolerance at tt and ss_cold and just outside at ff_hot. On the first table without junctions (run at 12c2ec6) ngspice gave 1.15 to 1.18 and the row missed at every corner. The low-frequency part of the model holds, and the degenerated stage's drain pole stays slower than the tied stage's pole predicts, for a cause that is not found. The hand sqrt(f_z f_p) takes the zero from C_S alone and reads 9 to 10 % high at every corner, inside its 15 %. The source node's own capacitance C_p is 0.10 to 0.13 of the node's total, C_p / (2 C_S + C_p).
 
 The notes' slide (2/2) writes the extended bandwidth as (1 + g_m R_S / 2) 2 / (R_S C_S). The factor 2 disagrees with the pole on the slide before it and with "Three stages with & without capacitive degeneration". The bandwidth grows by D, not 2D.
 
@@ -137,18 +137,20 @@ The notes' slide (2/2) writes the extended bandwidth as (1 + g_m R_S / 2) 2 / (R
 
 "AM/PM conversion in a differential pair" has two slips in the converted text. The third harmonic of α3 V_m^3 sin^3 ωt is -(1/4) α3 V_m^3 sin 3ωt, not -(3/4), and the slide linearises about t = nπ/ω. With tan θ2 = 3 tan θ1 for one RC pole, that linearised root is exactly RC at every amplitude, so it predicts no AM/PM at all. `ampm::delay` solves the same model next to ωt = -θ1. To first order the shift is (A3 B3 / A1 B1) sin(θ2 - 3θ1) / ω, with B1 = α1 V_m + (3/4) α3 V_m^3 and B3 = (1/4) α3 V_m^3, and it is earlier for α3 < 0. The slide's small-V_m form drops a term of the same order and gets the sign wrong.
 
-The comparison uses the slide's own circuit: stage 3 with its sources tied, on its table loads, with a linear capacitor of 104 fF on each output that puts ωRC at 0.85 at 625 MHz, and α1 and α3 from the same pair's DC transfer over ±100 mV (`sizing/ampm.sp`, tt).
+The comparison uses the slide's own circuit: stage 3 with its sources tied and without R_S, C_S and C_n, on its table loads, with a linear capacitor of 104 fF on each output that puts ωRC at 0.79 at 625 MHz, and α1 and α3 from the same pair's DC transfer over ±100 mV (`sizing/ampm.sp`, tt).
 
 | quantity (ps) | hand | ngspice | tolerance | result |
 | --- | --- | --- | --- | --- |
-| delay atan(ωRC)/ω against the 10 mV delay, both edges | 179.2 | 178.1 | 5 % | pass |
-| shift 60 mV against 10 mV, both edges | -0.417 | -0.404 | 30 % | pass |
-| shift 100 mV against 10 mV, both edges | -1.201 | -1.209 | 30 % | pass |
-| the same pair with its drains held, current into an ideal RC, 60 mV | -0.846 | -1.207 | 30 % | miss |
-| the same, 100 mV | -2.477 | -3.415 | 30 % | miss |
-| the slide's small-V_m form, 100 mV | +1.802 | -1.209 | 30 % | miss, as expected |
+| delay atan(ωRC)/ω against the 10 mV delay, both edges | 169.7 | 172.7 | 5 % | pass |
+| shift 60 mV against 10 mV, both edges | -0.402 | -0.324 | 30 % | pass |
+| shift 100 mV against 10 mV, both edges | -1.155 | -0.975 | 30 % | pass |
+| the same pair with its drains held, current into an ideal RC, 60 mV | -0.815 | -1.086 | 30 % | miss |
+| the same, 100 mV | -2.379 | -3.072 | 30 % | pass |
+| the slide's small-V_m form, 100 mV | +1.790 | -0.975 | 30 % | miss, as expected |
 
-On its own loads the pair now shifts as the model says, within 4 % at 60 and 100 mV. The α3/α1 of the pair on its loads is half of that with the drains held (-4.88 against -9.81 per V^2), and the hand line takes each case's own. With the drains held and the current put through an ideal RC at the same pole, the pair shifts 1.38 to 1.43 times the model and misses. That is the reverse of the run at 12c2ec6, on the first table without junctions, where the tied pair shifted 0.59 to 0.63 of the model and the held pair agreed within 20 %. The cause is not found. The design's own stage 3, degenerated and loaded by stage 4, moves its crossings by +0.50 ps between 5 and 60 mV, about 0.06 %UI.
+On its own loads the pair shifts by about 0.8 of the model, within the tolerance. The α3/α1 of the pair on its loads is half of that with the drains held (-4.88 against -9.81 per V^2), and the hand line takes each case's own. With the drains held and the current put through an ideal RC at the same pole, the pair shifts 1.3 times the model, a miss at 60 mV and just inside at 100 mV. On the first table without junctions (run at 12c2ec6) the tied pair shifted 0.59 to 0.63 of the model and the held pair agreed within 20 %. The cause of the change is not found. The design's own stage 3, degenerated, neutralised and loaded by stage 4, moves its crossings by +0.50 ps between 5 and 60 mV, about 0.06 %UI.
+
+A run at 7e8f2bc left C_S and C_n in the slide's pair, and the degeneration deck's matched and bare variants kept both halves of C_S, because the lines that drop them still looked for the single array's names. Both are mended at 345b055. The two runs differ only in these two sections.
 
 ## Budget lines
 
@@ -291,13 +293,14 @@ R_F C_F (1 + A_s) is 63 us at tt, under the plan's 80 us, because the loop gain 
 
 ## Misses
 
-The run lists 16 misses, in four groups. Each figure is hand against ngspice.
+The run lists 15 misses, in five groups. Each figure is hand against ngspice.
 
 | row | figure | why | in `tests/misses.txt` |
 | --- | --- | --- | --- |
 | five-stage bandwidth from the stages' own -3 dB points, all seven corners | 1038 against 1480 MHz at tt, 1039 against 1468 at tt_cold, 1007 against 1453 at tt_hot, 896.3 against 1468 at ss_cold, 870.7 against 1470 at ss_hot, 1228 against 1474 at ff_cold, 1186 against 1438 at ff_hot (10 % allowed) | the stages' degeneration zeros, and with neutralisation their own -3 dB points no longer cascade as single poles | at tt, ss_cold and ff_hot |
-| stage 3 GBW against the stage alone, ss_hot and ss_cold, plain and with the wiring budget | 8.582 against 6.135 GHz and 6.809 against 5.221 GHz at ss_hot, 8.208 against 5.977 GHz and 6.548 against 5.093 GHz at ss_cold (20 % allowed) | the hand line credits C_n with its full low-frequency Miller cancellation, at the next stage's low-frequency gain | no case in the suite |
-| AM/PM shift of the held pair into an ideal RC, 60 and 100 mV, both edges | -0.846 against -1.207 ps at 60 mV, -2.477 against -3.415 ps at 100 mV (30 % allowed) | cause not found | at 60 mV |
-| the slide's small-V_m form of the AM/PM shift, 100 mV | +1.802 against -1.209 ps | the slide's form, which gets the sign wrong | by design, its test expects the miss |
+| stage 3 GBW against the stage alone, ss_hot and ss_cold, plain and with the wiring budget | 8.582 against 6.135 GHz and 6.809 against 5.221 GHz at ss_hot, 8.208 against 5.977 GHz and 6.548 against 5.093 GHz at ss_cold (20 % allowed) | the hand line credits C_n with its full low-frequency Miller cancellation, at the next stage's low-frequency gain | at ss_hot, both rows |
+| bandwidth gain of the degeneration rule, stage 3, ff_hot | 1.316 against 1.181 (10 % allowed) | the degenerated stage's drain pole, cause not found | yes |
+| AM/PM shift of the held pair into an ideal RC, 60 mV, both edges | -0.815 against -1.086 ps (30 % allowed) | cause not found | yes |
+| the slide's small-V_m form of the AM/PM shift, 100 mV | +1.790 against -0.975 ps | the slide's form, which gets the sign wrong | by design, its test expects the miss |
 
-The five-stage rows are listed as failing tests at tt, ss_cold and ff_hot, because the suite sets hand against cut only at those corners. The suite's gain-bandwidth decks run at ss_hot only and check stage 5, so stage 3's rows have no case. The held pair's 60 mV cases are listed on both edges, and its 100 mV cases (`simulation-held-100-rise` and `-fall`) are in the suite but not in the list. The block entries in that list (single-pole bandwidth and planted PSRR) come from the ac bench's second calculations and are described in "Limiting amplifier".
+The five-stage rows are listed as failing tests at tt, ss_cold and ff_hot, because the suite sets hand against cut only at those corners. The suite's gain-bandwidth decks run at ss_hot only, where stage 5 passes and stage 3, the slowest inner stage, is a listed miss. The block entries in that list (single-pole bandwidth and planted PSRR) come from the ac bench's second calculations and are described in "Limiting amplifier".
