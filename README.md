@@ -69,7 +69,7 @@ The amplifier's sizes live once, in `layout/sizes/limiting_amp.tcl`. The hand-si
 tclsh sizing/hand_sizing.tcl -report build/hand/report.md
 ```
 
-It takes under three minutes and exits non-zero only when a check cannot run. A hand value that disagrees with ngspice, or a line past its bound, is printed as a miss. The same comparisons run as tests in `make test`, and the misses that stand are listed in `tests/misses.txt`.
+It takes about four minutes and exits non-zero only when a check cannot run. Besides the five-stage cut with and without the wiring budget, it prints each stage's gain-bandwidth product by hand, on the stage alone and in the cut. A hand value that disagrees with ngspice, or a line past its bound, is printed as a miss. The same comparisons run as tests in `make test`, and the misses that stand are listed in `tests/misses.txt`.
 
 ## The amplifier's schematic
 
