@@ -20,6 +20,7 @@ A whole `.ci/run` is timed on two cores at each landing that changes what CI run
 | bias start-up, startup bench, generators without DRC, `make` then `make test` | aa167d9 | 1033 s | 1516 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | the same with the second calculation's sources trimmed, last code commit of the landing | a752edd | 784 s | 1114 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | junction areas, the parts view, the ac bench in two decks with KLU, last code commit of the landing | ff1d6c4 | 1673 s | 2823 s | exit 0, primitives SIGNOFF PASS, limiting_amp_cells SIGNOFF PARTIAL (drc, lvs and pex only, all passed), limiting_amp and limiting_amp_parts SIGNOFF OPEN |
+| the stage table re-sized on the junction view, gain-bandwidth per stage, the noise deck on the ac deck's operating point, last code commit of the landing | 4a2690a | 2230 s | 3659 s | exit 0, primitives SIGNOFF PASS, limiting_amp_cells SIGNOFF PARTIAL (drc, lvs and pex only, all passed), limiting_amp and limiting_amp_parts SIGNOFF OPEN |
 
 In the run on 16b032c the tcltest suite took 19 s and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults were the largest parts. In the run on bb9d48c the 24 primitive cells were built first, and the tcltest suite then took 103 s, because the mirror and mim second calculations run 30 mismatch samples each and the mirror check runs five corners. In `signoff run signoff/primitives.toml` the spec rows took 76 s and the five planted faults 35 s. The budget is 60 minutes on two cores.
 
@@ -28,6 +29,8 @@ With the amplifier's schematic (run on 133a1cc) the 35 primitive cells of the am
 From aa167d9 on, `.ci/run` runs `make` and `make test` as the README gives them, so the cells are drawn one at a time, which took about 30 s of the run. The tcltest suite took 448 s, of which `tests/startup_check.test` runs the startup bench and its own ramp deck on the block and on a copy without the kick. `signoff run signoff/primitives.toml` took about 215 s. In `signoff run signoff/limiting_amp.toml` the spec check took 314 s, with the startup bench at seven corners beside the ac bench's seven corners and 30 mismatch samples, and the two faults (`tail_width_gain` and `startup_removed`, each at seven corners) took 121 s.
 
 From ff1d6c4 on, `make` also extracts the amplifier's 36 cells and writes the parts view, and `make test` runs four configurations. In that run the tcltest suite took 428 s (`tests/parts_check.test` runs the ac deck once on each view), `signoff run signoff/limiting_amp.toml` took 174 s for its spec check and 143 s for its two faults, and `signoff run signoff/limiting_amp_parts.toml` took 749 s for its spec check, the ac bench at seven corners and the PSRR deck at 30 mismatch samples on the RC netlist. The run on 59b4f10 before it failed in the tcltest suite, because the hand-sizing probe decks took `gminsteps=10` with the bench's circuit lines and read ngspice's "spice3 gmin stepping failed" warning as a failed run, so the option moved into the decks' control sections.
+
+In the run on 4a2690a the amplifier has 39 cells, three more than before because C_S is now a split array and every stage has neutralising arrays. The tcltest suite took 701 s, with `tests/hand_gbw.test` running the cut and its one-stage deck at ss_hot. `signoff run signoff/limiting_amp.toml` took 200 s for its spec check and 125 s for its two faults, and `signoff run signoff/limiting_amp_parts.toml` took 974 s for its spec check, against 749 s at ff1d6c4. The parts netlist now carries ten more MiM arrays with their dummy rings, and the noise deck solves one more operating point. The run does not split the 225 s between the two. A run on 5871a99, made while other jobs used the machine's other cores, took 2369 s and failed three tcltest cases that 345b055 mends.
 
 ### Bench times per run
 
