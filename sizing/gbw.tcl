@@ -201,7 +201,6 @@ proc gbw::probe {log} {
     return $probe
 }
 
-# gain, bandwidth and GBW of each copy, plain and with the budget
 # gain, bandwidth in MHz and GBW in GHz of one stage
 proc gbw::store {name index suffix gain bandwidth} {
     upvar 1 $name figures
@@ -210,6 +209,7 @@ proc gbw::store {name index suffix gain bandwidth} {
     dict set figures $index gbw$suffix [expr {$gain * $bandwidth / 1e3}]
 }
 
+# gain, bandwidth and GBW of each copy, plain and with the budget
 proc gbw::alone {log} {
     set figures [dict create]
     foreach index {1 2 3 4 5} {
