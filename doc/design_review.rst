@@ -544,7 +544,7 @@ carry it.
      - moderate
      - Each C_S is two capacitors in anti-parallel.
      - Each C_S is a split MiM array (2 x 4 units) whose halves run in
-       anti-parallel, checked in every stage by ``built-1.4`` in
+       anti-parallel, checked in every stage by ``schematic-built-1.4`` in
        ``tests/schematic.test``. On the parts view the least PSRR over the
        corners rose from 72.1 to 74.2 dB with the new table. The mismatch
        samples give 50.87 dB at least (sample 4), against 54.55 dB

@@ -680,7 +680,7 @@ test ac_post-10.15 "a signal sweep at dec 10 fails the bandwidth density" -body 
     run_figures [run_folder [list ac_dm.txt [sweep_text $dm] ac_dd.txt [sweep_text $dd]]]
 } -match glob -result {1 {*ac_dd.txt: a step from 1000.0 Hz to 1258.92* Hz, wider than 20 points a decade}}
 
-test ac_post-10.18 "a budget sweep that starts above 100 MHz" -body {
+test ac_post-10.24 "a budget sweep that starts above 100 MHz" -body {
     run_figures [run_folder [list ac_dm_budget.txt [sweep_text [rows_of bandpass [list $run_budget_a0 $run_low $run_budget_high] 1e10 20 2e8]]]]
 } -match glob -result {1 {*ac_dm_budget.txt: the sweep starts at 200000000.0 Hz, above 100e6 Hz}}
 

@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests misses.tcl]
 set work [file join $root build hand block_check_test]
 foreach part {spice netlist cut budget noise block_check} {
     source [file join $root sizing $part.tcl]
@@ -356,7 +357,7 @@ test compare-band-factor {the power of twice or half the rms noise, and a swappe
     lmap simulated {4.0 0.25 -1.0} {dict get [block_check::compare_band x 1.0 $simulated {0.9 1.5}] verdict}
 } -result {miss miss miss}
 
-test compare-bound {every row states its bound} -body {
+test block-compare-bound {every row states its bound} -body {
     list [dict get [block_check::compare x 100.0 110.0 0.25] bound] [dict get [block_check::compare_db x 45.0 44.0 3.0] bound] \
         [dict get [block_check::compare_band x 1.0 1.2 {0.9 1.5}] bound]
 } -result {{within 25 %} {within 3 dB} {ratio 1.200 in 0.9 to 1.5}}
@@ -375,7 +376,7 @@ proc measured {} {
     return $measured_cache
 }
 
-proc row {pattern} {
+proc row {pattern {case ""}} {
     set found [lmap row [dict get [measured] rows] {expr {[string match $pattern [dict get $row name]] ? $row : [continue]}}]
     if {[llength $found] != 1} {
         error "[llength $found] rows match '$pattern'"
@@ -383,6 +384,9 @@ proc row {pattern} {
     set row [lindex $found 0]
     puts "[dict get $row name]: hand [format %.5g [dict get $row hand]], ngspice [format %.5g [dict get $row ngspice]],\
         [dict get $row bound]"
+    if {$case ne ""} {
+        misses::compared $case $row
+    }
     return [dict get $row verdict]
 }
 
@@ -395,7 +399,7 @@ test block-gain-ff_hot {the gain against the product of the hand stage gains at 
 } -result pass
 
 test block-bandwidth-single-pole-tt {the bandwidth against the single-pole cascade of each stage's R C} -body {
-    row "bandwidth, single poles*"
+    row "bandwidth, single poles*" block-bandwidth-single-pole-tt
 } -result pass
 
 test block-bandwidth-degenerated-tt {the bandwidth against the cascade with each stage's degeneration} -body {
@@ -411,11 +415,11 @@ test block-noise-tt {the noise against the stage-1 line on the block's response}
 } -result pass
 
 test block-psrr-1mhz-tt {the PSRR of a planted 1 % stage-1 load imbalance at 1 MHz} -body {
-    row "PSRR with stage-1 load leg 1 % low at 1 MHz*"
+    row "PSRR with stage-1 load leg 1 % low at 1 MHz*" block-psrr-1mhz-tt
 } -result pass
 
 test block-psrr-100mhz-tt {the PSRR of a planted 1 % stage-1 load imbalance at 100 MHz} -body {
-    row "PSRR with stage-1 load leg 1 % low at 100 MHz*"
+    row "PSRR with stage-1 load leg 1 % low at 100 MHz*" block-psrr-100mhz-tt
 } -result pass
 
 test block-psrr-reading-tt {the post's least PSRR of the planted run against the files} -body {

@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests misses.tcl]
 foreach file {spice netlist cut ampm} {
     source [file join $root sizing $file.tcl]
 }
@@ -292,7 +293,7 @@ test tied-fingers {every pair finger is kept} -body {
 
 # logs
 
-test log-exact {every comparison passes on the model's own delays} -body {
+test ampm-log-exact {every comparison passes on the model's own delays} -body {
     set rows [rows_of [figures]]
     lsort -unique [lmap row $rows {
         expr {[dict get $row verdict] eq "reported" || [string match *notes* [dict get $row name]] ? [continue] : [dict get $row verdict]}
@@ -303,17 +304,17 @@ test log-notes-exact {the notes' row passes on its own delays} -body {
     verdict [rows_of [figures "" 1 1]] "*notes' small-V_m form*"
 } -result pass
 
-test log-missing {a log without one delay} -body {
+test ampm-log-missing {a log without one delay} -body {
     regsub -line {^delay_fall_3 = .*$} [log_of [figures]] {} log
     ampm::measured $log
 } -returnCodes error -match glob -result {no value of delay_fall_3*}
 
-test log-nan {a delay printed as nan} -body {
+test ampm-log-nan {a delay printed as nan} -body {
     regsub -line {^delay_rise_2 = .*$} [log_of [figures]] {delay_rise_2 = nan} log
     ampm::measured $log
 } -returnCodes error -match glob -result {*not a number*}
 
-test log-garbled {alpha3 cut short} -body {
+test ampm-log-garbled {alpha3 cut short} -body {
     regsub -line {^alpha3 = .*$} [log_of [figures]] {alpha3 = -18.3e-} log
     ampm::measured $log
 } -returnCodes error -match glob -result {*not a number*}
@@ -329,7 +330,7 @@ test log-held-poor-fit {a poor cubic fit of the held pair's current} -body {
     rows_of $figures
 } -returnCodes error -match glob -result {the cubic fit*}
 
-test log-repeated {a delay printed twice} -body {
+test ampm-log-repeated {a delay printed twice} -body {
     ampm::measured "[log_of [figures]]delay_rise_1 = 6.6e-11\n"
 } -returnCodes error -match glob -result {*more than once*}
 
@@ -338,7 +339,7 @@ test log-before-input {an output crossing ahead of the input} -body {
     ampm::measured $log
 } -returnCodes error -match glob -result {*not after the input*}
 
-test log-empty {an empty log} -body {
+test ampm-log-empty {an empty log} -body {
     ampm::measured {}
 } -returnCodes error -match glob -result {no value of out_cm*}
 
@@ -489,7 +490,7 @@ proc simulated {pattern} {
     return [row $::run_rows $pattern]
 }
 
-test simulation-runs {ngspice runs the stage at every amplitude} -body {
+test ampm-simulation-runs {ngspice runs the stage at every amplitude} -body {
     if {$run_status} {
         error $run_rows
     }
@@ -520,7 +521,7 @@ foreach amplitude [lrange [lsort -real $ampm::amplitudes] 1 end] {
     set millivolts [ampm::millivolts $amplitude]
     foreach edge {rise fall} {
         test simulation-held-$millivolts-$edge "held pair into an ideal RC, $edge crossing shift at $millivolts mV" -body {
-            dict get [simulated "held pair*$edge crossing shift $millivolts mV*"] verdict
+            misses::compared simulation-held-$millivolts-$edge [simulated "held pair*$edge crossing shift $millivolts mV*"]
         } -result pass
     }
 }

@@ -99,7 +99,7 @@ test formula-optimum {N_opt = 2 ln 100} -body {
     expr {abs([cascade::optimum 100] - 9.2103) < 0.0001}
 } -result 1
 
-test formula-bandwidth {B sqrt(2^(1/N) - 1) / A_tot^(1/N) at N = 9, A_tot = 100} -body {
+test cascade-formula-bandwidth {B sqrt(2^(1/N) - 1) / A_tot^(1/N) at N = 9, A_tot = 100} -body {
     list [expr {abs([cascade::bandwidth 1 100 9] - 0.16962) < 0.00001}] \
         [expr {abs([cascade::bandwidth 3 100 9] / [cascade::bandwidth 1 100 9] - 3) < 1e-12}]
 } -result {1 1}
@@ -202,36 +202,36 @@ test best-n-few {too few points} -body {
 
 # comparisons on logs from the formulas
 
-test log-exact {every comparison passes on the formulas' own values} -body {
+test cascade-log-exact {every comparison passes on the formulas' own values} -body {
     set log [log_of [exact_values]]
     lsort -unique [lmap row [concat [cascade::compare_ratios $log $counts] \
         [cascade::compare_tradeoff $log]] {dict get $row verdict}]
 } -result pass
 
-test log-missing {a log without one measure} -body {
+test cascade-log-missing {a log without one measure} -body {
     set values [exact_values]
     dict unset values [cascade::trade_name 44 7]
     cascade::compare_tradeoff [log_of $values]
 } -returnCodes error -match glob -result {no value of bw_g44n7*}
 
-test log-nan {a measure printed as nan} -body {
+test cascade-log-nan {a measure printed as nan} -body {
     set values [exact_values]
     dict set values r4 nan
     cascade::compare_ratios [log_of $values] $counts
 } -returnCodes error -match glob -result {*not a number*}
 
-test log-garbled {a measure cut short} -body {
+test cascade-log-garbled {a measure cut short} -body {
     set values [exact_values]
     dict set values r2 6.43e+
     cascade::compare_ratios [log_of $values] $counts
 } -returnCodes error -match glob -result {*not a number*}
 
-test log-repeated {a measure printed twice} -body {
+test cascade-log-repeated {a measure printed twice} -body {
     set log [log_of [exact_values]]
     cascade::compare_ratios "$log\nbw_r5 = 3.8e8\n" $counts
 } -returnCodes error -match glob -result {*more than once*}
 
-test log-empty {an empty log} -body {
+test cascade-log-empty {an empty log} -body {
     cascade::compare_ratios {} $counts
 } -returnCodes error -match glob -result {no value of bw_r2*}
 
@@ -333,7 +333,7 @@ test figures-garbled {a garbled stage count} -body {
     cascade::figures five
 } -returnCodes error -match glob -result {*not a whole number*}
 
-test rows-no-stages {a table without stages} -body {
+test cascade-rows-no-stages {a table without stages} -body {
     cascade::rows {bias {}} [file join $root build hand cascade unused]
 } -returnCodes error -match glob -result {*stages*}
 
@@ -356,7 +356,7 @@ proc simulated {name} {
     error "no row named '$name'"
 }
 
-test simulation-runs {ngspice runs the cascade deck} -body {
+test cascade-simulation-runs {ngspice runs the cascade deck} -body {
     if {$run_status} {
         error $run_rows
     }
@@ -366,7 +366,7 @@ test simulation-runs {ngspice runs the cascade deck} -body {
 foreach name [list "bandwidth ratio, N = 2" "bandwidth ratio, N = 4" "bandwidth ratio, N = 5" \
         "best N, 40 dB" "peak bandwidth over B, 40 dB" "notes' peak bandwidth over B, 40 dB" \
         "best N, 44 dB" "peak bandwidth over B, 44 dB" "notes' peak bandwidth over B, 44 dB"] {
-    test simulation-[string trim [regsub -all {[^a-z0-9]+} [string tolower $name] -] -] "$name on the ngspice run" -body {
+    test cascade-simulation-[string trim [regsub -all {[^a-z0-9]+} [string tolower $name] -] -] "$name on the ngspice run" -body {
         dict get [simulated $name] verdict
     } -result pass
 }

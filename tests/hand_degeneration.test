@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests misses.tcl]
 foreach file {spice netlist cut degeneration} {
     source [file join $root sizing $file.tcl]
 }
@@ -77,7 +78,7 @@ test formula-low {G_m at low frequency is g_m / D} -body {
     expr {abs([degeneration::low_transconductance 4e-3 250] - 4e-3 / 1.5) < 1e-15}
 } -result 1
 
-test formula-bandwidth {the bandwidth gain with g_ds R_D = 0.2} -body {
+test degeneration-formula-bandwidth {the bandwidth gain with g_ds R_D = 0.2} -body {
     expr {abs([degeneration::bandwidth_gain 1.5 1e-4 2000] - 1.7 / 1.2) < 1e-12}
 } -result 1
 
@@ -165,18 +166,18 @@ test netlist-last-stage {the last stage has no next stage to load it} -body {
     degeneration::netlist $table 5
 } -returnCodes error -match glob -result {*next stage*}
 
-test deck-fields {every field of the deck is filled} -body {
+test degeneration-deck-fields {every field of the deck is filled} -body {
     set cut [dict create vbn 0.75 vcasn 1.0 out_cm_2 1.4 source_3 0.55]
     regexp {\{\{} [degeneration::deck $table tt $cut]
 } -result 0
 
-test deck-missing-cut {a cut without the source voltage} -body {
+test degeneration-deck-missing-cut {a cut without the source voltage} -body {
     degeneration::deck $table tt [dict create vbn 0.75 vcasn 1.0 out_cm_2 1.4]
 } -returnCodes error -match glob -result {*source_3*}
 
 # comparisons on logs from the formulas
 
-test log-exact {every comparison passes on the formulas' own values} -body {
+test degeneration-log-exact {every comparison passes on the formulas' own values} -body {
     lsort -unique [lmap row [rows_of [exact_figures]] {
         expr {[dict exists $row hand] ? [dict get $row verdict] : [continue]}
     }]
@@ -193,25 +194,25 @@ test log-no-nominal {no kit-formula row away from tt} -body {
     llength [lmap row $rows {expr {[dict exists $row hand] ? 1 : [continue]}}]
 } -result 4
 
-test log-missing {a log without one figure} -body {
+test degeneration-log-missing {a log without one figure} -body {
     set figures [exact_figures]
     dict unset figures f_mid
     degeneration::figures [log_of $figures]
 } -returnCodes error -match glob -result {no value of f_mid*}
 
-test log-garbled {a figure cut short} -body {
+test degeneration-log-garbled {a figure cut short} -body {
     set figures [exact_figures]
     dict set figures d_low 1.43e+
     degeneration::figures [log_of $figures]
 } -returnCodes error -match glob -result {*not a number*}
 
-test log-nan {a figure printed as nan} -body {
+test degeneration-log-nan {a figure printed as nan} -body {
     set figures [exact_figures]
     dict set figures bw_match nan
     degeneration::figures [log_of $figures]
 } -returnCodes error -match glob -result {*not a number*}
 
-test log-repeated {a figure printed twice} -body {
+test degeneration-log-repeated {a figure printed twice} -body {
     degeneration::figures "[log_of [exact_figures]]\ngm_low = 1.7e-3\n"
 } -returnCodes error -match glob -result {*more than once*}
 
@@ -221,7 +222,7 @@ test log-negative {a negative C_S set for the match} -body {
     degeneration::figures [log_of $figures]
 } -returnCodes error -match glob -result {*not positive*}
 
-test log-empty {an empty log} -body {
+test degeneration-log-empty {an empty log} -body {
     degeneration::figures {}
 } -returnCodes error -match glob -result {no value of gm *}
 
@@ -277,7 +278,7 @@ proc simulated {name} {
     error "no row named '$name'"
 }
 
-test simulation-runs {ngspice runs the cut and the stage deck at every corner} -body {
+test degeneration-simulation-runs {ngspice runs the cut and the stage deck at every corner} -body {
     if {$run_status} {
         error $run_rows
     }
@@ -291,7 +292,7 @@ foreach corner $degeneration::corners {
         }
         set label [string trim [regsub -all {[^a-z0-9]+} [string tolower $figure] -] -]
         test simulation-$label-$corner "$name on the ngspice run at $corner" -body {
-            dict get [simulated "$name, stage $degeneration::stage, $corner"] verdict
+            misses::compared simulation-$label-$corner [simulated "$name, stage $degeneration::stage, $corner"]
         } -result pass
     }
 }

@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests misses.tcl]
 foreach file {spice netlist cut gbw} {
     source [file join $root sizing $file.tcl]
 }
@@ -63,13 +64,17 @@ proc comparisons {rows} {
     lmap row $rows {expr {[dict exists $row hand] ? $row : [continue]}}
 }
 
-proc verdict {rows name} {
+proc row_named {rows name} {
     foreach row $rows {
         if {[dict get $row name] eq $name} {
-            return [dict get $row verdict]
+            return $row
         }
     }
     error "no row named '$name'"
+}
+
+proc verdict {rows name} {
+    return [dict get [row_named $rows $name] verdict]
 }
 
 # stage 5 alone at a share of the hand GBW, and that row's verdict
@@ -319,7 +324,7 @@ test chain-none {there is no stage 6} -body {
     gbw::chain 6
 } -returnCodes error -match glob -result {no stage 6}
 
-test deck-fields {every field of the deck is filled} -body {
+test gbw-deck-fields {every field of the deck is filled} -body {
     regexp {\{\{} [gbw::deck $table ss_hot $cut]
 } -result 0
 
@@ -333,7 +338,7 @@ test deck-budget {a wiring capacitor set for each side and pair of every copy's 
     regexp -all -line {^alter cwk} [gbw::deck $table ss_hot $cut]
 } -result 33
 
-test deck-missing-cut {a cut without stage 3's output common mode} -body {
+test gbw-deck-missing-cut {a cut without stage 3's output common mode} -body {
     gbw::deck $table ss_hot [dict remove $cut out_cm_3]
 } -returnCodes error -match glob -result {*out_cm_3*}
 
@@ -348,7 +353,7 @@ set run_status [catch {
 } run_rows]
 set gbw::corners $saved
 
-test simulation-runs {ngspice runs the cut and the one-stage deck at ss_hot} -body {
+test gbw-simulation-runs {ngspice runs the cut and the one-stage deck at ss_hot} -body {
     if {$run_status} {
         error $run_rows
     }
@@ -377,6 +382,7 @@ test simulation-slowest-inner-stage {the slowest inner stage's hand GBW agrees w
         error $run_rows
     }
     set inner [gbw::slowest [dict get $measured alone]]
+    misses::compared simulation-slowest-inner-stage [row_named $run_rows "stage $inner GBW, hand against the stage alone (GHz), ss_hot"]
     list [verdict $run_rows "stage $inner GBW, hand against the stage alone (GHz), ss_hot"] \
         [verdict $run_rows "stage $inner GBW with the wiring budget, hand against the stage alone (GHz), ss_hot"]
 } -result {pass pass}

@@ -40,7 +40,7 @@ proc op_figures {} {
 
 # hand formulas
 
-test formula-degeneration {D1 with body effect and output conductance} -body {
+test loop-formula-degeneration {D1 with body effect and output conductance} -body {
     near [loop::degeneration 4e-3 0.4e-3 0.2e-3 100] 1.23
 } -result 1
 
@@ -125,17 +125,17 @@ foreach {name command} {
     drop-load-garbled {loop::extra_drop 70e-6 1.3e+}
     gain-db-word {loop::from_db forty}
 } {
-    test refuse-$name "refused input: $command" -body $command -returnCodes error \
+    test loop-refuse-$name "refused input: $command" -body $command -returnCodes error \
         -match regexp -result {not a number|not positive|below zero|below 1}
 }
 
-test refuse-line-missing {a hand line without one figure} -body {
+test loop-refuse-line-missing {a hand line without one figure} -body {
     set figures [op_figures]
     dict unset figures gmb1
     loop::line $figures 46
 } -returnCodes error -match glob -result {no figure gmb1}
 
-test refuse-line-garbled {a hand line with a garbled figure} -body {
+test loop-refuse-line-garbled {a hand line with a garbled figure} -body {
     loop::line [dict replace [op_figures] r_f 1.6Meg] 46
 } -returnCodes error -match glob -result {*not a number*}
 
@@ -161,21 +161,21 @@ test log-complete {every figure is read} -body {
     dict size [loop::figures [log_of [all_figures]]]
 } -result [llength $loop::names]
 
-test log-missing {a log without ratio_sim} -body {
+test loop-log-missing {a log without ratio_sim} -body {
     set figures [all_figures]
     dict unset figures ratio_sim
     loop::figures [log_of $figures]
 } -returnCodes error -match glob -result {no value of ratio_sim*}
 
-test log-garbled {a figure cut short} -body {
+test loop-log-garbled {a figure cut short} -body {
     loop::figures [log_of [dict replace [all_figures] low_hz 3.6e+]]
 } -returnCodes error -match glob -result {*not a number*}
 
-test log-nan {a figure printed as nan} -body {
+test loop-log-nan {a figure printed as nan} -body {
     loop::figures [log_of [dict replace [all_figures] sense_gain_sim nan]]
 } -returnCodes error -match glob -result {*not a number*}
 
-test log-repeated {a figure printed twice} -body {
+test loop-log-repeated {a figure printed twice} -body {
     loop::figures "[log_of [all_figures]]gms = 3e-4\n"
 } -returnCodes error -match glob -result {*more than once*}
 
@@ -290,11 +290,11 @@ test worst-judged {the worst corner is judged against the bound} -body {
         [dict get [loop::worst "A_s" {ff_cold 9 tt 7} least - "" ""] verdict]
 } -result {miss miss pass reported}
 
-test worst-garbled {a garbled value among the corners} -body {
+test loop-worst-garbled {a garbled value among the corners} -body {
     loop::worst "r" {tt 0.1 ff_hot 0.1x} greatest - 0.05 0.15
 } -returnCodes error -match glob -result {*not a number*}
 
-test worst-empty {no corners} -body {
+test loop-worst-empty {no corners} -body {
     loop::worst "r" {} greatest - 0.05 0.15
 } -returnCodes error -match glob -result {*no values*}
 
@@ -354,7 +354,7 @@ test rows-no-loop {a table without the loop} -body {
     loop::rows [dict remove $table loop] [file join $root build hand loop unused]
 } -returnCodes error -match glob -result {the table has no loop}
 
-test deck-fields {the deck leaves no field unfilled} -body {
+test loop-deck-fields {the deck leaves no field unfilled} -body {
     regexp {\{\{} [loop::deck $table tt]
 } -result 0
 
@@ -407,7 +407,7 @@ proc not_passed {name} {
     return $failed
 }
 
-test simulation-runs {the closed loop runs at every corner} -body {
+test loop-simulation-runs {the closed loop runs at every corner} -body {
     if {$run_status} {
         error $run_rows
     }

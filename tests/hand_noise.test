@@ -75,7 +75,7 @@ proc log_of {values} {
 
 # hand formulas
 
-test formula-degeneration {D with the body and output conductances} -body {
+test noise-formula-degeneration {D with the body and output conductances} -body {
     near [noise::degeneration $fixed] 1.3
 } -result 1
 
@@ -170,7 +170,7 @@ test log-simulated {parts referred through the gain, flicker taken off the white
         [near [dict get $simulated flicker] 1.6e-17] [near [dict get $simulated flicker_integral] 1e-8]
 } -result {1 1 1 1}
 
-test log-missing {a log without one figure} -body {
+test noise-log-missing {a log without one figure} -body {
     noise::read_log [log_of [dict remove $figures gm_tail_2]] tt
 } -returnCodes error -match glob -result {no value of gm_tail_2*}
 
@@ -178,19 +178,19 @@ test log-missing-part {a log without one part's thermal sum} -body {
     noise::read_log [log_of [dict remove $figures rs_thermal]] tt
 } -returnCodes error -match glob -result {no value of rs_thermal*}
 
-test log-garbled {a figure cut short} -body {
+test noise-log-garbled {a figure cut short} -body {
     noise::read_log [log_of [dict merge $figures {pair_thermal 1.2e-}]] tt
 } -returnCodes error -match glob -result {*not a number*}
 
-test log-nan {a figure printed as nan} -body {
+test noise-log-nan {a figure printed as nan} -body {
     noise::read_log [log_of [dict merge $figures {gain_sq nan}]] tt
 } -returnCodes error -match glob -result {*not a number*}
 
-test log-repeated {a figure printed twice} -body {
+test noise-log-repeated {a figure printed twice} -body {
     noise::read_log "[log_of $figures]\nr_load = 1400\n" tt
 } -returnCodes error -match glob -result {*more than once*}
 
-test log-empty {an empty log} -body {
+test noise-log-empty {an empty log} -body {
     noise::read_log {} tt
 } -returnCodes error -match glob -result {no value of gm *}
 
@@ -278,11 +278,11 @@ test worst-limit {just under and just over the block's row} -body {
         [dict get [noise::worst_row "stage-1" {tt 1e-4 ff_hot 400.1e-6}] verdict]
 } -result {pass miss}
 
-test worst-garbled {a garbled corner value} -body {
+test noise-worst-garbled {a garbled corner value} -body {
     noise::worst_row "stage-1" {tt 1.2e-4 ff_hot 1.6e-}
 } -returnCodes error -match glob -result {*not a number*}
 
-test worst-empty {no corners} -body {
+test noise-worst-empty {no corners} -body {
     noise::worst_row "stage-1" {}
 } -returnCodes error -match glob -result {no values*}
 
@@ -340,7 +340,7 @@ test deck-garbled-bandwidth {a garbled cut bandwidth} -body {
     noise::deck $table tt {vbn 0.75 vcasn 1.08 bw_mhz nan}
 } -returnCodes error -match glob -result {*not a number*}
 
-test rows-no-stages {a table without stages} -body {
+test noise-rows-no-stages {a table without stages} -body {
     noise::rows [dict remove $table stages] [file join $root build hand noise unused]
 } -returnCodes error -match glob -result {*stages*}
 
@@ -349,7 +349,7 @@ test rows-no-stages {a table without stages} -body {
 set folder [file join $root build hand noise test]
 set run_status [catch {noise::rows $table $folder} run_rows]
 
-test simulation-runs {the cut and stage 1 run at every corner} -body {
+test noise-simulation-runs {the cut and stage 1 run at every corner} -body {
     if {$run_status} {
         error $run_rows
     }
@@ -362,7 +362,7 @@ foreach corner $noise::corners {
         lappend names "share of $part in the stage-1 white noise, $corner"
     }
     foreach name $names {
-        test simulation-[string trim [regsub -all {[^a-z0-9]+} [string tolower $name] -] -] "$name on the ngspice run" -body {
+        test noise-simulation-[string trim [regsub -all {[^a-z0-9]+} [string tolower $name] -] -] "$name on the ngspice run" -body {
             if {$run_status} {
                 error $run_rows
             }

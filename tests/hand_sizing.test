@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests misses.tcl]
 set work [file join $root build hand sizing_test]
 foreach part {spice netlist cut budget} {
     source [file join $root sizing $part.tcl]
@@ -366,7 +367,7 @@ foreach corner {tt ss_cold ff_hot} {
     foreach row $rows {
         set name [string trim [regsub -all {[^a-z0-9]+} [string tolower [dict get $row name]] -] -]
         test budget-$name "[dict get $row name]: hand within [dict get $row tolerance] of ngspice" \
-            -body [list dict get $row verdict] -result pass
+            -body [list misses::compared budget-$name $row] -result pass
     }
 }
 

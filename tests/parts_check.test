@@ -274,7 +274,7 @@ test estimate-garbled {a garbled figure fails} -body {
     parts_check::estimate 1000 nan 800
 } -returnCodes error -match glob -result {hand bandwidth with the added capacitance*not a number}
 
-test compare-bound {20 % off either way passes, a factor of two either way misses} -body {
+test parts-compare-bound {20 % off either way passes, a factor of two either way misses} -body {
     lmap simulated {600 400 1000 250} {dict get [block_check::compare x 500.0 $simulated $parts_check::tolerance] verdict}
 } -result {pass pass miss miss}
 

@@ -105,40 +105,40 @@ xpair a b c d e f g
 .ends
 }
 
-test netlist-1.1 {the top reaches its stage and the stage's cells, and not the unused copy} -body {
+test schematic-netlist-1.1 {the top reaches its stage and the stage's cells, and not the unused copy} -body {
     la_netlist::check [la_netlist::subckts $good] $cells
 } -result {{limiting_amp la_stage1} {diff_pair_x res_array_x}}
 
-test netlist-1.2 {an ideal resistor in the block is refused} -body {
+test schematic-netlist-1.2 {an ideal resistor in the block is refused} -body {
     failure {la_netlist::check [la_netlist::subckts [string map {{xload VDD} {R1 VDD OUTP 1k
 xload VDD}} $good]] $cells}
 } -result {la_stage1: 'R1 VDD OUTP 1k' is not a subcircuit call}
 
-test netlist-1.3 {a failed tcleval is refused} -body {
+test schematic-netlist-1.3 {a failed tcleval is refused} -body {
     failure {la_netlist::check [la_netlist::subckts [string map {{VSS res_array_x} {VSS ?}} $good]] $cells}
 } -result {la_stage1: a tcleval() failed in 'xload VDD OUTP VDD OUTN VSS ?'}
 
-test netlist-1.4 {a cell that the table does not give is refused} -body {
+test schematic-netlist-1.4 {a cell that the table does not give is refused} -body {
     failure {la_netlist::check [la_netlist::subckts [string map {res_array_x res_array_y} $good]] $cells}
 } -result {la_stage1: 'res_array_y' is neither a subcircuit of the schematic nor a cell of the size table}
 
-test netlist-1.5 {a call with one node short is refused} -body {
+test schematic-netlist-1.5 {a call with one node short is refused} -body {
     failure {la_netlist::check [la_netlist::subckts [string map {{OUTN VSS res_array_x} {OUTN res_array_x}} $good]] $cells}
 } -result {la_stage1: 'xload VDD OUTP VDD OUTN res_array_x' has 4 nodes, res_array_x has 5 ports}
 
-test netlist-1.6 {a top with its ports in another order is refused} -body {
+test schematic-netlist-1.6 {a top with its ports in another order is refused} -body {
     failure {la_netlist::check [la_netlist::subckts [string map {{OUTP OUTN VDD VSS VSUB} {OUTN OUTP VDD VSS VSUB}} $good]] $cells}
 } -result {limiting_amp has the ports INP INN OUTN OUTP VDD VSS VSUB, not INP INN OUTP OUTN VDD VSS VSUB}
 
-test netlist-1.7 {a subcircuit with a parameter is refused} -body {
+test schematic-netlist-1.7 {a subcircuit with a parameter is refused} -body {
     failure {la_netlist::subckts ".subckt la_stage1 A B stage=1\n.ends\n"}
 } -result {line 1: la_stage1 has a parameter 'stage=1'}
 
-test netlist-1.8 {an unclosed subcircuit is refused} -body {
+test schematic-netlist-1.8 {an unclosed subcircuit is refused} -body {
     failure {la_netlist::subckts ".subckt la_stage1 A B\nxa A B c\n"}
 } -result {la_stage1 has no .ends}
 
-test netlist-1.9 {a missing symbol is refused} -body {
+test schematic-netlist-1.9 {a missing symbol is refused} -body {
     failure {la_netlist::missing "x1 a b sub\n*  x9 -  nosuch  IS MISSING !!!!\n"}
 } -result {a symbol is missing: x9 -  nosuch  IS MISSING !!!!}
 
@@ -220,7 +220,7 @@ test parts-1.6 {an extraction under the wrong name is refused} -body {
 
 set built [file join $root build spice limiting_amp.spice]
 
-test built-1.1 {the block netlist holds the top, its hierarchy and every cell once} -body {
+test schematic-built-1.1 {the block netlist holds the top, its hierarchy and every cell once} -body {
     set blocks [la_netlist::subckts [sizing::read_text $built]]
     set cells [lmap cell [la_cells::all] {lindex $cell 0}]
     set missing [lmap cell $cells {expr {[dict exists $blocks $cell] ? [continue] : $cell}}]
@@ -228,7 +228,7 @@ test built-1.1 {the block netlist holds the top, its hierarchy and every cell on
         [lsort [lmap name [dict keys $blocks] {expr {[string match la_* $name] ? $name : [continue]}}]] $missing
 } -result {{INP INN OUTP OUTN VDD VSS VSUB} {la_bias la_loop la_stage1 la_stage2 la_stage3 la_stage4 la_stage5} {}}
 
-test built-1.2 {every stage calls the cells of its own table entries} -body {
+test schematic-built-1.2 {every stage calls the cells of its own table entries} -body {
     set blocks [la_netlist::subckts [sizing::read_text $built]]
     set wrong {}
     foreach stage {1 2 3 4 5} {
@@ -242,7 +242,7 @@ test built-1.2 {every stage calls the cells of its own table entries} -body {
     set wrong
 } -result {}
 
-test built-1.3 {no element in the block or its cells is ideal} -body {
+test schematic-built-1.3 {no element in the block or its cells is ideal} -body {
     set ideal {}
     foreach line [split [sizing::read_text $built] \n] {
         set line [string trim $line]
@@ -256,7 +256,7 @@ test built-1.3 {no element in the block or its cells is ideal} -body {
     set ideal
 } -result {}
 
-test built-1.4 {C_S runs in anti-parallel and each gate is neutralised to the other side} -body {
+test schematic-built-1.4 {C_S runs in anti-parallel and each gate is neutralised to the other side} -body {
     set blocks [la_netlist::subckts [sizing::read_text $built]]
     set wrong {}
     foreach stage {1 2 3 4 5} {
@@ -274,7 +274,7 @@ test built-1.4 {C_S runs in anti-parallel and each gate is neutralised to the ot
 
 set parts_built [file join $root build spice limiting_amp_parts.spice]
 
-test built-2.1 {the parts view keeps the block netlist's hierarchy and replaces every cell} -body {
+test schematic-built-2.1 {the parts view keeps the block netlist's hierarchy and replaces every cell} -body {
     set text [sizing::read_text $parts_built]
     set parts [la_netlist::subckts $text]
     set block [la_netlist::subckts [sizing::read_text $built]]
