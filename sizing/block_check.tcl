@@ -39,6 +39,33 @@ namespace eval block_check {
     # The post's least PSRR read back from the same files, point by point
     variable psrr_reading_db 0.01
 
+    # The bandwidth with the wiring budget against the five-stage cut's
+    # second sweep with the same budget (sizing/cut.sp) at the same corner.
+    # The cut is the block's circuit written from the same table, so what
+    # is left is the grid: dec 20 here against dec 200 in the cut, 0.4 %
+    # at tt. Five percent is far inside a factor of two.
+    variable bandwidth_budget_tolerance 0.05
+
+    # The low corner against the loop's hand line (sizing/loop.tcl,
+    # loop::line) from the loop deck's operating point at the same corner,
+    # with the loop's own tolerance for that line: its excess phase taken
+    # as a pure delay, and A at 100 MHz for A at f_low.
+    variable low_corner_tolerance 0.1
+
+    # The peaking against the cut's at ss_hot, where the block peaks most
+    # (about 0.84 dB; at tt about 0.04 dB, too small to compare). The cut is
+    # the same circuit on a dec 200 grid, and the dec 20 grid of the bench
+    # can miss the top of the peak by a little. 20 % is well inside a factor
+    # of two, and peaking read the wrong way round reads 0 dB, which fails
+    # the same-sign rule.
+    variable peaking_corner ss_hot
+    variable peaking_tolerance 0.2
+
+    # The plan lets the loop's leak move the 100 MHz gain by under 0.5 dB.
+    # The leak goes as A r / (g_ms R_F), so it is read where the gain is
+    # largest, at the peaking corner, on the same closed-loop run.
+    variable leak_bound_db 0.5
+
     # Noise power of the block over the stage-1 line on the block's own
     # response. The stage-1 line agrees with ngspice within 10 %, the
     # feedback pair adds 12 to 18 % of stage 1's power and the later stages
@@ -120,12 +147,75 @@ proc block_check::header_file {corner folder} {
     return $path
 }
 
-# The ac bench's decks of a corner, run as signoff runs them
-proc block_check::run_ac {corner folder netlist} {
+# The ac bench's decks of a kind of run at a corner, run as signoff runs
+# them: corner for every figure, sample for the PSRR sweeps alone
+proc block_check::run_ac {corner folder netlist {kind corner}} {
     block_check::load_post
     set folder [file normalize $folder]
-    ac_run::run $folder [block_check::header_file $corner $folder] $netlist corner
+    ac_run::run $folder [block_check::header_file $corner $folder] $netlist $kind
     return $folder
+}
+
+# The differential sweep of the ac bench alone
+#
+# A check that reads only the gain, bandwidth or peaking needs one sweep,
+# and each analysis of the bench finds its operating point again (five
+# times a run, about 15 s each on the parts view). This deck is the bench's
+# title and circuit, its .control lines before the first analysis, and the
+# lines from the analysis that writes ac_dm.txt to that wrdata, so it
+# follows the bench. No alter may come before that sweep.
+proc block_check::dm_bench {{path ""}} {
+    variable bench
+    if {$path eq ""} {
+        set path $bench
+    }
+    set parts [block_check::bench_parts $path]
+    set lines [split [dict get $parts body] \n]
+    set control [lsearch -exact $lines .control]
+    set write [lsearch -regexp $lines {^\s*wrdata\s+ac_dm\.txt\s}]
+    if {$write < 0} {
+        error "$path writes no ac_dm.txt"
+    }
+    set first ""
+    set start ""
+    for {set index [expr {$control + 1}]} {$index < $write} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp -nocase {^\s*(op|ac|dc|tran|noise|pz|sens|tf)(\s|$)} $line]} {
+            if {$first eq ""} {
+                set first $index
+            }
+            if {[regexp -nocase {^\s*ac\s} $line]} {
+                set start $index
+            }
+        }
+        if {[regexp -nocase {^\s*(alter|altermod|alterparam|reset)(\s|$)} $line]} {
+            error "$path: '[string trim $line]' comes before the sweep of ac_dm.txt"
+        }
+    }
+    if {$start eq ""} {
+        error "$path: no ac analysis before the wrdata of ac_dm.txt"
+    }
+    return "[dict get $parts title]\n[dict get $parts circuit]\n.control\n[join [lrange $lines $control+1 $first-1] \n]\n[join [lrange $lines $start $write] \n]\n.endc\n.end\n"
+}
+
+# That deck at a corner on a netlist, composed as ac_run composes the
+# bench. Returns the gain at 100 MHz, the bandwidth and the peaking, read
+# by the post script's own procedures.
+proc block_check::run_dm {corner folder netlist} {
+    block_check::load_post
+    set folder [file normalize $folder]
+    file mkdir $folder
+    set path [file join $folder ac_dm.txt]
+    file delete $path
+    set template [file join $folder ac_dm_bench.sp]
+    set channel [open $template w]
+    puts -nonewline $channel [block_check::dm_bench]
+    close $channel
+    ac_run::ngspice $folder ac_dm [ac_run::compose $template [block_check::header_file $corner $folder] $netlist]
+    set rows [ac_post::read_sweep $path 3]
+    ac_post::check_sweep $rows $path $ac_post::gain_hz
+    lassign [ac_post::response $rows $path] -> gain bandwidth peaking
+    return [dict create gain_db $gain bw_mhz $bandwidth peaking_db $peaking]
 }
 
 # probe deck
@@ -577,6 +667,59 @@ proc block_check::compare_band {name hand simulated band} {
         bound "ratio [format %.3f $ratio] in [format %g $low] to [format %g $high]" verdict [expr {$ratio >= $low && $ratio <= $high ? "pass" : "miss"}]]
 }
 
+# A figure of the block against the same figure of the five-stage cut, a
+# second simulation of the same circuit. The row says so, and its hand
+# value is the cut's.
+proc block_check::against_cut {name figures cut key tolerance} {
+    return [dict merge [block_check::compare $name [block_check::field $cut $key] \
+        [block_check::field $figures $key] $tolerance] [dict create reference cut]]
+}
+
+# the bandwidth with the wiring budget against the cut's second sweep
+proc block_check::budget_row {figures cut corner} {
+    variable bandwidth_budget_tolerance
+    return [block_check::against_cut "bandwidth with the wiring budget against the cut (MHz), $corner" \
+        $figures $cut bw_budget_mhz $bandwidth_budget_tolerance]
+}
+
+# the peaking above 100 MHz against the cut's
+proc block_check::peaking_row {figures cut corner} {
+    variable peaking_tolerance
+    return [block_check::against_cut "peaking above 100 MHz against the cut (dB), $corner" \
+        $figures $cut peaking_db $peaking_tolerance]
+}
+
+# the low corner against the loop's hand line, both in MHz
+proc block_check::low_corner_row {figures line corner} {
+    variable low_corner_tolerance
+    return [block_check::compare "low corner against the loop's hand line (MHz), $corner" \
+        [expr {[block_check::field $line low_hz] / 1e6}] [block_check::field $figures low_corner_mhz] \
+        $low_corner_tolerance]
+}
+
+# The loop's leak
+
+# The netlist with both sense gates held to ground by 1 F inside la_loop,
+# which takes the loop out above its low corner and keeps its operating
+# point
+proc block_check::hold_gates {text} {
+    if {[string first "\n.ends la_loop" $text] < 0} {
+        error "the netlist has no la_loop"
+    }
+    return [string map [list "\n.ends la_loop" "\nCholdp GP 0 1\nCholdn GN 0 1\n.ends la_loop"] $text]
+}
+
+# The 100 MHz gain with the loop closed against the gain with the sense
+# gates held. The leak must move it by under the plan's bound, either way.
+proc block_check::leak {closed held} {
+    variable leak_bound_db
+    set closed [sizing::number "gain with the loop closed" $closed]
+    set held [sizing::number "gain with the sense gates held" $held]
+    set shift [expr {$closed - $held}]
+    return [dict create name "the loop's leak at 100 MHz (dB)" closed $closed held $held shift $shift \
+        bound "under [format %g $leak_bound_db] dB" verdict [expr {abs($shift) < $leak_bound_db ? "pass" : "miss"}]]
+}
+
 # runs
 
 proc block_check::load_post {} {
@@ -586,9 +729,9 @@ proc block_check::load_post {} {
     }
 }
 
-# The ac figures of the bench at a corner, on a netlist
-proc block_check::figures {corner folder netlist} {
-    return [ac_post::figures [block_check::run_ac $corner $folder $netlist] corner]
+# The ac figures of the bench at a corner, on a netlist, from a kind of run
+proc block_check::figures {corner folder netlist {kind corner}} {
+    return [ac_post::figures [block_check::run_ac $corner $folder $netlist $kind] $kind]
 }
 
 proc block_check::hand_stages {table corner folder} {
@@ -596,12 +739,20 @@ proc block_check::hand_stages {table corner folder} {
     return [budget::stages $table $data [budget::bias $table $data]]
 }
 
-# The five comparisons at tt, the gain also at ff_hot
+# Every comparison, each at the one corner it needs
 proc block_check::rows {table folder} {
     return [dict get [block_check::measure $table $folder] rows]
 }
 
-# the rows and the figures behind them
+# The rows and the figures behind them. Each ngspice run serves as many
+# comparisons as it can:
+#   tt      the ac bench (both decks): gain, both bandwidth lines, the
+#           bandwidth with the budget, the low corner, input capacitance
+#           and noise; the probe deck; the cut (for the noise line's bias
+#           and the budget bandwidth, one run); stage 1's noise deck; the
+#           loop deck; the PSRR deck of the bench on the planted copy
+#   ss_hot  the cut; the bench's differential sweep alone, with the loop
+#           closed (the peaking and the leak) and with the sense gates held
 proc block_check::measure {table folder} {
     variable netlist
     variable load_fF
@@ -614,22 +765,16 @@ proc block_check::measure {table folder} {
     variable psrr_tolerance_db
     variable psrr_reading_db
     variable noise_band
+    variable peaking_corner
     set folder [file normalize $folder]
     file mkdir $folder
     set load [expr {$load_fF * 1e-15}]
     set rows {}
 
-    foreach corner {tt ff_hot} {
-        set stages [block_check::hand_stages $table $corner [file join $folder budget]]
-        set figures [block_check::figures $corner [file join $folder ac_$corner] $netlist]
-        lappend rows [block_check::compare_db "gain at 100 MHz (dB), $corner" \
-            [block_check::gain_db $stages] [dict get $figures gain_db] $gain_tolerance_db]
-        if {$corner eq "tt"} {
-            set nominal $figures
-            set nominal_stages $stages
-        }
-    }
-    set stages $nominal_stages
+    set stages [block_check::hand_stages $table tt [file join $folder budget]]
+    set nominal [block_check::figures tt [file join $folder ac_tt] $netlist]
+    lappend rows [block_check::compare_db "gain at 100 MHz (dB), tt" \
+        [block_check::gain_db $stages] [dict get $nominal gain_db] $gain_tolerance_db]
     set probe [block_check::probe $table tt [file join $folder probe_tt] $netlist]
 
     set poles [block_check::poles $table $probe $stages $load]
@@ -652,6 +797,14 @@ proc block_check::measure {table folder} {
     set block [expr {pow([dict get $nominal noise_uvrms] * 1e-6, 2)}]
     lappend rows [block_check::compare_band "noise power on the block's response (V^2), tt" $power $block $noise_band]
 
+    # the noise line ran the cut at tt, and cut::run keeps it
+    set cut [cut::run $table tt [file join $folder noise cut]]
+    lappend rows [block_check::budget_row $nominal $cut tt]
+
+    set loop_figures [loop::simulate $table tt [file join $folder loop]]
+    set line [loop::line $loop_figures [dict get $loop_figures gain_db]]
+    lappend rows [block_check::low_corner_row $nominal $line tt]
+
     set cell [block_check::load_cell [sizing::read_text $netlist] la_stage1]
     set length [dict get $table stages 1 load l]
     set planted [block_check::planted_length $length [dict get $probe r_full] [dict get $probe r_half] $imbalance]
@@ -661,7 +814,7 @@ proc block_check::measure {table folder} {
     puts $channel "* generated by sizing/block_check.tcl from [file tail $netlist], leg 1 of $cell at l = [format %.6g $planted]"
     puts -nonewline $channel [block_check::plant [sizing::read_text $netlist] $cell 1 $planted]
     close $channel
-    set unbalanced [block_check::figures tt [file join $folder plant_tt] $copy]
+    set unbalanced [block_check::figures tt [file join $folder plant_tt] $copy sample]
     set dm [block_check::read_sweep [file join $folder plant_tt ac_dm.txt] 3]
     set dd [block_check::read_sweep [file join $folder plant_tt ac_dd.txt] 3]
     foreach frequency $psrr_frequencies {
@@ -672,6 +825,19 @@ proc block_check::measure {table folder} {
     }
     lappend rows [block_check::compare_db "least PSRR from 1 kHz to 100 MHz, planted (dB), tt" \
         [block_check::least_ratio_db $dm $dd 1e3 1e8] [dict get $unbalanced psrr_db] $psrr_reading_db]
+
+    set corner $peaking_corner
+    set cut_peaking [cut::run $table $corner [file join $folder cut]]
+    set closed [block_check::run_dm $corner [file join $folder leak closed] $netlist]
+    lappend rows [block_check::peaking_row $closed $cut_peaking $corner]
+    set held_netlist [file join $folder leak held.spice]
+    set channel [open $held_netlist w]
+    puts -nonewline $channel [block_check::hold_gates [sizing::read_text $netlist]]
+    close $channel
+    set held [block_check::run_dm $corner [file join $folder leak held] $held_netlist]
+    set leak [dict merge [block_check::leak [dict get $closed gain_db] [dict get $held gain_db]] \
+        [dict create corner $corner]]
+
     return [dict create rows $rows nominal $nominal planted $unbalanced probe $probe stages $stages \
-        planted_length $planted]
+        planted_length $planted cut $cut loop $loop_figures line $line closed $closed held $held leak $leak]
 }

@@ -2,7 +2,6 @@
 
 namespace eval parts_check {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable bench [file join $root benches ac.sp]
     variable junction [file join $root build spice limiting_amp.spice]
     variable parts [file join $root build spice limiting_amp_parts.spice]
     variable extracted [file join $root build extracted]
@@ -16,6 +15,14 @@ namespace eval parts_check {
     # hand ratio leaves out: the wiring resistance, and the Miller share of
     # the wiring between a pair's gates and drains.
     variable tolerance 0.3
+
+    # Each stage output must gain some wiring on both sides, at least this
+    # much, and the two sides must agree within a share of the P side's.
+    # The cells are drawn as mirror pairs, so a side that is missing a part
+    # or counted twice is far past 5 %, while the sides differ today by
+    # under 1 fF in 50 to 70 fF.
+    variable least_added 5e-15
+    variable balance 0.05
 }
 
 foreach part {spice netlist budget block_check} {
@@ -287,6 +294,17 @@ proc parts_check::added {schematic folder} {
     return $found
 }
 
+# "pass" when both sides of a node gain more than the least added
+# capacitance and differ by under the balance share of the P side
+proc parts_check::balanced {positive negative} {
+    variable least_added
+    variable balance
+    set positive [sizing::number "added capacitance, P side" $positive]
+    set negative [sizing::number "added capacitance, N side" $negative]
+    return [expr {$positive > $least_added && $negative > $least_added \
+        && abs($positive - $negative) < $balance * $positive ? "pass" : "miss"}]
+}
+
 # hand cascade
 
 # each stage's pole in MHz, with a capacitance added to its output node
@@ -321,19 +339,12 @@ proc parts_check::estimate {junction_mhz with_mhz without_mhz} {
 
 # simulation
 
-# One run of the ac bench alone on a netlist, in its own folder
+# The gain and bandwidth of a netlist at a corner, from the ac bench's
+# differential sweep alone (block_check::run_dm). The bench's other
+# analyses would each find the operating point again, about 15 s each on
+# the parts view, for figures that this check does not read.
 proc parts_check::simulate {corner folder netlist} {
-    variable bench
-    block_check::load_post
-    set folder [file normalize $folder]
-    file mkdir $folder
-    set path [file join $folder ac_dm.txt]
-    file delete $path
-    set header [block_check::header_file $corner $folder]
-    ac_run::ngspice $folder ac [ac_run::compose $bench $header $netlist]
-    set points [ac_post::levels [ac_post::read_sweep $path 3] $path]
-    set gain [ac_post::gain_db $points $path]
-    return [dict create gain_db $gain bw_mhz [expr {[ac_post::bandwidth_hz $points $gain $path] / 1e6}]]
+    return [block_check::run_dm $corner $folder $netlist]
 }
 
 # report

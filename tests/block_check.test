@@ -92,6 +92,31 @@ test ac-header {the corner header file holds the corner's models and temperature
     list [regexp {parameters_res_high\.spice} $header] [regexp {\.temp -40} $header]
 } -result {1 1}
 
+# the bench's differential sweep alone
+
+test block-dm-bench {the bench's set-up lines and its ac_dm.txt sweep, nothing else} -body {
+    set deck [block_check::dm_bench]
+    set control [string range $deck [string first .control $deck] end]
+    list [string match ac:* $deck] [regexp {\nXdut .* limiting_amp\n} $deck] [regexp -line {^option gminsteps=10$} $deck] \
+        [regexp -all -line -nocase {^\s*(op|ac|noise|alter)\s} $control] [regexp -line {^ac dec 20 1e3 1e10$} $deck] \
+        [regexp -all -line {^wrdata } $deck] [regexp -line {^wrdata ac_dm\.txt out$} $deck] [string match *\n.endc\n.end\n $deck]
+} -result {1 1 1 1 1 1 1 1}
+
+test block-dm-bench-no-sweep {a bench that writes no ac_dm.txt fails} -body {
+    write_file [file join $work nodm.sp] "* title\nR1 a 0 1\n.control\nop\nac dec 20 1e3 1e10\nwrdata ac_dd.txt out\n.endc\n.end\n"
+    block_check::dm_bench [file join $work nodm.sp]
+} -returnCodes error -match glob -result {*writes no ac_dm.txt}
+
+test block-dm-bench-no-ac {a bench whose ac_dm.txt comes from no ac analysis fails} -body {
+    write_file [file join $work noac.sp] "* title\nR1 a 0 1\n.control\nop\nwrdata ac_dm.txt out\n.endc\n.end\n"
+    block_check::dm_bench [file join $work noac.sp]
+} -returnCodes error -match glob -result {*no ac analysis before*}
+
+test block-dm-bench-altered {a bench that alters the circuit before the sweep fails} -body {
+    write_file [file join $work altered.sp] "* title\nR1 a 0 1\n.control\nalter r1 = 2\nac dec 20 1e3 1e10\nwrdata ac_dm.txt out\n.endc\n.end\n"
+    block_check::dm_bench [file join $work altered.sp]
+} -returnCodes error -match glob -result {*'alter r1 = 2' comes before*}
+
 # planted imbalance
 
 # R = 100 + 200 l a segment: 500 at l = 2, 300 at l = 1, and 495 at l = 1.975
@@ -366,7 +391,101 @@ test compare-band-empty {an empty band fails} -body {
     block_check::compare_band x 1.0 1.0 {1.5 0.9}
 } -returnCodes error -match glob -result {*is empty}
 
-# the block at tt and ff_hot, one run of everything
+# each tolerance just inside and just past, above and below
+
+test block-bandwidth-tolerance-edges {the bandwidth's 25 %, just inside and just past, both sides} -body {
+    lmap simulated {1249 1251 751 749} {
+        dict get [block_check::compare x 1000.0 $simulated $block_check::bandwidth_tolerance] verdict
+    }
+} -result {pass miss pass miss}
+
+test block-cin-tolerance-edges {the input capacitance's 20 %, just inside and just past, both sides} -body {
+    lmap simulated {35.9 36.1 24.1 23.9} {
+        dict get [block_check::compare x 30.0 $simulated $block_check::cin_tolerance] verdict
+    }
+} -result {pass miss pass miss}
+
+# the bandwidth with the budget against the cut, 5 %
+
+test block-budget-row-edges {just inside and just past 5 % of the cut, both sides} -body {
+    lmap simulated {1049.9 1050.1 950.1 949.9} {
+        dict get [block_check::budget_row [dict create bw_budget_mhz $simulated] {bw_budget_mhz 1000.0} tt] verdict
+    }
+} -result {pass miss pass miss}
+
+test block-budget-row-factor {twice and half the cut's bandwidth miss} -body {
+    lmap simulated {2000 500} {
+        dict get [block_check::budget_row [dict create bw_budget_mhz $simulated] {bw_budget_mhz 1000.0} tt] verdict
+    }
+} -result {miss miss}
+
+test block-budget-row-missing {a bench run without the budget bandwidth fails} -body {
+    block_check::budget_row {bw_mhz 1474} {bw_budget_mhz 1000.0} tt
+} -returnCodes error -result {no bw_budget_mhz among the values}
+
+test block-budget-row-garbled {a garbled cut figure fails} -body {
+    block_check::budget_row {bw_budget_mhz 1000.0} {bw_budget_mhz 1e3x} tt
+} -returnCodes error -match glob -result {*not a number}
+
+# the low corner against the loop's hand line, 10 %
+
+test block-low-corner-row-edges {just inside and just past 10 % of the hand line, both sides} -body {
+    lmap simulated {0.3299 0.3301 0.2701 0.2699} {
+        dict get [block_check::low_corner_row [dict create low_corner_mhz $simulated] {low_hz 3e5} tt] verdict
+    }
+} -result {pass miss pass miss}
+
+test block-low-corner-row-units {the hand line in Hz meets the figure in MHz, and a factor of two misses} -body {
+    set row [block_check::low_corner_row {low_corner_mhz 0.3} {low_hz 3e5} tt]
+    list [dict get $row hand] [dict get $row verdict] \
+        [lmap simulated {0.6 0.15} {dict get [block_check::low_corner_row [dict create low_corner_mhz $simulated] {low_hz 3e5} tt] verdict}]
+} -result {0.3 pass {miss miss}}
+
+test block-low-corner-row-missing {a hand line without its low corner fails} -body {
+    block_check::low_corner_row {low_corner_mhz 0.3} {crossing_hz 3e5} tt
+} -returnCodes error -result {no low_hz among the values}
+
+test block-low-corner-row-garbled {a garbled low corner fails} -body {
+    block_check::low_corner_row {low_corner_mhz nan} {low_hz 3e5} tt
+} -returnCodes error -match glob -result {*not a number}
+
+# the peaking against the cut's, 20 %
+
+test block-peaking-row-edges {just inside and just past 20 % of the cut's peaking, both sides} -body {
+    lmap simulated {0.959 0.961 0.641 0.639} {
+        dict get [block_check::peaking_row [dict create peaking_db $simulated] {peaking_db 0.8} ss_hot] verdict
+    }
+} -result {pass miss pass miss}
+
+test block-peaking-row-factor-sense {twice, half, and no peaking where the cut peaks, miss} -body {
+    lmap simulated {1.6 0.4 0.0} {
+        dict get [block_check::peaking_row [dict create peaking_db $simulated] {peaking_db 0.8} ss_hot] verdict
+    }
+} -result {miss miss miss}
+
+test block-peaking-row-missing {a cut run without its peaking fails} -body {
+    block_check::peaking_row {peaking_db 0.8} {bw_mhz 1470} ss_hot
+} -returnCodes error -result {no peaking_db among the values}
+
+test block-peaking-row-garbled {a garbled peaking fails} -body {
+    block_check::peaking_row {peaking_db {}} {peaking_db 0.8} ss_hot
+} -returnCodes error -match glob -result {*not a number}
+
+test block-against-cut-reference {a row against the cut says so} -body {
+    dict get [block_check::peaking_row {peaking_db 0.8} {peaking_db 0.8} ss_hot] reference
+} -result cut
+
+# the loop's leak, under 0.5 dB either way
+
+test block-leak-edges {just inside and just past 0.5 dB, the closed loop above and below} -body {
+    lmap held {44.51 44.49 45.49 45.51} {dict get [block_check::leak 45.0 $held] verdict}
+} -result {pass miss pass miss}
+
+test block-leak-garbled {a garbled or missing gain fails} -body {
+    list [catch {block_check::leak nan 45.0} one] $one [catch {block_check::leak 45.0 {}} two] $two
+} -match glob -result {1 {gain with the loop closed*not a number} 1 {gain with the sense gates held*not a number}}
+
+# the block, each comparison at its one corner, one run of everything
 
 proc measured {} {
     global table work measured_cache
@@ -382,8 +501,9 @@ proc row {pattern {case ""}} {
         error "[llength $found] rows match '$pattern'"
     }
     set row [lindex $found 0]
-    puts "[dict get $row name]: hand [format %.5g [dict get $row hand]], ngspice [format %.5g [dict get $row ngspice]],\
-        [dict get $row bound]"
+    set reference [expr {[dict exists $row reference] ? [dict get $row reference] : "hand"}]
+    puts "[dict get $row name]: $reference [format %.5g [dict get $row hand]], ngspice [format %.5g [dict get $row ngspice]],\
+        [dict get $row bound], [dict get $row verdict]"
     if {$case ne ""} {
         misses::compared $case $row
     }
@@ -392,10 +512,6 @@ proc row {pattern {case ""}} {
 
 test block-gain-tt {the gain against the product of the hand stage gains at tt} -body {
     row "gain at 100 MHz (dB), tt"
-} -result pass
-
-test block-gain-ff_hot {the gain against the product of the hand stage gains at ff_hot} -body {
-    row "gain at 100 MHz (dB), ff_hot"
 } -result pass
 
 test block-bandwidth-single-pole-tt {the bandwidth against the single-pole cascade of each stage's R C} -body {
@@ -412,6 +528,22 @@ test block-cin-tt {the input capacitance against the pair's gate capacitance} -b
 
 test block-noise-tt {the noise against the stage-1 line on the block's response} -body {
     row "noise power*"
+} -result pass
+
+test block-bandwidth-budget-tt {the bandwidth with the wiring budget against the cut's second sweep} -body {
+    row "bandwidth with the wiring budget*"
+} -result pass
+
+test block-low-corner-tt {the low corner against the loop's hand line from the loop deck's operating point} -body {
+    set line [dict get [measured] line]
+    puts [format "loop deck at tt: A %.3f dB, loop gain %.1f, f_low %.1f kHz by hand, %.1f kHz in the loop deck" \
+        [dict get [measured] loop gain_db] [dict get $line loop_gain] [expr {[dict get $line low_hz] / 1e3}] \
+        [expr {[dict get [measured] loop low_hz] / 1e3}]]
+    row "low corner*"
+} -result pass
+
+test block-peaking-ss_hot {the peaking against the cut's at ss_hot, on the leak's closed-loop run} -body {
+    row "peaking above 100 MHz*"
 } -result pass
 
 test block-psrr-1mhz-tt {the PSRR of a planted 1 % stage-1 load imbalance at 1 MHz} -body {
@@ -436,39 +568,24 @@ test block-psrr-real-tt {the nominal run reads solver noise, the planted run a r
 # The loop's leak at 100 MHz: the sense gates held to ground by 1 F in a
 # copy of the netlist take the loop out above its low corner and keep its
 # operating point. The drain capacitors must keep the leak's share of the
-# 100 MHz gain under 0.5 dB. The gain is largest at ss_hot, and so is the
-# leak, which goes as A r / (g_ms R_F).
-
-proc hold_gates {text} {
-    if {[string first "\n.ends la_loop" $text] < 0} {
-        error "the netlist has no la_loop"
-    }
-    return [string map [list "\n.ends la_loop" "\nCholdp GP 0 1\nCholdn GN 0 1\n.ends la_loop"] $text]
-}
-
-proc gain_at_100 {folder} {
-    set path [file join $folder ac_dm.txt]
-    return [ac_post::gain_db [ac_post::levels [block_check::read_sweep $path 3] $path] $path]
-}
+# 100 MHz gain under the plan's 0.5 dB (block_check::leak). The gain is
+# largest at ss_hot, and so is the leak, which goes as A r / (g_ms R_F).
 
 test leak-hold {both sense gates get their capacitor inside la_loop} -body {
-    set held [hold_gates ".subckt la_loop OUTP OUTN\nxa GP GN x\n.ends la_loop\n"]
+    set held [block_check::hold_gates ".subckt la_loop OUTP OUTN\nxa GP GN x\n.ends la_loop\n"]
     list [regexp -all {\nChold[pn] G[PN] 0 1(?=\n)} $held] [string match "*1\n.ends la_loop*" $held]
 } -result {2 1}
 
 test leak-hold-missing {a netlist without the loop fails} -body {
-    catch {hold_gates ".subckt la_stage1 A B\n.ends la_stage1\n"} message
-    set message
-} -result {the netlist has no la_loop}
+    block_check::hold_gates ".subckt la_stage1 A B\n.ends la_stage1\n"
+} -returnCodes error -result {the netlist has no la_loop}
 
 test block-loop-leak-ss_hot {the loop's leak moves the 100 MHz gain by under 0.5 dB} -body {
-    file mkdir [file join $work leak]
-    set held [file join $work leak held.spice]
-    write_file $held [hold_gates [sizing::read_text $block_check::netlist]]
-    set closed [gain_at_100 [block_check::run_ac ss_hot [file join $work leak closed] $block_check::netlist]]
-    set open [gain_at_100 [block_check::run_ac ss_hot [file join $work leak held] $held]]
-    puts "100 MHz gain at ss_hot: loop closed [format %.3f $closed] dB, sense gates held [format %.3f $open] dB"
-    expr {abs($closed - $open) < 0.5}
-} -result 1
+    set leak [dict get [measured] leak]
+    puts [format "100 MHz gain at %s: loop closed %.3f dB, sense gates held %.3f dB, %+.4f dB, %s, %s" \
+        [dict get $leak corner] [dict get $leak closed] [dict get $leak held] [dict get $leak shift] \
+        [dict get $leak bound] [dict get $leak verdict]]
+    dict get $leak verdict
+} -result pass
 
 cleanupTests

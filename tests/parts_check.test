@@ -278,6 +278,23 @@ test parts-compare-bound {20 % off either way passes, a factor of two either way
     lmap simulated {600 400 1000 250} {dict get [block_check::compare x 500.0 $simulated $parts_check::tolerance] verdict}
 } -result {pass pass miss miss}
 
+test parts-tolerance-edges {the 30 %, just inside and just past, both sides} -body {
+    lmap simulated {649.9 650.1 350.1 349.9} {dict get [block_check::compare x 500.0 $simulated $parts_check::tolerance] verdict}
+} -result {pass miss pass miss}
+
+# 100 fF on the P side: the N side may differ by under 5 fF either way
+test parts-balance-edges {the 5 % between the two sides, just inside and just past, N above and below} -body {
+    lmap negative {104.9e-15 105.1e-15 95.1e-15 94.9e-15} {parts_check::balanced 100e-15 $negative}
+} -result {pass miss pass miss}
+
+test parts-balance-floor {a side at or under 5 fF misses, however balanced} -body {
+    list [parts_check::balanced 5.1e-15 5.1e-15] [parts_check::balanced 5e-15 5e-15] [parts_check::balanced 0 0]
+} -result {pass miss miss}
+
+test parts-balance-garbled {a garbled or missing side fails} -body {
+    list [catch {parts_check::balanced 60e-15 x} one] $one [catch {parts_check::balanced {} 60e-15} two] $two
+} -match glob -result {1 {added capacitance, N side*not a number} 1 {added capacitance, P side*not a number}}
+
 test table-text {one line a node, fF, with each cell's mean} -body {
     set added [dict create 5 [dict create cells {xs5.xpair {P 4e-15 N 2e-15}} P 4e-15 N 2e-15]]
     lindex [split [parts_check::table_text $added] \n] end
@@ -296,12 +313,8 @@ proc measured {} {
 test block-added {every stage output gains wiring capacitance, on both sides alike} -body {
     set added [dict get [measured] added]
     puts [parts_check::table_text $added]
-    lmap index {1 2 3 4 5} {
-        set positive [dict get $added $index P]
-        set negative [dict get $added $index N]
-        expr {$positive > 5e-15 && $negative > 5e-15 && abs($positive - $negative) < 0.05 * $positive}
-    }
-} -result {1 1 1 1 1}
+    lmap index {1 2 3 4 5} {parts_check::balanced [dict get $added $index P] [dict get $added $index N]}
+} -result {pass pass pass pass pass}
 
 test block-bandwidth-tt {the parts view's bandwidth against the hand estimate} -body {
     set figures [measured]
