@@ -24,6 +24,8 @@ SCHEMATICS := $(wildcard schematic/*.sch schematic/*.sym) schematic/xschemrc
 
 .PHONY: all test clean gds mc300
 
+comma := ,
+
 all: gds $(BUILD)/spice/limiting_amp.spice $(BUILD)/spice/limiting_amp_parts.spice
 
 gds: $(GDS) $(LA_GDS)
@@ -67,15 +69,45 @@ percent := %
 lib-%: $$(addprefix $(BUILD)/gds/,$$(addsuffix .gds,$$(filter $$*_$$(percent),$$(PRIMITIVES))))
 	@test -n "$^" || { echo "no cell of the library begins with $*_" >&2; exit 1; }
 
-# Every step runs, so one failure does not hide the others' results.
+# The items of make test share the cores, each in its own run folders, and
+# make prints each item's output whole once it ends. Every item runs, so one
+# failure does not hide the others' results.
+TEST_JOBS ?= 2
+TEST_ITEMS := parts tcltest block primitives cells
+TEST_STATUS := $(BUILD)/test_status
+
 test: all
+	@rm -rf $(TEST_STATUS) && mkdir -p $(TEST_STATUS)
+	@$(MAKE) --no-print-directory -j$(TEST_JOBS) --output-sync=target $(TEST_ITEMS:%=test-%)
 	@status=0; \
-	tclsh tests/all.tcl || status=1; \
-	signoff run signoff/primitives.toml || status=1; \
-	signoff run signoff/limiting_amp_cells.toml --only drc,lvs,pex || status=1; \
-	signoff run signoff/limiting_amp.toml || status=1; \
-	signoff run signoff/limiting_amp_parts.toml || status=1; \
+	for item in $(TEST_ITEMS); do \
+	    if read code seconds < $(TEST_STATUS)/$$item; then \
+	        echo "make test: $$item exited $$code after $$seconds s"; \
+	        [ "$$code" = 0 ] || status=1; \
+	    else \
+	        echo "make test: $$item left no status"; status=1; \
+	    fi; \
+	done; \
 	exit $$status
+
+# item name, then its command
+define test_item
+@mkdir -p $(TEST_STATUS); start=$$(date +%s); echo "== $(1): $(2)"; \
+$(2); code=$$?; \
+echo "$$code $$(( $$(date +%s) - start ))" > $(TEST_STATUS)/$(1)
+endef
+
+.PHONY: $(TEST_ITEMS:%=test-%)
+test-tcltest:
+	$(call test_item,tcltest,tclsh tests/all.tcl)
+test-primitives:
+	$(call test_item,primitives,signoff run signoff/primitives.toml)
+test-cells:
+	$(call test_item,cells,signoff run signoff/limiting_amp_cells.toml --only drc$(comma)lvs$(comma)pex)
+test-block:
+	$(call test_item,block,signoff run signoff/limiting_amp.toml)
+test-parts:
+	$(call test_item,parts,signoff run signoff/limiting_amp_parts.toml)
 
 # 300 mismatch samples of the primitive benches, outside CI
 mc300: all
