@@ -31,6 +31,20 @@ namespace eval loop {
     # against A at f_low, and the phase taken as a pure delay, a few percent.
     variable low_tolerance 0.1
 
+    # The range sweep holds the feedback pair to one side with this much
+    # across the sense drains. At ss_cold 0.3 V still left 0.4 % of I_f on
+    # the off side, 0.4 V leaves 0.02 % and keeps the high drain under VDD.
+    variable steer 0.4
+    variable sweep_mv 40
+    variable ramp_us 4
+    variable hold_us 0.5
+
+    # The hand range takes G_m1 at balance, while at each crossing the pair
+    # carries I_f more on one side (about 12 % of its tail at ss_cold), so
+    # the pair's compression and the tail's output resistance leave a few
+    # percent. Ten percent still catches I_f / 2 or 2 I_f.
+    variable range_tolerance 0.1
+
     # figures that every closed-loop run must print
     variable names {
         idd_ma r_f r_s cf_f cd_f crf_f gm1 gmb1 gds1 half_tail1 out_cm1 drop1 gms gds_sense sense_id sense_cm
@@ -482,9 +496,16 @@ proc loop::budget {lines figures} {
     return $rows
 }
 
-# entry: the closed loop at every corner, A its own 100 MHz gain
-proc loop::rows {table folder} {
+# Entry: the closed loop at every corner, or at the listed ones, A its own
+# 100 MHz gain. The worst-corner rows are taken over the corners run.
+proc loop::rows {table folder {run_corners ""}} {
     variable corners
+    if {$run_corners eq ""} {
+        set run_corners $corners
+    }
+    foreach corner $run_corners {
+        sizing::corner $corner
+    }
     foreach part {stages bias loop} {
         if {![dict exists $table $part]} {
             error "the table has no $part"
@@ -493,7 +514,7 @@ proc loop::rows {table folder} {
     set comparisons {}
     set lines [dict create]
     set figures [dict create]
-    foreach corner $corners {
+    foreach corner $run_corners {
         set op [loop::simulate $table $corner $folder]
         set line [loop::line $op [dict get $op gain_db]]
         dict set lines $corner $line
@@ -501,4 +522,85 @@ proc loop::rows {table folder} {
         lappend comparisons {*}[loop::comparisons $corner $line $op]
     }
     return [concat $comparisons [loop::budget $lines $figures]]
+}
+
+# input range
+
+# The same amplifier with a source across the sense drains, so that the
+# feedback pair is held fully to one side and the loop is open. The source
+# flips sign once, at the time given in microseconds.
+proc loop::steered {netlist steer flip_us} {
+    if {[string first "\n.ends la_loop" $netlist] < 0} {
+        error "the netlist has no la_loop"
+    }
+    set steer [sizing::positive "steering voltage" $steer]
+    set source [format "Vsteer dp dn pwl(0 %g %gu %g %gu %g)" $steer $flip_us $steer [expr {$flip_us + 0.1}] [expr {-$steer}]]
+    return [string map [list "\n.ends la_loop" "\n$source\n.ends la_loop"] $netlist]
+}
+
+# The differential input ramps from -sweep_mv to 0 with the feedback pair
+# steered into o1n, and from 0 to +sweep_mv with it steered into o1p.
+# Stage 1's output crosses zero once on each ramp, where the input cancels
+# the whole feedback current.
+#
+# We ramp the input slowly in place of a DC sweep. With the bias cell's
+# start-up in the netlist, plain Newton does not converge from one DC point
+# to the next at ss_cold, so every point falls back to gmin stepping (about
+# 1.4 s a point). At ss_cold the ramp's range came within 0.001 % of
+# a DC sweep in 0.02 mV steps. Both ramps rise, so their lag cancels in the
+# half difference.
+proc loop::range_deck {table corner} {
+    variable cm
+    variable steer
+    variable sweep_mv
+    variable ramp_us
+    variable hold_us
+    set half [expr {$sweep_mv / 2e3}]
+    set first [expr {$hold_us + $ramp_us}]
+    set second [expr {$first + $hold_us}]
+    set end [expr {$second + $ramp_us}]
+
+    set text "* limiting amplifier with the feedback pair held to each side in turn\n"
+    append text [sizing::header $corner]
+    append text [loop::steered [loop::amplifier $table] $steer $first]
+    append text "\nVdd vdd 0 {vdd}\nVcm cm 0 $cm\n"
+    append text [format "Vinp inp cm dc %g pwl(0 %g %gu %g %gu 0 %gu 0 %gu %g)\n" \
+        -$half -$half $hold_us -$half $first $second $end $half]
+    append text "Einn inn cm cm inp 1\n"
+    append text "Xamp inp inn outp outn vdd 0 la_amp\nCloadp outp 0 200f\nCloadn outn 0 200f\n"
+
+    append text ".control\n"
+    append text "tran 50n ${end}u 0 50n\n"
+    append text "let vin = 2 * (v(inp) - v(cm))\n"
+    append text "let out1 = v(xamp.o1p) - v(xamp.o1n)\n"
+    append text "meas tran low_v find vin when out1=0 rise=1\n"
+    append text "meas tran high_v find vin when out1=0 rise=1 td=${second}u\n"
+    append text [sizing::echo range_low_mv "low_v * 1e3"]
+    append text [sizing::echo range_high_mv "high_v * 1e3"]
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc loop::range_figures {log} {
+    return [dict create \
+        range_low_mv [sizing::value $log range_low_mv] \
+        range_high_mv [sizing::value $log range_high_mv]]
+}
+
+proc loop::range_sweep {table corner folder} {
+    set name range_$corner
+    return [loop::range_figures [sizing::run [file join $folder $name] $name [loop::range_deck $table $corner]]]
+}
+
+# The hand range in mV against half the distance between the two crossings
+proc loop::range_compared {corner hand figures} {
+    variable range_tolerance
+    foreach name {range_low_mv range_high_mv} {
+        if {![dict exists $figures $name]} {
+            error "no figure $name"
+        }
+        set $name [sizing::number $name [dict get $figures $name]]
+    }
+    return [loop::compared "loop range at the input against the sweep" $corner $hand \
+        [expr {($range_high_mv - $range_low_mv) / 2.0}] $range_tolerance]
 }

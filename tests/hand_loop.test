@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach file {spice netlist cut loop} {
     source [file join $root sizing $file.tcl]
 }
+source [file join $root tests misses.tcl]
 set table_path [file join $root layout sizes limiting_amp.tcl]
 
 proc near {value expected {share 1e-9}} {
@@ -205,6 +206,52 @@ test comparisons-missing {closed-loop figures without ratio_sim} -body {
     loop::comparisons tt [line_of 0.1 8 4e5] [dict create sense_gain_sim 8 low_hz 4e5]
 } -returnCodes error -match glob -result {no figure ratio_sim}
 
+# the swept range against the hand range
+
+proc range_verdict {hand swept} {
+    set figures [dict create range_low_mv [expr {-$swept}] range_high_mv $swept]
+    dict get [loop::range_compared ss_cold $hand $figures] verdict
+}
+
+set share $loop::range_tolerance
+foreach {case factor expected} [list inside-high [expr {1 + 0.98 * $share}] pass \
+        inside-low [expr {1 - 0.98 * $share}] pass past-high [expr {1 + 1.02 * $share}] miss \
+        past-low [expr {1 - 1.02 * $share}] miss double 2 miss half 0.5 miss sign -1 miss] {
+    test loop-range-tolerance-$case "swept range, hand times $factor" -body {
+        range_verdict 17.0 [expr {17.0 * $factor}]
+    } -result $expected
+}
+
+test loop-range-half-current {a hand range from I_f / 2 misses the sweep} -body {
+    range_verdict [expr {1e3 * [loop::range [expr {57e-6 / 2}] 4.07e-3 1.21]}] \
+        [expr {1e3 * [loop::range 57e-6 4.07e-3 1.21]}]
+} -result miss
+
+test loop-range-uneven {the swept range is half the distance between the crossings} -body {
+    set row [loop::range_compared ss_cold 17.0 {range_low_mv -16.0 range_high_mv 18.0}]
+    list [dict get $row ngspice] [dict get $row name]
+} -result {17.0 {loop range at the input against the sweep, ss_cold}}
+
+test loop-range-missing {a sweep without its high crossing} -body {
+    loop::range_compared ss_cold 17.0 {range_low_mv -17.0}
+} -returnCodes error -match glob -result {no figure range_high_mv}
+
+test loop-range-garbled {a garbled crossing} -body {
+    loop::range_compared ss_cold 17.0 {range_low_mv -17.0 range_high_mv 17.0m}
+} -returnCodes error -match glob -result {*not a number*}
+
+test loop-range-hand-garbled {a garbled hand range} -body {
+    loop::range_compared ss_cold 17.0x {range_low_mv -17.0 range_high_mv 17.0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test loop-range-log-missing {a sweep log without its low crossing} -body {
+    loop::range_figures "range_high_mv = 17.2\n"
+} -returnCodes error -match glob -result {no value of range_low_mv*}
+
+test loop-range-log-garbled {a crossing printed as nan} -body {
+    loop::range_figures "range_low_mv = nan\nrange_high_mv = 17.2\n"
+} -returnCodes error -match glob -result {*not a number*}
+
 # budget rows and worst corners
 
 proc budget_line {ratio loop_gain low_hz} {
@@ -362,10 +409,37 @@ test deck-wrong-corner {an unknown corner} -body {
     loop::deck $table nominal
 } -returnCodes error -match glob -result {unknown corner*}
 
-# the closed loop in ngspice at every corner
+test loop-range-steered {the steering source sits inside la_loop, across the sense drains} -body {
+    set text [loop::steered [loop::amplifier $table] 0.4 4.5]
+    set body [lindex [regexp -inline {\.subckt la_loop .*?\.ends la_loop} $text] 0]
+    list [regexp -all -line {^Vsteer } $text] [regexp -line {^Vsteer dp dn pwl\(0 0.4 4.5u 0.4 4.6u -0.4\)$} $body]
+} -result {1 1}
+
+test loop-range-steered-no-loop {a netlist without the loop} -body {
+    loop::steered ".subckt la_stage1 A B\n.ends la_stage1\n" 0.4 4.5
+} -returnCodes error -result {the netlist has no la_loop}
+
+test loop-range-deck {the range deck: its title, the corner header, no state chosen} -body {
+    set deck [loop::range_deck $table ss_cold]
+    list [string match "\\* *" $deck] [string first [sizing::header ss_cold] $deck] \
+        [regexp -nocase -line {^\s*\.(nodeset|ic)\M|\muic\M} $deck] [regexp {\sm=} $deck]
+} -result [list 1 [string length "* limiting amplifier with the feedback pair held to each side in turn\n"] 0 0]
+
+test loop-range-deck-wrong-corner {an unknown corner} -body {
+    loop::range_deck $table nominal
+} -returnCodes error -match glob -result {unknown corner*}
+
+# the closed loop in ngspice
+
+# Each bound is run where it binds over the seven corners: r at its least
+# (ss_hot) and greatest (ss_cold), the loop gain, V_DS - V_DSAT and the
+# range at their least (ss_cold) and f_low at its greatest (ff_cold). The
+# hand-sizing report still runs all seven, and shows it if that moves.
+set run_corners {ss_cold ss_hot ff_cold}
+set range_corner ss_cold
 
 set folder [file join $root build hand loop test]
-set run_status [catch {loop::rows $table $folder} run_rows]
+set run_status [catch {loop::rows $table $folder $run_corners} run_rows]
 
 # Comparison rows are named "what, corner". Budget rows carry the bare name,
 # and the worst corner's row adds "(least)" or "(greatest)".
@@ -407,12 +481,12 @@ proc not_passed {name} {
     return $failed
 }
 
-test loop-simulation-runs {the closed loop runs at every corner} -body {
+test loop-simulation-runs {the closed loop runs at each corner it is needed} -body {
     if {$run_status} {
         error $run_rows
     }
-    llength [lmap row [rows_named "A_s"] {expr {[dict exists $row hand] ? $row : [continue]}}]
-} -result [llength $loop::corners]
+    lsort [lmap row [rows_named "A_s"] {expr {[dict exists $row hand] ? [dict get $row corner] : [continue]}}]
+} -result [lsort $run_corners]
 
 foreach {label name} {
     ratio "r = g_mf / G_m1"
@@ -422,7 +496,7 @@ foreach {label name} {
     low-corner "f_low"
     margin "least V_DS - V_DSAT in the loop"
 } {
-    test simulation-$label "$name at every corner" -body {
+    test simulation-$label "$name where it binds" -body {
         not_passed $name
     } -result {}
 }
@@ -434,5 +508,25 @@ test simulation-swapped-loop {with FBP and FBN swapped the simulated r turns neg
     list [expr {[dict get $figures ratio_sim] < 0}] \
         [dict get [lindex [loop::comparisons tt $hand $figures] 0] verdict]
 } -result {1 miss}
+
+# the hand range of the loop line against the range sweep
+
+test loop-range-swept-ss_cold {I_f D1 / g_m1 against the input that balances the steered feedback pair} -body {
+    if {$run_status} {
+        error "the loop runs failed: $run_rows"
+    }
+    set found [lmap row $run_rows {
+        expr {[dict get $row name] eq "loop range at the input" && [dict get $row corner] eq $range_corner
+            ? [dict get $row value] : [continue]}
+    }]
+    if {[llength $found] != 1} {
+        error "[llength $found] hand ranges at $range_corner"
+    }
+    set swept [loop::range_sweep $table $range_corner $folder]
+    set row [loop::range_compared $range_corner [lindex $found 0] $swept]
+    puts [format "loop range at %s: hand %.2f mV, swept %.2f mV (crossings %.3f and %.3f mV)" $range_corner \
+        [dict get $row hand] [dict get $row ngspice] [dict get $swept range_low_mv] [dict get $swept range_high_mv]]
+    misses::compared loop-range-swept-ss_cold $row
+} -result pass
 
 cleanupTests
