@@ -66,7 +66,17 @@ The sense pair runs near weak inversion, so that A_s costs little drop and the f
 
 With each finger's drawn junctions in the netlists, the stage table of the first schematic reached only 854 MHz at ss_hot once the wiring budget was added (4 fF to ground on each side of every inner output and 2 fF from P to N, 15 fF on each block output), against the target of 1,100 MHz that leaves room for the pairs and loads drawn for speed. The stages' own gain-bandwidth products were about 11, 9, 6, 6 and 4.7 GHz, so stages 3 to 5 bound. We tried the plan's levers on that view, with the gain at ff_hot held at 42 dB or more and the supply current within 6 mA.
 
-Each attempt below is an edit of the table, run as scratch decks that are not kept: the cut with the budget as a second sweep at ss_hot, ff_hot, ss_cold, ff_cold, tt and ss with low R and C at 125 C (the supply-current crossing), and the ac bench's two decks on the hand-sizing netlist at ss_hot and ff_hot. "Least" is the least bandwidth with the budget over the cut's six runs. The current is 4.96 mA at ff_hot and 5.07 mA at the crossing in every attempt, because no attempt moved a tail. Noise is the ac bench's figure at ss_hot, the worst corner in every attempt.
+Each attempt is a patch of the first table, `layout/sizes/limiting_amp.tcl` as it stood at a664723 (the parent of f0d0d09), and is kept as `sizing/attempts/NAME.patch`. `sizing/attempt.tcl` applies the patch to a copy of that table and runs what every attempt ran. That is the cut with the budget as a second sweep at ss_hot, ff_hot, ss_cold, ff_cold, tt and ss with low R and C at 125 C (the supply-current crossing), and the ac bench's two decks at ss_hot and ff_hot on the hand-sizing netlist, which is the cut's amplifier under the block's name. It prints the attempt's row of the table below.
+
+```
+tclsh sizing/attempt.tcl sizing/attempts/2d.patch
+```
+
+"Least" is the least bandwidth with the budget over the cut's six runs. The other figures are the ac bench's, at ss_hot except the gain. The supply current is 4.96 mA at ff_hot and 5.07 to 5.08 mA at the crossing in every attempt, because no attempt moved a tail.
+
+The first table had one MiM unit for each C_S, which has no halves, so every patch writes C_S as 2 x 4 units. The kit's MiM gives 2 fF/um^2 over the unit grown by 0.15 um each way, so a share f of the first value C_1 (in fF) is a unit of sqrt(f C_1 / 16) - 0.15 um on the 0.01 um grid. At f = 1 that is 7.33 um on stages 1 and 4, 5.21 um on stages 2 and 3 and 9.86 um on stage 5, and the kept table's 9.35 um stands for 0.9 on stage 5. `sizing::table` needs a C_n on every stage, so a stage without one carries a 0.01 um unit, which `sizing/attempt.tcl` drops from the netlists.
+
+Attempts 1a to 1d give each side a C_n of 0.2 to 0.5 fF per um of its pair's width, as a unit of sqrt(C_n / 2) - 0.15 um. At 0.2 fF/um that is 1.64 um on stage 1, 1.11 um on stages 2 and 3, 1.40 um on stage 4 and 2.04 um on stage 5. No commit records how the first runs wrote these values. Here they are units below the generator's 2 um, which `sizing::mim` writes as given and the kit's model takes, so 1a to 1d run on the hand-sizing netlist only. The mim_array generator refuses such units, and these attempts cannot be built as a schematic.
 
 | attempt | change from the first table | with budget, ss_hot (MHz) | least with budget (MHz) | gain at ff_hot (dB) | peaking at ss_hot (dB) | noise (uVrms) | input capacitance (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -76,12 +86,12 @@ Each attempt below is an edit of the table, run as scratch decks that are not ke
 | 1c | the same at 0.4 fF/um | 1307 | 1312 | 44.77 | 2.46 | 293.7 | 32.8 |
 | 1d | the same at 0.5 fF/um | 1399 | 1401 | 44.77 | 3.96 | 328.5 | 31.2 |
 | 2a | the smallest MiM unit as C_n on stage 5 alone (2.25 um) | 945 | 948 | 44.75 | 0.46 | 235.1 | 38.7 |
-| 2b | on stages 1 and 5 (2 um on stage 1) | 924 | 927 | 44.75 | 0.42 | 233.0 | 34.5 |
+| 2b | on stages 1 and 5 (2 um on stage 1) | 924 | 926 | 44.75 | 0.42 | 233.0 | 34.5 |
 | 2c | on stages 1, 4 and 5 | 1085 | 1088 | 44.76 | 1.05 | 253.2 | 34.5 |
 | 2d | on every stage | 1325 | 1330 | 44.76 | 2.29 | 294.2 | 34.5 |
 | 3a | 2d with every C_S at 0.8 of its value | 1227 | 1171 | 44.74 | 1.12 | 271.6 | 34.5 |
 | 3b | 2d, C_S at 0.65 | 1110 | 1029 | 44.73 | 0.25 | 254.3 | 34.5 |
-| 3c | 2d, C_S at 0.5 | 947 | 913 | 44.72 | 0.00 | 237.6 | 34.5 |
+| 3c | 2d, C_S at 0.5 | 947 | 913 | 44.72 | 0.00 | 237.5 | 34.5 |
 | 4a | 3a with 10 fingers in the pairs of stages 2 and 3 | 1115 | 1054 | 45.33 | 0.75 | 254.6 | 34.5 |
 | 4b | 2d, C_S at 0.6 on stages 1 to 3, 0.8 on stage 4 and 1.0 on stage 5 | 1166 | 1137 | 44.75 | 0.92 | 266.4 | 34.5 |
 | 4c | 4b with 20 fingers in stage 5's pair | 1229 | 1206 | 44.45 | 1.17 | 275.6 | 34.5 |
@@ -89,13 +99,15 @@ Each attempt below is an edit of the table, run as scratch decks that are not ke
 | 4e | 4b with 28 fingers in stage 5's pair | 1107 | 1068 | 44.96 | 0.67 | 257.5 | 34.5 |
 | 5a | 4b with the load segments of stage 4 at 2.3 um and stage 5 at 3.7 um | 1213 | 1200 | 43.83 | 1.14 | 273.3 | 34.5 |
 | 5b | 5a with C_S at 0.7 on stage 4 and 0.9 on stage 5 | 1186 | 1154 | 43.83 | 0.84 | 267.5 | 34.5 |
-| 5c | 5b with C_S at 0.55 on stages 1 to 3 | 1163 | 1135 | 43.83 | 0.72 | 264.8 | 34.5 |
+| 5c | 5b with C_S at 0.55 on stages 1 to 3 | 1162 | 1134 | 43.83 | 0.72 | 264.6 | 34.5 |
+
+Every row was re-run with `tclsh sizing/attempt.tcl sizing/attempts/NAME.patch` at 531e0d4 with `sizing/attempt.tcl` and the patches as committed, five attempts at a time with one ngspice thread each, in 63 to 99 s an attempt and 320 s for all twenty. The table gives the re-run figures. Seventeen rows equal the first scratch runs in every printed digit, among them the kept attempt 5b and the attempts that decided the neutralisation (1b, 2c and 2d). Three differ in the last digit: 2b's least was 927 MHz, 3c's noise 237.6 uVrms, and 5c's figures 1163 MHz, 1135 MHz and 264.8 uVrms. The scratch tables of the first runs were not kept, so these cannot be traced further.
 
 Neutralisation is the lever that works. A stage's pair has about 0.24 fF of gate-drain overlap per um of width, and the next stage swings its drain about 2.9 times the gate, so without C_n each pair loads the stage before it with nearly four times its C_gd. C_n on stage 1 only moves the input capacitance, because the source drives INP, and it costs O1 about 0.65 C_n (attempts 2a and 2b). The smallest MiM unit is larger than the exact value on stages 2 to 4, and the excess lowers the inner nodes further but shows as peaking at the slow corners, where the degeneration zeros sit lowest against the drain poles. Cutting C_S trades that peaking back for bandwidth, and the fast corners then bind (3a to 3c).
 
-Narrower pairs in stages 4 and 5 gave about 6 % each (4c, 4d), but their higher V_GS took a tail out of saturation at the crossing with low R and C at 125 C (-9.9 mV in stage 5 and -12.2 mV in stage 4), so the pairs keep their widths. Wider pairs in stages 2 and 3 load stages 1 and 2 more and lost 10 % (4a). Shorter loads in stages 4 and 5 give up 0.9 dB of the spare gain at ff_hot for about 4 % (5a).
+Narrower pairs in stages 4 and 5 gave about 6 % each (4c, 4d), but their higher V_GS took a tail out of saturation at the crossing with low R and C at 125 C (-9.9 mV in stage 5 and -12.2 mV in stage 4, the least V_DS - V_DSAT in the re-run's cut at the crossing), so the pairs keep their widths. Wider pairs in stages 2 and 3 load stages 1 and 2 more and lost 10 % (4a). Shorter loads in stages 4 and 5 give up 0.9 dB of the spare gain at ff_hot for about 4 % (5a).
 
-The table keeps attempt 5b. On the schematic (`signoff run signoff/limiting_amp.toml`, see "Limiting amplifier") it gives 1,186 MHz with the budget at ss_hot and 1,159 MHz at ff_hot, the least of the seven corners, with 43.83 dB of gain at ff_hot, 0.84 dB of peaking at ss_hot and at most 267.5 uVrms of noise. Stage 5 still has the smallest gain-bandwidth product (about 4.2 GHz in the cut at ss_hot with the budget), and stage 3 comes next.
+The table keeps attempt 5b. Its row on the hand-sizing netlist equals the schematic's figures in `signoff run signoff/limiting_amp.toml --only spec` at 531e0d4 ("Limiting amplifier", "Results"). The schematic gives 1,186 MHz with the budget at ss_hot and 1,159 MHz at ff_hot, the least of the seven corners, with 43.83 dB of gain at ff_hot, 0.84 dB of peaking at ss_hot and at most 267.5 uVrms of noise. Stage 5 still has the smallest gain-bandwidth product (about 4.2 GHz in the cut at ss_hot with the budget), and stage 3 comes next.
 
 
 ## The notes' equations against ngspice

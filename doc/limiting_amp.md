@@ -57,7 +57,7 @@ Sizes are in um, a load is segments x width x length, and the capacitances are t
 | 4 | 1.469 | 8.37 | 1.547 | 8.18 | 1.348 | 8.43 |
 | 5 | 1.476 | 7.53 | 1.547 | 7.43 | 1.367 | 7.55 |
 
-These come from the run logs of the CI run named under "Results". The stage-1 output carries the feedback pair's current as well. The outputs sit lowest at ff_hot, where the constant-g_m current is highest, and the plan's 1.35 V floor applies at the slow corners, where every output is at or above 1.35 V (1.354 V at ss_hot, stage 2, in the hand-sizing cut).
+These are the `out_cm_N` and `stage_db_N` lines of the ac bench's run logs in `signoff run signoff/limiting_amp.toml --only spec` at 531e0d4, run outside CI on the stage table of f0d0d09, the same run as the startup table. The stage-1 output carries the feedback pair's current as well. The outputs sit lowest at ff_hot, where the constant-g_m current is highest, and the plan's 1.35 V floor applies at the slow corners, where every output is at or above 1.35 V (1.354 V at ss_hot, stage 2, in the same run).
 
 ### Bias
 
@@ -168,17 +168,17 @@ The post script fails the run when VDD is more than 1 mV off its final value at 
 
 | corner | operating point (mA) | after 1 us ramp (mA) | after 100 us ramp (mA) | `current_ratio` |
 | --- | --- | --- | --- | --- |
-| tt | 3.3921 | 3.3927 | 3.3922 | 1.0000 |
-| tt_cold | 2.8557 | 2.8552 | 2.8557 | 0.9998 |
-| tt_hot | 4.0945 | 4.1356 | 4.0945 | 1.0000 |
-| ss_cold | 2.4537 | 2.4535 | 2.4545 | 0.9999 |
-| ss_hot | 3.5130 | 3.5136 | 3.5130 | 1.0000 |
-| ff_cold | 3.4460 | 3.4464 | 3.4457 | 0.9999 |
-| ff_hot | 4.9595 | 4.9595 | 4.9595 | 1.0000 |
+| tt | 3.39219 | 3.39261 | 3.39220 | 1.00000 |
+| tt_cold | 2.85574 | 2.85590 | 2.85569 | 0.99998 |
+| tt_hot | 4.09515 | 4.09534 | 4.09515 | 1.00000 |
+| ss_cold | 2.45376 | 2.45399 | 2.45376 | 1.00000 |
+| ss_hot | 3.51350 | 3.51317 | 3.51351 | 0.99991 |
+| ff_cold | 3.44612 | 3.44615 | 3.44610 | 0.99999 |
+| ff_hot | 4.96037 | 4.96006 | 4.96034 | 0.99994 |
 
-These come from `signoff run signoff/limiting_amp.toml` at c83fa35, on the schematic. The block reaches its operating point at every corner after both ramps. At tt_hot the current 40 us after the fast ramp is still 1 % high, because the offset loop has not finished settling there.
+These come from `signoff run signoff/limiting_amp.toml --only spec` at 531e0d4 (95 s, outside CI), on the schematic with its junctions and the stage table of f0d0d09. The currents are the `idd_op_ma`, `idd_1us_ma` and `idd_100us_ma` lines of each corner's run log. The block reaches its operating point at every corner after both ramps, and the least ratio is 0.99991, at ss_hot after the 1 us ramp. On the first table (the same bench at c83fa35) the current at tt_hot was still 1 % high 40 us after the fast ramp. On this table it is within 0.005 %.
 
-The `startup_removed` fault takes the kick out of the schematic, and the same run catches it at all seven corners, with ratios from 9.8e-7 (ff_cold) to 2.6e-4.
+The `startup_removed` fault takes the kick out of the schematic. `signoff run signoff/limiting_amp.toml --only faults` at 531e0d4 (140 s) catches it at all seven corners, with ratios from 1.0e-6 (ff_cold) to 2.8e-4 (ff_hot).
 
 ## Results
 
