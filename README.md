@@ -2,7 +2,7 @@
 
 hackle-cells is a set of SKY130 analog layout primitives for designers who need matched devices next to noisy digital logic, and a five-stage limiting amplifier (LA) built only from them, which follows the transimpedance amplifier of an optical receiver. Every primitive is drawn by a Magic Tcl generator that also writes the cell's SPICE netlist from the same parameters, so LVS compares two independent views. The cells are signed off on their extracted netlists at every corner of the specification.
 
-Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier was sized by hand first (`sizing/hand_sizing.tcl`, `doc/hand_sizing.md`), and its xschem schematic is drawn from the primitives at the sizes of `layout/sizes/limiting_amp.tcl` (`doc/limiting_amp.md`). Every primitive netlist carries its fingers' drawn junction areas, so the schematic simulates the junctions. The ac bench measures the schematic at every corner and at 30 mismatch samples, and also the parts view, the same block with every primitive replaced by its own RC extraction. The startup bench ramps the supply at every corner and checks that the block reaches its operating point. Its layout follows. Everything that is not built or not met yet is listed in `signoff/pending`.
+Today the library holds all five primitive families: the common-centroid differential pair, the interdigitated res_high_po load array, the low-voltage cascoded current mirror, the cap_mim_m3_1 array, and the guard rings with the deep n-well enclosure, each at three sizes or more (`doc/primitives.md`). The amplifier was sized by hand first (`sizing/hand_sizing.tcl`, `doc/hand_sizing.md`), and its xschem schematic is drawn from the primitives at the sizes of `layout/sizes/limiting_amp.tcl` (`doc/limiting_amp.md`). Every primitive netlist carries its fingers' drawn junction areas, so the schematic simulates the junctions. The ac bench measures the schematic at every corner and at 30 mismatch samples, and the parts view (the same block with every primitive replaced by its own RC extraction) at every corner as a forecast. The startup bench ramps the supply at every corner and checks that the block reaches its operating point. Its layout follows. Everything that is not built or not met yet is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -10,19 +10,21 @@ On a fresh machine of the project's kind, two commands do all of the set-up:
 
 ```
 make          # every layout and netlist into build/
-make test     # the tcltest suite, then signoff run on the configurations
+make test     # the tcltest suite and signoff run on the configurations, two at a time
 ```
 
 `make -j2` builds cells in parallel, each in its own run folder under `build/run/`. It also draws every primitive cell that the amplifier's size table names, netlists the amplifier's schematic with xschem into `build/spice/limiting_amp.spice`, and writes the parts view into `build/spice/limiting_amp_parts.spice` from `signoff extract` of those cells. CI runs `.ci/run`, which installs what a fresh machine may lack and then runs the two commands above. Between them, `tclsh tests/built.tcl` must find both netlists of the amplifier and a GDS for every cell of `signoff/primitives.toml` and of the amplifier's size table, and the cells of `signoff/limiting_amp_cells.toml` must be exactly those of the size table, or CI fails.
 
-`make test` runs `signoff` on four configurations.
+`make test` runs five items, two at a time (`TEST_JOBS=2`), each in its own run folders: the tcltest suite (`tclsh tests/all.tcl`) and `signoff run` on four configurations. Make prints each item's output whole when the item ends, then one line per item with its exit status and time, and fails if any item failed.
 
 | configuration | what it judges |
 | --- | --- |
 | `signoff/primitives.toml` | every primitive at three sizes or more: DRC, LVS, extraction, the matching rows and the primitive faults |
 | `signoff/limiting_amp_cells.toml` | DRC, LVS and extraction of the amplifier's own cells (`--only drc,lvs,pex`, because its rows are judged on the block) |
 | `signoff/limiting_amp.toml` | the amplifier's rows on its schematic, the junction view, and its faults |
-| `signoff/limiting_amp_parts.toml` | the same rows on the parts view, until the block's own extraction replaces it |
+| `signoff/limiting_amp_parts.toml` | a forecast on the parts view: the ac bench at every corner without mismatch samples, with the block's ac figures as stretch rows, until the block's own extraction replaces it |
+
+`signoff` fails a configuration whose rows are all stretch rows ("no binding row is measured by a bench"), so the parts view's run ends `SIGNOFF OPEN` on a `tool:` row of `signoff/pending`. Its stretch rows are still run at every corner and printed as notes of the spec check.
 
 ## Tools
 
@@ -69,7 +71,7 @@ The amplifier's sizes live once, in `layout/sizes/limiting_amp.tcl`. The hand-si
 tclsh sizing/hand_sizing.tcl -report build/hand/report.md
 ```
 
-It takes about four minutes and exits non-zero only when a check cannot run. Besides the five-stage cut with and without the wiring budget, it prints each stage's gain-bandwidth product by hand, on the stage alone and in the cut. A hand value that disagrees with ngspice, or a line past its bound, is printed as a miss. The same comparisons run as tests in `make test`, and the misses that stand are listed in `tests/misses.txt`.
+It takes about four minutes and exits non-zero only when a check cannot run. Besides the five-stage cut with and without the wiring budget, it prints each stage's gain-bandwidth product by hand, on the stage alone and in the cut. A hand value that disagrees with ngspice, or a line past its bound, is printed as a miss. The same comparisons run as tests in `make test`, and the misses that stand are listed in `tests/misses.txt`, one a line with the figure and the bound that each failed by. The runner prints each listed case's figure of the current run beside the listed one, and it fails on a listed case that passes, a listed name without a test, a test name used twice and a garbled list.
 
 ## The amplifier's schematic
 
