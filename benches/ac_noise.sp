@@ -23,7 +23,8 @@ Cloadp outp 0 200f
 Cloadn outn 0 200f
 
 .control
-option gminsteps=10
+* source stepping at once, as in ac.sp
+option gminsteps=0
 op
 let noise_idd_ma = -i(vdd) * 1e3
 echo "noise_idd_ma $&noise_idd_ma"

@@ -16,12 +16,13 @@ Cloadp outp 0 200f
 Cloadn outn 0 200f
 
 .control
-* On the parts view ngspice's default dynamic gmin stepping fails, and the
-* true gmin stepping after it takes about 2,250 iterations for each
-* operating point. With gminsteps=10 it takes 575 to 895 at the seven
-* corners, to the same supply current. It is set here, not in .options,
-* because the hand-sizing probe decks take this bench's circuit lines.
-option gminsteps=10
+* On the parts view every form of gmin stepping fails before source
+* stepping finds the operating point, and each analysis solves it again.
+* gminsteps=0 goes to source stepping at once, which gives the same supply
+* current on both views at all seven corners in about two thirds of the
+* time. It is set here, not in .options, because the hand-sizing probe
+* decks take this bench's circuit lines.
+option gminsteps=0
 ac dec 20 1e3 1e8
 let out = v(outp) - v(outn)
 wrdata ac_dm.txt out

@@ -136,7 +136,7 @@ test ac_run-3.5 "every ac deck sets gminsteps in its control section, out of the
     lmap name {ac ac_psrr ac_noise} {
         set text [bench_post::read_file [file join $root benches $name.sp]]
         set control [string first "\n.control\n" $text]
-        list [expr {[string first "\noption gminsteps=10\n" $text] > $control}] [regexp {gminsteps} [string range $text 0 $control]]
+        list [expr {[string first "\noption gminsteps=0\n" $text] > $control}] [regexp {gminsteps} [string range $text 0 $control]]
     }
 } -result {{1 0} {1 0} {1 0}}
 

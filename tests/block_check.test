@@ -97,7 +97,7 @@ test ac-header {the corner header file holds the corner's models and temperature
 test block-dm-bench {the bench's set-up lines and its ac_dm.txt sweep, nothing else} -body {
     set deck [block_check::dm_bench]
     set control [string range $deck [string first .control $deck] end]
-    list [string match ac:* $deck] [regexp {\nXdut .* limiting_amp\n} $deck] [regexp -line {^option gminsteps=10$} $deck] \
+    list [string match ac:* $deck] [regexp {\nXdut .* limiting_amp\n} $deck] [regexp -line {^option gminsteps=0$} $deck] \
         [regexp -all -line -nocase {^\s*(op|ac|noise|alter)\s} $control] [regexp -line {^ac dec 20 1e3 1e10$} $deck] \
         [regexp -all -line {^wrdata } $deck] [regexp -line {^wrdata ac_dm\.txt out$} $deck] [string match *\n.endc\n.end\n $deck]
 } -result {1 1 1 1 1 1 1 1}
