@@ -127,8 +127,10 @@ Findings of the design review
        corner, a 10 ps step from the closed-loop operating point.
      - A whole CI run timed on two cores at the first landing of the
        primitives and again at the first landing of the block's schematic
-       and ac bench, recorded in ``doc/ci_time.md`` (799 s at 133a1cc). The
-       ampm, eye, offset and settling benches are not built yet.
+       and ac bench, recorded in ``doc/ci_time.md`` (799 s at 133a1cc), and
+       at every landing that changes what CI runs (1,643 s at c15f498, with
+       each item of ``make test``). The ampm, eye, offset and settling
+       benches are not built yet.
    * - R7
      - If any local tap reaches VSS by its own metal, deleting the inner
        guard ring leaves the p-well on VSS and LVS stays clean.
@@ -173,9 +175,11 @@ Findings of the design review
      - r = g_mf / G_m1 stays between 0.05 and 0.15 at every corner, the loop
        gain is at least 14 at ff_hot, RC is about 9 us at the low-R, low-C
        corner, and the filters' 8,900 um2 is in the area budget.
-     - The loop line in hand sizing (``tests/hand_loop.test``) prints r and
-       the loop gain at every corner against the closed-loop operating point:
-       r = 0.106 to 0.115, loop gain at least 138. The offset and area rows
+     - The loop line of the hand-sizing report prints r and the loop gain at
+       every corner against the closed-loop operating point: r = 0.106 to
+       0.115, loop gain at least 116.7 (ss_cold). ``tests/hand_loop.test``
+       holds r at ss_hot and ss_cold, where its two ends bind, and the loop
+       gain at ss_cold. The offset and area rows
        are not built yet (``unbuilt:offset_bench``,
        ``limiting_amp:spec:*``).
 
@@ -279,8 +283,9 @@ the part that will carry it.
        not 20.
      - moderate
      - A_s is budgeted at about 10.
-     - The hand-sizing loop line prints A_s at every corner
-       (``tests/hand_loop.test``). With the feedback tail's headroom kept
+     - The hand-sizing loop line prints A_s at every corner, and
+       ``tests/hand_loop.test`` compares it with the closed loop at ss_cold,
+       ss_hot and ff_cold. With the feedback tail's headroom kept
        positive A_s is 6.2 (ss_cold) to 8.6 (ff_hot), below the plan's 10, so
        r A_s is 0.71 to 0.97.
    * - L3
@@ -313,8 +318,10 @@ the part that will carry it.
      - R_F C_F (1 + A_s) of about 80 us at nominal, sized where the low
        corner is highest.
      - The hand-sizing low-corner line at every corner, against the closed
-       loop's own low corner (``tests/hand_loop.test``): at most 0.49 MHz
-       (ff_cold). The ac bench prints ``low_corner_mhz`` at every corner as a
+       loop's own low corner: at most 0.49 MHz (ff_cold), the corner that
+       ``tests/hand_loop.test`` holds. ``tests/block_check.test`` sets the
+       ac bench's ``low_corner_mhz`` beside the hand line at tt (0.3074
+       against 0.3152 MHz, 10 % allowed). The ac bench prints ``low_corner_mhz`` at every corner as a
        reported row bounded at 1 MHz: at most 0.441 MHz (ff_cold) on the
        schematic, and 0.437 MHz at the crossings.
    * - L6
@@ -430,7 +437,9 @@ block's layout, and each row names the part that will carry it.
      - minor
      - The table counts builds, tests and the library's run, and
        ``doc/ci_time.md`` is renewed at every landing.
-     - ``doc/ci_time.md`` records this landing's run on two cores.
+     - ``doc/ci_time.md`` records this landing's run on two cores, and from
+       c15f498 on the time of each item of ``make test``, whose items share
+       the two cores.
    * - P8
      - The kit's fet subcircuits default ad, as, pd and ps to 0 and our
        netlists give none, so the schematic has no junctions. With every
@@ -602,3 +611,65 @@ Both were found on a fresh clone of main at 27c3ac6.
      - ``.ci/run`` fails after ``make`` unless the amplifier's netlist and
        the GDS of every cell of both configurations exist
        (``tests/built.tcl``, with ``tests/built.test``).
+
+Review of the drawing for speed and the layout steps
+-----------------------------------------------------
+
+The plan's "Review of the drawing for speed and the layout steps (T1 to
+T4)" was taken before the signal path is redrawn. T2 bears on CI now, and
+the other rows wait for the drawing and the stage cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - T1
+     - One 2 um finger boundary of the kit's nfet_01v8 extracts 0.31 fF
+       from drain to source with li1 and metal1 straps, so metal1 straps
+       alone put about 2.8 fF on an f8 drain, over the 2.5 fF target.
+     - serious
+     - Finger straps in li1 with one via at each exit, each size's floor in
+       the primitives' table, the li1 source resistance in the degeneration
+       line.
+     - The redrawn pair and its wiring table. Not built yet.
+   * - T2
+     - With every listed cut, the extracted block's CI still needs about
+       151 core-minutes against 120.
+     - serious
+     - CI held at 30 minutes on two cores until the block's extraction
+       lands: the parts view a forecast without mismatch samples, each
+       second calculation of the test suite at the one corner it needs, and
+       the suite sharing the two cores with ``signoff``. The reduced RC
+       netlist is timed on the parts view, and the top cell waits for an
+       estimate under about 100 core-minutes.
+     - A fresh-clone ``.ci/run`` with an empty HOME on two cores, each item
+       of ``make test`` timed in ``doc/ci_time.md`` (1,643 s at c15f498 on
+       a machine shared with other runs). The ac decks go to source stepping
+       at once (70eba79), about a third less per operating point. The
+       reduced RC netlist is not built yet.
+   * - T3
+     - A 2 kOhm load of four 3.26 um segments moves 15.8 % at the resistor
+       corners and one of two 7.66 um segments 13.9 %, so a load that loses
+       segments while R_B keeps its own takes about 11 mV from every tail at
+       the low-R crossings.
+     - moderate
+     - The loads and R_B keep one segment length, and the headroom and
+       margin lines are re-run at the low-R crossings with any change of the
+       loads.
+     - The crossings run of ``signoff/limiting_amp_crossings.toml`` with the
+       redrawn loads. No load has changed yet.
+   * - T4
+     - A net between stages is split over two stage cells, and each cell's
+       extraction holds the primitives' own wiring, so a per-cell check
+       cannot hold the between-primitive budget.
+     - moderate
+     - The wiring of a net between stages is the whole net's capacitance in
+       the stage view less the primitives' per-terminal figures, and its P-N
+       figure comes from the same subtraction.
+     - The stage view and its wiring check. Not built yet
+       (``unbuilt:wiring_budget``).

@@ -282,7 +282,7 @@ D = 1 + g_m R_S / 2 of stage 1 is 1.17 to 1.19. Over the cut's bandwidth times �
 
 ### Offset loop (R10, L2, L5, L6)
 
-The hand line takes its small-signal values from the loop deck's operating point and is compared with the closed-loop run at every corner (`sizing/loop.tcl`). r = g_mf D1 / g_m1, A_s = g_ms / (1/R_L + g_ds), and the low corner f_low follows the plan's A A_s r / (2π R_F C_F (1 + A_s)), corrected for the loop's excess phase.
+The hand line takes its small-signal values from the loop deck's operating point and is compared with the closed-loop run at every corner in the hand-sizing report (`sizing/loop.tcl`). The test suite runs the loop deck only at ss_cold, ss_hot and ff_cold, where the bounds below bind. r = g_mf D1 / g_m1, A_s = g_ms / (1/R_L + g_ds), and the low corner f_low follows the plan's A A_s r / (2π R_F C_F (1 + A_s)), corrected for the loop's excess phase.
 
 | quantity | hand against the closed loop, over 7 corners | tolerance | result |
 | --- | --- | --- | --- |
@@ -300,6 +300,14 @@ The hand line takes its small-signal values from the loop deck's operating point
 | loop range at the input | 17.05 to 25.14 mV | ss_cold, ff_hot | against 27 mV of the 80 % load fault | reported |
 | gain peak below 100 MHz | 0.60 to 0.80 dB | ff_hot, ss_cold | reported | |
 | RHP zero g_ms / (2π C_F) | 6.2 to 13.2 MHz | ss_cold, ff_hot | reported | |
+
+The loop's range is the input offset that the feedback pair cancels when its whole tail current I_f flows into one stage-1 load, I_f D1 / g_m1. It is checked once against a simulation at ss_cold, where it is least (`loop-range-swept-ss_cold` in `tests/hand_loop.test`). A copy of the block's netlist holds the feedback pair fully to one side with 0.4 V across the sense drains, and the differential input ramps slowly through the point where the stage-1 outputs balance, then again with the pair held to the other side. Half the distance between the two crossings is the range. The bias cell's start-up makes every point of a DC sweep fall back to gmin stepping (about 1.4 s a point), so the test ramps the input in a transient. One DC sweep in 0.02 mV steps near the crossings, run once outside the suite, gave the same crossings within 0.001 %.
+
+| figure at ss_cold | hand | simulated | tolerance | result |
+| --- | --- | --- | --- | --- |
+| loop range at the input (mV) | 17.05 | 17.25 (crossings at -17.254 and +17.254 mV) | 10 % | pass (+1.2 %) |
+
+These figures come from `tclsh tests/all.tcl -file hand_loop.test` at ac2f956. The tolerance catches a range taken with I_f / 2 (8.5 mV) and one without D1 (14.0 mV, 19 % low), both worked from the same run's operating point.
 
 R_F C_F (1 + A_s) is 63 us at tt, under the plan's 80 us, because the loop gain is lower than the plan's worst case (A up to 250, r up to 0.15). The low corner, which is what the rule protects, stays at 0.41 MHz or below. The loop's range is short of the 27 mV that the 80 % load fault puts at the input, so a nominal part should rail the loop on that fault. The gain peak comes from the loop's excess delay (83.5° of phase margin at ss_cold by the hand line's delay, run at 12c2ec6) and is for the eye bench to judge.
 

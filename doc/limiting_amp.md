@@ -182,7 +182,7 @@ The `startup_removed` fault takes the kick out of the schematic. `signoff run si
 
 ## Results
 
-The block is judged on two views while it has no layout. The junction view is the schematic, whose primitive netlists carry every finger's drawn junctions (ad, as, pd and ps as the kit's device generator draws a single-gate finger, 0.29 um of contacted diffusion on each side, as the kit's xschem symbols split it). The parts view is the same schematic with every primitive replaced by its own RC extraction from `signoff extract` (`build/spice/limiting_amp_parts.spice`, from `make`). No wire between primitives is drawn in either, so the ac bench adds the wiring budget as a forecast. `signoff` judges the rows on each view as the schematic of its configuration, so every binding row stays open in `signoff/pending` for the layout, and the parts view's unmet rows stand there under its own name.
+The block is judged on two views while it has no layout. The junction view is the schematic, whose primitive netlists carry every finger's drawn junctions (ad, as, pd and ps as the kit's device generator draws a single-gate finger, 0.29 um of contacted diffusion on each side, as the kit's xschem symbols split it). The parts view is the same schematic with every primitive replaced by its own RC extraction from `signoff extract` (`build/spice/limiting_amp_parts.spice`, from `make`). No wire between primitives is drawn in either, so the ac bench adds the wiring budget as a forecast. `signoff` judges the rows on the junction view as the schematic of its configuration, so every binding row stays open in `signoff/pending` for the layout. The parts view is a forecast. Its configuration runs the ac bench at every corner without mismatch samples and holds the block's ac figures as stretch rows of its own, with the bounds of the block's rows, so it gates nothing. `signoff` fails a configuration whose rows are all stretch rows ("no binding row is measured by a bench"), so that run stays open on one `tool:` row of `signoff/pending`. The PSRR samples run on the junction view, and will run on the block's own extraction.
 
 ### Junction view
 
@@ -223,21 +223,21 @@ The noise falls with the bandwidth, because less of the output noise reaches 2 G
 
 ### Parts view
 
-The figures come from `signoff run signoff/limiting_amp_parts.toml` at dabfa4a (the re-sized table, and the noise deck held to the ac deck's operating point).
+The figures come from `signoff run signoff/limiting_amp_parts.toml` at 70eba79, outside CI, and equal those of the same command at dabfa4a to the digits shown (the first is the forecast configuration with the ac decks going to source stepping at once, the second the configuration with binding rows and mismatch samples).
 
 | figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| gain (dB) | 43.27 | 43.04 | 43.69 | 43.34 | 44.48 | 42.75 | 42.57 | at least 40 |
-| bandwidth (MHz) | 517 | 520 | 505 | 501 | 489 | 566 | 545 | at least 800 |
+| gain (dB) | 43.27 | 43.04 | 43.69 | 43.34 | 44.48 | 42.75 | 42.57 | at least 40 (stretch here) |
+| bandwidth (MHz) | 517 | 520 | 505 | 501 | 489 | 566 | 545 | at least 800 (stretch here) |
 | bandwidth with the wiring budget (MHz) | 470 | 473 | 458 | 452 | 440 | 518 | 500 | forecast |
 | peaking (dB) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | reported |
 | low corner (MHz) | 0.261 | 0.267 | 0.257 | 0.220 | 0.218 | 0.336 | 0.304 | at most 1 (design) |
 | noise (uVrms) | 164.5 | 154.4 | 181.0 | 155.1 | 183.6 | 154.1 | 180.4 | at most 400 |
 | supply current (mA) | 3.32 | 2.80 | 4.01 | 2.41 | 3.45 | 3.36 | 4.84 | at most 6 |
 | input capacitance (fF) | 56.2 | 56.2 | 56.6 | 56.4 | 57.1 | 56.3 | 56.5 | at most 50 (stretch) |
-| PSRR without mismatch (dB) | 75.5 | 75.8 | 75.2 | 74.7 | 74.2 | 75.4 | 75.5 | at least 30 |
+| PSRR without mismatch (dB) | 75.5 | 75.8 | 75.2 | 74.7 | 74.2 | 75.4 | 75.5 | at least 30 (stretch here) |
 
-The bandwidth row fails at every corner, by 489 MHz at ss_hot against 800 MHz. The re-sizing took it up from 434 MHz, by 13 %, against 47 % on the junction view (998 to 1,464 MHz), because the pairs' own wiring, which the neutralisation does not reach, now carries more of each node. The gain, noise, PSRR and supply current rows are met, and over the 30 mismatch samples the least PSRR is 50.87 dB (sample 4). The extracted cells are not exactly symmetric, so PSRR without mismatch is a real figure here, 74 to 76 dB, falling at 100 MHz. The input capacitance misses its stretch row by about 7 fF, because the pairs' gate wiring adds about 21 fF to the junction view's 35 fF, more than the 10 fF that the wiring budget gives the input. The supply current is about 2 % lower than on the junction view, because the extracted resistor arrays carry their own wiring.
+The bandwidth misses the bound of its row at every corner, by 489 MHz at ss_hot against 800 MHz. The re-sizing took it up from 434 MHz, by 13 %, against 47 % on the junction view (998 to 1,464 MHz), because the pairs' own wiring, which the neutralisation does not reach, now carries more of each node. The gain, noise, PSRR and supply current are within their rows' bounds. Over 30 mismatch samples the least PSRR was 50.87 dB (sample 4) in the run at dabfa4a, the last run of the samples on this view. The extracted cells are not exactly symmetric, so PSRR without mismatch is a real figure here, 74 to 76 dB, falling at 100 MHz. The input capacitance misses its stretch row by about 7 fF, because the pairs' gate wiring adds about 21 fF to the junction view's 35 fF, more than the 10 fF that the wiring budget gives the input. The supply current is about 2 % lower than on the junction view, because the extracted resistor arrays carry their own wiring.
 
 The noise deck runs the sparse solver, because ngspice 45 has no noise analysis under KLU. On this view its gmin and source stepping failed at ss_cold and ff_cold, and ngspice fell back to a transient operating point about 0.25 % off the ac deck's. The deck now sets `rshunt=1e12` (1 TOhm from every node to ground), which converges to the ac deck's point at every corner (2.41028 mA at ss_cold in both), and the post script fails a run whose noise deck draws more than 0.1 % off the ac deck's current. At ss_cold the total output noise moved by 0.015 %.
 
@@ -251,7 +251,7 @@ The second calculation of this view (`tests/parts_check.test`, `sizing/parts_che
 | O4 | 70.48 | 71.05 | stage-5 pair 30.80, stage-4 pair 24.74, load 8.36, C_n plates 6.86 |
 | OUT | 59.80 | 59.23 | stage-5 pair 43.38, load 9.30, C_n plates 4.78, loop input 2.05 |
 
-These are from `tests/parts_check.test` at 7e8f2bc. The hand ratio is 0.346 (1543 to 534 MHz), which puts the parts view at 509.9 MHz against 517.4 MHz simulated, within the 30 % that catches a factor of two. The hand line leaves out the Miller share of the wiring between each pair's gates and drains and the wiring resistance, which the first table's run showed to be worth about 3 %. The neutralising arrays add 2.26 fF from their bottom plate (on the stage's output) and 1.09 fF from their top plate (on the stage's input) per side, as a differential signal sees them, about 6.7 fF per inner node, which is most of an inner node's 8 fF wiring budget. The f8 pair's 18.5 fF per drain and 14.6 fF per gate agree with the plan's 15 fF and 3.5 fF drain to drain, and 10 fF and 4.1 fF gate to gate, each P-N part counted twice. The P and N sides differ by 0.43 to 0.57 fF, just over the 0.5 fF that the wiring section allows between the two sides on O1, O4 and OUT, before any wire between primitives is drawn.
+These are from `tests/parts_check.test` in the fresh-clone `.ci/run` at c15f498, whose figures equal those at 7e8f2bc. The test runs only the bench's differential sweep on each view (`block_check::run_dm`), because every analysis of the bench solves its operating point again, about 15 s each on this view. The hand ratio is 0.346 (1543 to 534 MHz), which puts the parts view at 509.9 MHz against 517.4 MHz simulated, within the 30 % that catches a factor of two. The hand line leaves out the Miller share of the wiring between each pair's gates and drains and the wiring resistance, which the first table's run showed to be worth about 3 %. The neutralising arrays add 2.26 fF from their bottom plate (on the stage's output) and 1.09 fF from their top plate (on the stage's input) per side, as a differential signal sees them, about 6.7 fF per inner node, which is most of an inner node's 8 fF wiring budget. The f8 pair's 18.5 fF per drain and 14.6 fF per gate agree with the plan's 15 fF and 3.5 fF drain to drain, and 10 fF and 4.1 fF gate to gate, each P-N part counted twice. The P and N sides differ by 0.43 to 0.57 fF, just over the 0.5 fF that the wiring section allows between the two sides on O1, O4 and OUT, before any wire between primitives is drawn.
 
 ### Crossings
 
@@ -313,26 +313,31 @@ The thin tail margin at ss with low resistance, hot, is the feedback tail's casc
 
 ## Second calculations
 
-`tests/block_check.test` sets each kind of ac figure once beside a hand value, on its own runs of the ac deck (`sizing/block_check.tcl`, the same header as `signoff`'s runs). Each tolerance is tight enough to catch a factor of two or a swapped sign.
+`tests/block_check.test` sets each kind of ac figure once beside a hand value or a second simulation, on its own runs of the ac deck (`sizing/block_check.tcl`, the same header as `signoff`'s runs). Each comparison runs at the one corner it needs, tt for all but the peaking, which is read at ss_hot, where the block peaks most. Each tolerance is tight enough to catch a factor of two or a swapped sign, and each has cases just inside and just past it on both sides in the same test file (`tests/parts_check.test` for the parts view's 30 % and its 5 % balance of the P and N sides).
 
-These figures come from `tclsh tests/all.tcl` on the junction view at 5871a99, the re-sized table.
+These figures come from the tcltest suite of a fresh-clone `.ci/run` at c15f498, on the junction view.
 
-| comparison | hand | ngspice | tolerance | result |
+| comparison | hand or second value | ngspice | tolerance | result |
 | --- | --- | --- | --- | --- |
 | gain, sum of the hand stage gains g_m (R_D parallel r_out) / D, tt | 45.41 dB | 44.40 dB | 3 dB | pass |
-| the same, ff_hot | 45.66 dB | 43.83 dB | 3 dB | pass |
 | bandwidth, cascade of single poles R C from the operating point, tt | 808 MHz | 1474 MHz | 25 % | miss (listed) |
 | bandwidth, the same poles with each stage's degeneration zero and pole, tt | 1543 MHz | 1474 MHz | 25 % | pass |
 | noise, stage-1 line on the block's own response, tt | power 3.40e-8 V^2 | 4.45e-8 V^2 | power ratio 0.9 to 1.5 | pass (1.31) |
 | PSRR, one stage-1 load leg 1 % low, 1 MHz | 92.7 dB | 89.6 dB | 3 dB | miss (listed) |
 | PSRR, the same, 100 MHz | 69.6 dB | 81.2 dB | 3 dB | miss (listed) |
 | cin_ff, pair gate capacitances with source bootstrapping, Miller factor and C_n, tt | 32.98 fF | 35.21 fF | 20 % | pass |
+| bw_budget_mhz, the five-stage cut's sweep with the same wiring budget, tt | 1187.0 MHz | 1182.3 MHz | 5 % | pass |
+| low_corner_mhz, the loop's hand line from the loop deck's operating point, tt | 0.3152 MHz | 0.3074 MHz | 10 % | pass |
+| peaking_db, the five-stage cut's peaking, ss_hot | 0.840 dB | 0.840 dB | 20 % | pass |
+| the loop's leak, 100 MHz gain with the sense gates held against the loop closed, ss_hot | 45.522 dB | 45.522 dB (+0.0005 dB) | under 0.5 dB | pass |
+
+The budget bandwidth and the peaking have no hand line, so each is set beside the five-stage cut of hand sizing (`sizing/cut.tcl`), the same circuit written from the size table on a grid ten times denser. That comparison catches a wrong reading of the sweep (a factor of two, or an edge or a sense swapped) and a schematic that has drifted from the table, not an error of the device models. The peaking of both falls on a frequency that both grids share (707.9 MHz), so the two agree to five digits. The gain at ff_hot, where the gain row is closest, is no longer compared here, because `tests/hand_sizing.test` already sets the hand five-stage gain beside the cut at ff_hot (within 5 %).
 
 The node capacitance of the hand poles now carries the neutralisation, C_n,k (1 - 1/A_k) from the stage's own capacitor and C_n,k+1 (1 - A_k+1) from the next stage's, with each A at its low-frequency value, and the input capacitance takes C_n (1 + Re a_d) from stage 1's. The first table's figures, at 8801f2c, were 676 and 1163 MHz against 1114 MHz for the two bandwidth lines and 38.57 against 39.15 fF for the input capacitance.
 
 The test integrates the stage-1 line over the block's own response, and its ngspice figure equals the bench's at tt (211.0 uVrms). The noise band allows for the feedback pair, which the plan puts at 12 to 18 % of stage 1's power, and for the later stages.
 
-The same test holds both sense gates to ground in a copy of the netlist at ss_hot, where the gain is largest, which takes the loop and its high-frequency leak out while keeping the operating point. The 100 MHz gain moves by under 0.001 dB (45.522 dB both ways at 5871a99; 46.495 against 46.494 dB with the first table), against the 0.5 dB that the plan allows the leak, so the drain capacitors do their job.
+The same test holds both sense gates to ground in a copy of the netlist at ss_hot, where the gain is largest, which takes the loop and its high-frequency leak out while keeping the operating point. The 100 MHz gain moves by 0.0005 dB (the table above; 46.495 against 46.494 dB with the first table), against the 0.5 dB that the plan allows the leak, so the drain capacitors do their job. The closed-loop run is the same one that gives the peaking, and both runs take only the bench's differential sweep (`block_check::run_dm`), because every analysis of the bench solves its operating point again.
 
 `tests/startup_check.test` sets the startup figure beside a second simulation (`sizing/startup_check.tcl`). Its own deck ramps the supplies in 1 us at half the bench's step, takes the operating point from a one-point DC sweep and averages the current over the last microsecond. It runs on the block and on a copy of its netlist without the kick. The two readings of the running block must agree within 1 %, and the dead copy must read below 0.05 in both, so a factor of two or a dead cell read as running is caught. At tt at c83fa35 the running block reads 1.00019 by the bench and 1.00000 by the own deck, and the dead copy 1.71e-5 and 1.73e-5.
 
@@ -356,5 +361,5 @@ The plan expected the quarter tail to cost 2 to 4 dB. In the cut at tt it costs 
 - The startup row is met on the schematic and stays open in `signoff/pending` for the layout.
 - The parts view misses the bandwidth row at every corner (489 MHz at ss_hot) and its forecast with the wiring budget gives 440 MHz there, against the 880 MHz that the second step of the sizing aims for. The pair and the load array are redrawn for speed next, and the neutralising arrays' plate capacitance (about 6.7 fF per inner node on the parts view) is part of that budget.
 - On the parts view the input capacitance reads 56 to 57 fF against its 50 fF stretch row, and the P and N sides of O1, O4 and OUT differ by 0.54 to 0.57 fF, over the 0.5 fF that the wiring budget allows. Both are listed under `unbuilt:wiring_budget`.
-- The parts view runs the ac bench alone. The startup and margin benches and the two planted faults run on the junction view only, because the margin bench reads the schematic's device names and a fault's seven RC runs would cost about 11 core-minutes each.
+- The parts view runs the ac bench alone, at every corner without mismatch samples. The startup and margin benches and the two planted faults run on the junction view only, because the margin bench reads the schematic's device names and a fault's seven RC runs would cost about 11 core-minutes each.
 - Swing, the offset and settling benches, the eye and ampm benches, the remaining faults and the layout are open in `signoff/pending`.
