@@ -255,7 +255,7 @@ These are from `tests/parts_check.test` in the fresh-clone `.ci/run` at c15f498,
 
 ### Crossings
 
-The crossings were run on the junction view with the re-sized table at f0d0d09 (`signoff run signoff/limiting_amp_crossings.toml --only spec`, outside CI, 170 s), with the ac, margin and startup benches. Every figure stays within its limit.
+The crossings were run on the junction view with the re-sized table at f0d0d09 (`signoff run signoff/limiting_amp_crossings.toml --only spec`, outside CI, 170 s), with the ac, margin and startup benches. Every figure stays within its limit. The same command at 70eba79, where the ac decks go to source stepping at once, converged at every crossing and common mode and gave the same worst figures to the digits below.
 
 | figure | worst on the junction view | where |
 | --- | --- | --- |
