@@ -122,17 +122,7 @@ proc attempt::main {arguments} {
     }
     set patch [lindex $arguments 0]
     set name [file rootname [file tail $patch]]
-    set options [dict create -out [file join $root build attempts $name]]
-    set rest [lrange $arguments 1 end]
-    if {[llength $rest] % 2} {
-        error "options come in pairs: $rest"
-    }
-    foreach {key value} $rest {
-        if {![dict exists $options $key]} {
-            error "unknown option $key (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
+    set options [sizing::options [dict create -out [file join $root build attempts $name]] [lrange $arguments 1 end]]
 
     set folder [file normalize [dict get $options -out]]
     set table [attempt::table $patch $folder]

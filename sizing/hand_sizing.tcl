@@ -237,17 +237,8 @@ proc hand::report {sections design} {
 
 proc hand::main {arguments} {
     global here
-    set options [dict create -table [file join [file dirname $here] layout sizes limiting_amp.tcl] \
-        -out [file join [file dirname $here] build hand sizing] -report ""]
-    if {[llength $arguments] % 2} {
-        error "options come in pairs: $arguments"
-    }
-    foreach {key value} $arguments {
-        if {![dict exists $options $key]} {
-            error "unknown option $key (known: [join [dict keys $options] {, }])"
-        }
-        dict set options $key $value
-    }
+    set options [sizing::options [dict create -table [file join [file dirname $here] layout sizes limiting_amp.tcl] \
+        -out [file join [file dirname $here] build hand sizing] -report ""] $arguments]
     set table [sizing::table [dict get $options -table]]
     lassign [hand::run $table [file normalize [dict get $options -out]]] sections cuts design
     set text [hand::report $sections $design]

@@ -180,6 +180,21 @@ proc sizing::extreme {values {sense least}} {
 }
 
 # A finite number, or an error that names what it is
+# Options given as key value pairs over their defaults
+proc sizing::options {defaults arguments} {
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: $arguments"
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown option $key (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $key $value
+    }
+    return $options
+}
+
 proc sizing::number {what value} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value] \
             || [string match -nocase *inf* $value]} {

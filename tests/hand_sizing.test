@@ -23,6 +23,20 @@ proc verdicts {rows} {
     lmap row $rows {dict get $row verdict}
 }
 
+# options
+
+test options-given {a given option replaces its default, the others stay} -body {
+    sizing::options {-out a -report ""} {-report r.md}
+} -result {-out a -report r.md}
+
+test options-unknown {an unknown option is refused} -body {
+    sizing::options {-out a} {-outt b}
+} -returnCodes error -result {unknown option -outt (known: -out)}
+
+test options-odd {an option without its value is refused} -body {
+    sizing::options {-out a} {-out}
+} -returnCodes error -result {options come in pairs: -out}
+
 # corner header
 
 test header-files {the header loads the paired parameter and rescap files} -body {
