@@ -21,6 +21,8 @@ A whole `.ci/run` is timed on two cores at each landing that changes what CI run
 | the same with the second calculation's sources trimmed, last code commit of the landing | a752edd | 784 s | 1114 s | exit 0, primitives SIGNOFF PASS, limiting_amp SIGNOFF OPEN |
 | junction areas, the parts view, the ac bench in two decks with KLU, last code commit of the landing | ff1d6c4 | 1673 s | 2823 s | exit 0, primitives SIGNOFF PASS, limiting_amp_cells SIGNOFF PARTIAL (drc, lvs and pex only, all passed), limiting_amp and limiting_amp_parts SIGNOFF OPEN |
 | the stage table re-sized on the junction view, gain-bandwidth per stage, the noise deck on the ac deck's operating point, last code commit of the landing | 4a2690a | 2230 s | 3659 s | exit 0, primitives SIGNOFF PASS, limiting_amp_cells SIGNOFF PARTIAL (drc, lvs and pex only, all passed), limiting_amp and limiting_amp_parts SIGNOFF OPEN |
+| the misses list with figures, the parts view as a forecast without mismatch samples, second calculations at one corner each, `make test` two items at a time, on a machine shared with other runs | c15f498 | 1643 s | not taken | exit 0, primitives SIGNOFF PASS, limiting_amp_cells SIGNOFF PARTIAL (drc, lvs and pex only, all passed), limiting_amp and limiting_amp_parts SIGNOFF OPEN |
+| the same with the ac decks going to source stepping at once and the loop decks at three corners | 10d109a | 1419 s | 2745 s | the same |
 
 In the run on 16b032c the tcltest suite took 19 s and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults were the largest parts. In the run on bb9d48c the 24 primitive cells were built first, and the tcltest suite then took 103 s, because the mirror and mim second calculations run 30 mismatch samples each and the mirror check runs five corners. In `signoff run signoff/primitives.toml` the spec rows took 76 s and the five planted faults 35 s. The budget is 60 minutes on two cores.
 
@@ -31,6 +33,21 @@ From aa167d9 on, `.ci/run` runs `make` and `make test` as the README gives them,
 From ff1d6c4 on, `make` also extracts the amplifier's 36 cells and writes the parts view, and `make test` runs four configurations. In that run the tcltest suite took 428 s (`tests/parts_check.test` runs the ac deck once on each view), `signoff run signoff/limiting_amp.toml` took 174 s for its spec check and 143 s for its two faults, and `signoff run signoff/limiting_amp_parts.toml` took 749 s for its spec check, the ac bench at seven corners and the PSRR deck at 30 mismatch samples on the RC netlist. The run on 59b4f10 before it failed in the tcltest suite, because the hand-sizing probe decks took `gminsteps=10` with the bench's circuit lines and read ngspice's "spice3 gmin stepping failed" warning as a failed run, so the option moved into the decks' control sections.
 
 In the run on 4a2690a the amplifier has 39 cells, three more than before because C_S is now a split array and every stage has neutralising arrays. The tcltest suite took 701 s, with `tests/hand_gbw.test` running the cut and its one-stage deck at ss_hot. `signoff run signoff/limiting_amp.toml` took 200 s for its spec check and 125 s for its two faults, and `signoff run signoff/limiting_amp_parts.toml` took 974 s for its spec check, against 749 s at ff1d6c4. The parts netlist now carries ten more MiM arrays with their dummy rings, and the noise deck solves one more operating point. The run does not split the 225 s between the two. A run on 5871a99, made while other jobs used the machine's other cores, took 2369 s and failed three tcltest cases that 345b055 mends.
+
+From c15f498 on, `make test` runs its five items two at a time, each in its own run folders, and prints each item's exit status and wall time. The items share the two cores, so an item's time is longer than it would be alone, and the run ends with the last item.
+
+| item of `make test` | c15f498, shared machine (s) | 10d109a (s) |
+| --- | --- | --- |
+| `signoff run signoff/limiting_amp_parts.toml` | 927 | 731 |
+| `tclsh tests/all.tcl` | 1027 | 864 |
+| `signoff run signoff/limiting_amp.toml` | 646 | 615 |
+| `signoff run signoff/primitives.toml` | 235 | 244 |
+| `signoff run signoff/limiting_amp_cells.toml --only drc,lvs,pex` | 92 | 78 |
+| `make` and `tests/built.tcl` before them | about 70 | about 73 |
+
+Make started the parts view and the tcltest suite first, then the block's configuration when the parts view ended and the primitives when the suite ended, so at 10d109a the parts view and the block ran one after the other on one slot (1,346 s) and the other three items on the other (1,186 s). In the parts view's run the spec check took 730 s, the ac bench at seven corners on the RC netlist, now without the 30 PSRR samples. In the block's run the spec check took 477 s and its two faults 136 s, and in the primitives' run the spec rows took 152 s and the five faults 90 s, each beside the other item on the second core.
+
+The cuts against 4a2690a were these. The parts view is a forecast of stretch rows at seven corners and no longer runs the 30 PSRR samples. `tests/block_check.test` and `tests/parts_check.test` run the block at one corner per comparison and take only the bench's differential sweep where a comparison reads the gain, bandwidth or peaking alone (102 s to 55 s and 93 s to 28 s, alone on a loaded machine). `tests/hand_loop.test` runs the loop deck at the three corners where its bounds bind. The ac decks set `gminsteps=0`, so each operating point goes to source stepping at once. On the parts view every form of gmin stepping failed before source stepping found the point, and one operating point at tt took 4.7 s in place of 9.4 s, with the same supply current at all seven corners on both views and at every crossing.
 
 ### Bench times per run
 
