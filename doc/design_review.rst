@@ -128,7 +128,7 @@ Findings of the design review
      - A whole CI run timed on two cores at the first landing of the
        primitives and again at the first landing of the block's schematic
        and ac bench, recorded in ``doc/ci_time.md`` (799 s at 133a1cc), and
-       at every landing that changes what CI runs (1,643 s at c15f498, with
+       at every landing that changes what CI runs (1,326 s at e94d876, with
        each item of ``make test``). The ampm, eye, offset and settling
        benches are not built yet.
    * - R7
@@ -648,8 +648,8 @@ the other rows wait for the drawing and the stage cells.
        netlist is timed on the parts view, and the top cell waits for an
        estimate under about 100 core-minutes.
      - A fresh-clone ``.ci/run`` with an empty HOME on two cores, each item
-       of ``make test`` timed in ``doc/ci_time.md`` (1,643 s at c15f498 on
-       a machine shared with other runs). The ac decks go to source stepping
+       of ``make test`` timed in ``doc/ci_time.md`` (1,326 s at e94d876,
+       1,643 s at c15f498 on a machine shared with other runs). The ac decks go to source stepping
        at once (70eba79), about a third less per operating point. The
        reduced RC netlist is not built yet.
    * - T3
