@@ -23,7 +23,7 @@ A whole `.ci/run` is timed on two cores at each landing that changes what CI run
 | the stage table re-sized on the junction view, gain-bandwidth per stage, the noise deck on the ac deck's operating point, last code commit of the landing | 4a2690a | 2230 s | 3659 s | exit 0, primitives SIGNOFF PASS, limiting_amp_cells SIGNOFF PARTIAL (drc, lvs and pex only, all passed), limiting_amp and limiting_amp_parts SIGNOFF OPEN |
 | the misses list with figures, the parts view as a forecast without mismatch samples, second calculations at one corner each, `make test` two items at a time, on a machine shared with other runs | c15f498 | 1643 s | not taken | exit 0, primitives SIGNOFF PASS, limiting_amp_cells SIGNOFF PARTIAL (drc, lvs and pex only, all passed), limiting_amp and limiting_amp_parts SIGNOFF OPEN |
 | the same with the ac decks going to source stepping at once and the loop decks at three corners | 10d109a | 1419 s | 2745 s | the same |
-| the same with one reader of the sizing scripts' options, last code commit of the landing (99f12b5), run at | e94d876 | 1326 s | 2577 s | the same |
+| the same with one reader of the sizing scripts' options; 99f12b5 is the last code commit of the landing and e94d876 adds only these notes | e94d876 | 1326 s | 2577 s | the same |
 
 In the run on 16b032c the tcltest suite took 19 s and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults were the largest parts. In the run on bb9d48c the 24 primitive cells were built first, and the tcltest suite then took 103 s, because the mirror and mim second calculations run 30 mismatch samples each and the mirror check runs five corners. In `signoff run signoff/primitives.toml` the spec rows took 76 s and the five planted faults 35 s. The budget is 60 minutes on two cores.
 
