@@ -192,7 +192,7 @@ The figures come from `signoff run signoff/limiting_amp.toml` at f0d0d09, the re
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | gain (dB) | 44.40 | 44.17 | 44.82 | 44.39 | 45.52 | 44.02 | 43.83 | at least 40 |
 | bandwidth (MHz) | 1474 | 1463 | 1449 | 1462 | 1464 | 1470 | 1435 | at least 800 |
-| bandwidth with the wiring budget (MHz) | 1182 | 1176 | 1160 | 1186 | 1186 | 1192 | 1159 | forecast, 1,100 targeted |
+| bandwidth with the wiring budget (MHz) | 1182 | 1176 | 1160 | 1186 | 1186 | 1192 | 1159 | 1,100 targeted on this view |
 | peaking (dB) | 0.04 | 0.02 | 0.07 | 0.57 | 0.84 | 0.00 | 0.00 | reported |
 | low corner (MHz) | 0.307 | 0.313 | 0.304 | 0.256 | 0.254 | 0.400 | 0.365 | at most 1 (design) |
 | noise (uVrms) | 211.0 | 189.6 | 243.3 | 202.2 | 267.5 | 179.8 | 226.4 | at most 400 |
@@ -200,7 +200,7 @@ The figures come from `signoff run signoff/limiting_amp.toml` at f0d0d09, the re
 | input capacitance (fF) | 35.2 | 35.3 | 35.4 | 34.2 | 34.5 | 36.4 | 36.4 | at most 50 (stretch) |
 | least tail margin (mV) | 55.5 | 41.6 | 74.2 | 40.1 | 69.7 | 44.7 | 60.3 | reported |
 
-Every binding row of the ac bench is met at every corner, and the forecast with the wiring budget holds the 1,100 MHz that the re-sizing aimed for at every corner, least at ff_hot. Over the 30 mismatch samples at tt the least PSRR is 56.91 dB (sample 16) and the largest 76.31 dB, against the 30 dB row. Without mismatch the schematic is exactly symmetric, and PSRR reads 255 to 260 dB, the solver's floor. The noise rose from at most 224.2 to 267.5 uVrms, because more of the output noise now lies below 2 GHz, and the neutralisation lowered the input capacitance by about 4 fF. The first table's figures on this view (at 6e7ca48) are those "with junctions" below.
+Every binding row of the ac bench is met at every corner on this view, and this view with the wiring budget holds the 1,100 MHz that the re-sizing aimed for at every corner, least at ff_hot. It is not the block's forecast: the parts view below misses the bandwidth row at every corner. Over the 30 mismatch samples at tt the least PSRR is 56.91 dB (sample 16) and the largest 76.31 dB, against the 30 dB row. Without mismatch the schematic is exactly symmetric, and PSRR reads 255 to 260 dB, the solver's floor. The noise rose from at most 224.2 to 267.5 uVrms, because more of the output noise now lies below 2 GHz, and the neutralisation lowered the input capacitance by about 4 fF. The first table's figures on this view (at 6e7ca48) are those "with junctions" below.
 
 The first table gave these figures without junctions (`signoff run signoff/limiting_amp.toml` at c83fa35, and the forecast from one run of the decks at 1540f4b on the netlist of a752edd) and with them (the same command at 6e7ca48):
 
