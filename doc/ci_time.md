@@ -25,6 +25,7 @@ A whole `.ci/run` is timed on two cores at each landing that changes what CI run
 | the same with the ac decks going to source stepping at once and the loop decks at three corners | 10d109a | 1419 s | 2745 s | the same |
 | the same with one reader of the sizing scripts' options; 99f12b5 is the last code commit of the landing and e94d876 adds only these notes | e94d876 | 1326 s | 2577 s | the same |
 | the pending list's bandwidth and PSRR reasons with the parts view's figures (documents and one row's `about` text only, no code change since 99f12b5), on another machine of the same kind | 84e05b6 | 2444 s | not taken | the same |
+| the same again on the same machine; cdf9c38 adds only the row above to these notes | cdf9c38 | 2496 s | 4780 s | the same |
 
 In the run on 16b032c the tcltest suite took 19 s and `signoff run signoff/primitives.toml` about 30 s, of which the 30 mismatch samples of the pair and res benches and the two planted faults were the largest parts. In the run on bb9d48c the 24 primitive cells were built first, and the tcltest suite then took 103 s, because the mirror and mim second calculations run 30 mismatch samples each and the mirror check runs five corners. In `signoff run signoff/primitives.toml` the spec rows took 76 s and the five planted faults 35 s. The budget is 60 minutes on two cores.
 
@@ -38,18 +39,18 @@ In the run on 4a2690a the amplifier has 39 cells, three more than before because
 
 From c15f498 on, `make test` runs its five items two at a time, each in its own run folders, and prints each item's exit status and wall time. The items share the two cores, so an item's time is longer than it would be alone, and the run ends with the last item.
 
-| item of `make test` | c15f498, shared machine (s) | 10d109a (s) | e94d876 (s) | 84e05b6, another machine (s) |
-| --- | --- | --- | --- | --- |
-| `signoff run signoff/limiting_amp_parts.toml` | 927 | 731 | 617 | 1067 |
-| `tclsh tests/all.tcl` | 1027 | 864 | 904 | 1721 |
-| `signoff run signoff/limiting_amp.toml` | 646 | 615 | 650 | 1251 |
-| `signoff run signoff/primitives.toml` | 235 | 244 | 230 | 307 |
-| `signoff run signoff/limiting_amp_cells.toml --only drc,lvs,pex` | 92 | 78 | 85 | 129 |
-| `make` and `tests/built.tcl` before them | about 70 | about 73 | about 75 | not taken |
+| item of `make test` | c15f498, shared machine (s) | 10d109a (s) | e94d876 (s) | 84e05b6, another machine (s) | cdf9c38, the same machine (s) |
+| --- | --- | --- | --- | --- | --- |
+| `signoff run signoff/limiting_amp_parts.toml` | 927 | 731 | 617 | 1067 | 1120 |
+| `tclsh tests/all.tcl` | 1027 | 864 | 904 | 1721 | 1628 |
+| `signoff run signoff/limiting_amp.toml` | 646 | 615 | 650 | 1251 | 1268 |
+| `signoff run signoff/primitives.toml` | 235 | 244 | 230 | 307 | 354 |
+| `signoff run signoff/limiting_amp_cells.toml --only drc,lvs,pex` | 92 | 78 | 85 | 129 | 144 |
+| `make` and `tests/built.tcl` before them | about 70 | about 73 | about 75 | not taken | not taken |
 
 Make started the parts view and the tcltest suite first, then the block's configuration when the parts view ended and the primitives when the suite ended, so at e94d876 the parts view and the block ran one after the other on one slot (1,267 s) and the other three items on the other (1,219 s). In the parts view's run the spec check took 616 s, the ac bench at seven corners on the RC netlist, now without the 30 PSRR samples. In the block's run the spec check took 396 s and its two faults 253 s, and in the primitives' run the spec rows took 134 s and the five faults 94 s, each beside the other item on the second core. The whole run takes 1,326 s, 22 minutes, which leaves 38 minutes of the hour for the block's layout and its extracted benches.
 
-The run on 84e05b6 runs the same code as e94d876 on another machine of the same kind, and every item took 1.3 to 1.9 times as long (2,444 s in all, 41 minutes). No other job of this project ran on the machine during it, and vmstat showed no stolen time after it. The code did not change, so the machine's speed moves a whole run by nearly a factor of 2, and the 60-minute budget holds 19 minutes on such a machine, not 38.
+The run on 84e05b6 runs the same code as e94d876 on another machine of the same kind, and every item took 1.3 to 1.9 times as long (2,444 s in all, 41 minutes). No other job of this project ran on the machine during it, and vmstat showed no stolen time after it. The run on cdf9c38 repeated it on the same machine in 2,496 s with 4,780 s of CPU time against 2,577 s at e94d876, so the same work took nearly twice the CPU seconds, not only twice the wall time. The code did not change, so the machine's speed moves a whole run by nearly a factor of 2, and the 60-minute budget holds 19 minutes on such a machine, not 38.
 
 The cuts against 4a2690a were these. The parts view is a forecast of stretch rows at seven corners and no longer runs the 30 PSRR samples. `tests/block_check.test` and `tests/parts_check.test` run the block at one corner per comparison and take only the bench's differential sweep where a comparison reads the gain, bandwidth or peaking alone (102 s to 55 s and 93 s to 28 s, alone on a loaded machine). `tests/hand_loop.test` runs the loop deck at the three corners where its bounds bind. The ac decks set `gminsteps=0`, so each operating point goes to source stepping at once. On the parts view every form of gmin stepping failed before source stepping found the point, and one operating point at tt took 4.7 s in place of 9.4 s, with the same supply current at all seven corners on both views and at every crossing.
 
